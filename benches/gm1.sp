@@ -1,5 +1,9 @@
 First transconductor gm over full scale
 
+* bias and DAC as schematics when integrator1 is judged alone
+.include build/netlist/bias.spice
+.include build/netlist/dac.spice
+
 * supplies, reference and logic levels
 vdd vdda 0 {vdd}
 iref vdda iref 1u

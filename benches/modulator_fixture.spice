@@ -28,7 +28,10 @@ rinn inn_src inn 10k
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 487.28125n 976.5625n)
 ven en 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 
-xdut vdda vccd 0 inp inn iref clk en dout valid decant
+* static range setting, 0 or 1
+vrange range 0 {vdd * range_high}
+
+xdut vdda vccd 0 inp inn iref clk en range dout valid decant
 
 * next-stage loads on the outputs
 cdout dout 0 20f

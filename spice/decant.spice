@@ -3,7 +3,7 @@
 * leaf cells come from the xschem netlists listed in signoff/decant.toml
 .include build/sequencer/sequencer.spice
 
-.subckt decant vdda vccd vss inp inn iref clk en dout valid
+.subckt decant vdda vccd vss inp inn iref clk en range dout valid
 
 * bias and references
 xbias vdda vss iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
