@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer test check demo tcc-fit clean
+.PHONY: all venv netlist sequencer test check demo tcc-fit crossings clean
 all: venv netlist sequencer
 
 # python environment
@@ -58,6 +58,10 @@ demo: all
 # unit-cell sweeps at the fit's conditions and the two-shape TCC fit (a few minutes)
 tcc-fit: venv
 	$(PYTHON) tools/tcc_sweeps.py --build build/tcc
+
+# short benches at the crossings of the ranges, and mismatch records (outside CI)
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
