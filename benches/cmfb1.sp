@@ -1,10 +1,9 @@
 CMFB1 loop phase margin by two injections
 
-* supplies, reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* DAC state
 vdp dp 0 {vdd}
 vdn dn 0 0
 
@@ -16,15 +15,11 @@ vrst rst 0 {vdd}
 * is set by the specification, not by the supply
 vinp sp 0 {0.6 + 0}
 vinn sn 0 {0.6 + 0}
-rsp sp inp 10k
-rsn sn inn 10k
 
 * first integrator with its real loads on v1
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint vdda 0 inp inn v1p v1n cmo1 cmi1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xcap v1p v1n rst bias_en 0 vdda integrator1_cap
-xdac 0 v1p v1n dp dn nb_dac dac
-xint2 vdda 0 v1p v1n v2p v2n cmo2 cmo2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmo1 cmi1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
+xsecond vdda 0 v1p v1n v2p v2n cmo2 cmo2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
 
 * loop broken between cmo1 and cmi1: series voltage and shunt current injection
 vinj cmi1 cmo1 dc 0 ac 1

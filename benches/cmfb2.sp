@@ -1,10 +1,9 @@
 CMFB2 phase margin, Tian's two-injection method
 
-* supplies, reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* reset off and the DAC state
 vrst rst 0 0
 vdp dp 0 {vdd}
 vdn dn 0 0
@@ -18,20 +17,16 @@ vinp sp_dc 0 {0.6 + 0}
 vinn sn_dc 0 {0.6 + 0}
 esp sp sp_dc servo 0 -0.5
 esn sn sn_dc servo 0 0.5
-rsp sp inp 10k
-rsn sn inn 10k
 
 * first integrator as in the modulator, CMFB1 closed
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint1 vdda 0 inp inn v1p v1n cm1 cm1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xcap1 v1p v1n rst bias_en 0 vdda integrator1_cap
-xdac 0 v1p v1n dp dn nb_dac dac
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * second integrator with the loop opened at cmo2/cmi2, quantizer idle on v2
-xint2 vdda 0 v1p v1n v2p v2n cmo2 cmi2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2
+xsecond vdda 0 v1p v1n v2p v2n cmo2 cmi2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
 vprobe cmi2 cmo2 dc 0 ac 1
 iprobe 0 cmi2 dc 0 ac 0
-xq vdda 0 v2p v2n 0 qrst qdp qdn q quantizer
+xquant vdda 0 v2p v2n 0 qrst qdp qdn q quantizer_stage
 
 * differential DC servo from v1 back to the source
 * rst stays low, as while converting. The open integrators would then rail on

@@ -4,11 +4,10 @@ First transconductor gm over full scale
 .include build/netlist/bias.spice
 .include build/netlist/dac.spice
 
-* supplies, reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* DAC sinking from v1p
 vdp dp 0 {vdd}
 vdn dn 0 0
 
@@ -16,13 +15,10 @@ vdn dn 0 0
 * the 0.6 V common mode is set by the specification, not by the supply
 vinp sp 0 {0.6 + 0}
 binn sn 0 v = 1.2 - v(sp)
-rsp sp inp 10k
-rsn sn inn 10k
 
-* cells; CMFB1 closed, DAC sinking from v1p
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint vdda 0 inp inn v1p v1n cmi1 cmi1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xdac 0 v1p v1n dp dn nb_dac dac
+* cells with CMFB1 closed
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmi1 cmi1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * outputs shorted; the short carries (i_od - I_dac)/2
 vshort v1p v1n 0

@@ -1,10 +1,9 @@
 Loop time constants of both integrators
 
-* supplies, reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* reset off, as while converting
 vrst rst 0 0
 
 * DAC static on v1p; the cells are symmetric, so the other state mirrors it
@@ -21,16 +20,12 @@ vinp sp_ac 0 dc {0.6 + 0} ac 0.5
 vinn sn_ac 0 dc {0.6 + 0} ac 0.5 180
 esp sp sp_ac servo 0 -0.5
 esn sn sn_ac servo 0 0.5
-rsp sp inp 10k
-rsn sn inn 10k
 
 * cells as in the modulator, both common-mode loops closed
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint1 vdda 0 inp inn v1p v1n cm1 cm1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xcap1 v1p v1n rst bias_en 0 vdda integrator1_cap
-xdac 0 v1p v1n dp dn nb_dac dac
-xint2 vdda 0 v1p v1n v2p v2n cm2 cm2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2
-xq vdda 0 v2p v2n 0 qrst qdp qdn q quantizer
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
+xsecond vdda 0 v1p v1n v2p v2n cm2 cm2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
+xquant vdda 0 v2p v2n 0 qrst qdp qdn q quantizer_stage
 
 * differential DC servo from v1 back to the source
 * The open integrators would rail on the static DAC current, so the servo

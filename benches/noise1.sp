@@ -1,10 +1,9 @@
 First integrator input noise, 100 Hz to 4 kHz
 
-* supplies, ideal noiseless reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* DAC static on v1p
 vdp dp 0 {vdd}
 vdn dn 0 0
 
@@ -12,20 +11,17 @@ vdn dn 0 0
 * the 0.6 V common mode is set by the specification, not by the supply
 vinp sp 0 dc {0.6 + 0} ac 1
 vinn sn 0 {0.6 + 0}
-rsp sp inp 10k
-rsn sn inn 10k
 
 * first integrator, DAC switched fully to v1p, outputs shorted
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint vdda 0 inp inn v1p v1n cmi1 cmi1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xdac 0 v1p v1n dp dn nb_dac dac
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmi1 cmi1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 vshort v1p v1n 0
 hout out 0 vshort 1
 
 * copy of the DAC sink chain into a fixed 0.4 V node, for its own current noise
 iref2 vdda iref2 1u
-xbias2 vdda 0 iref2 bias_en boost pb_tail_2 pb_cas_2 pb_tail2_2 pb_cmfb_2 nb_dac_2 vcm1_2 vcm2_2 bias
-xdac2 0 sink sink_off dp dn nb_dac_2 dac
+xcopy vdda 0 iref2 bias_en boost sink sink_off dp dn
++ pb_tail_2 pb_cas_2 pb_tail2_2 pb_cmfb_2 nb_dac_2 vcm1_2 vcm2_2 dac_chain
 vsink sink 0 dc 0.4 ac 1
 vsink_off sink_off 0 0.4
 hsink sink_out 0 vsink 1

@@ -1,25 +1,20 @@
 DECANT offset: input-referred offset of the first integrator with its DAC
 .param dstate=1
 
-vdda vdda 0 {vdd}
-iref vdda iref 1u
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
 
-* input at 0.6 V common mode through 10 kohm per side; vhalf is half of v_id
+* input at 0.6 V common mode; vhalf is half of v_id
 vcm cm 0 0.6
-vhalf inp_src cm 0
-einn inn_src cm inp_src cm -1
-rinp inp_src inp 10k
-rinn inn_src inn 10k
+vhalf sp cm 0
+esn sn cm sp cm -1
 
-* enabled, DAC state set by vdp and vdn
-vbias_en bias_en 0 {vdd}
-vboost boost 0 0
+* DAC state set by vdp and vdn
 vdp dp 0 {vdd * dstate}
 vdn dn 0 {vdd * (1 - dstate)}
 
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint1 vdda 0 inp inn v1p v1n cm1 cm1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xdac 0 v1p v1n dp dn nb_dac dac
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * outputs shorted; the short carries (i_od - I_dac)/2 or (i_od + I_dac)/2
 vshort v1p v1n 0

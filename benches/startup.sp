@@ -21,12 +21,12 @@ vboost boost 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd} {ten + 2*T} {vdd} {ten + 2*T + 1
 vrst rst 0 {vdd}
 vcmp_clk cmp_clk 0 0
 
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint1 vdda 0 inp inn v1p v1n cm1 cm1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xcap1 v1p v1n rst bias_en 0 vdda integrator1_cap
-xdac 0 v1p v1n dp dn nb_dac dac
-xint2 vdda 0 v1p v1n v2p v2n cm2 cm2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2
-xq vdda 0 v2p v2n cmp_clk rst dp dn q quantizer
+* cells as in the modulator
+.include benches/chain_cells.spice
+xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
+xsecond vdda 0 v1p v1n v2p v2n cm2 cm2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
+xquant vdda 0 v2p v2n cmp_clk rst dp dn q quantizer_stage
 cq q 0 5f
 
 .control
