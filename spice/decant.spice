@@ -5,13 +5,13 @@
 
 .subckt decant vdda vccd vss inp inn iref clk en range dout valid
 
-* bias and references
-xbias vdda vss iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
+* bias and references; range also trims the feed-forward at cm1
+xbias vdda vss iref bias_en boost range pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 cm1 bias
 
 * first integrator, its capacitor and the DAC; cmo1 closes on cmi1
 xint1 vdda vss inp inn v1p v1n cm1 cm1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
 xcap1 v1p v1n rst bias_en vss vdda integrator1_cap
-xdac vss v1p v1n dp dn nb_dac dac
+xdac vss v1p v1n dp dn nb_dac range dac
 
 * second integrator with the loop zero; cmo2 closes on cmi2
 xint2 vdda vss v1p v1n v2p v2n cm2 cm2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 240 80 240 {}
-L 4 -80 -20 -80 240 {}
-L 4 80 -20 80 240 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
+L 4 80 -20 80 260 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdda dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdda} -75 -6 0 0 0.2 0.2 {}
@@ -26,6 +26,9 @@ T {bias_en} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=boost dir=in}
 L 7 -100 80 -80 80 {}
 T {boost} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=range dir=in}
+L 7 -100 100 -80 100 {}
+T {range} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=pb_tail dir=out}
 L 7 80 100 100 100 {}
 T {pb_tail} 75 94 0 1 0.2 0.2 {}
@@ -47,5 +50,8 @@ T {vcm1} 75 194 0 1 0.2 0.2 {}
 B 5 97.5 217.5 102.5 222.5 {name=vcm2 dir=out}
 L 7 80 220 100 220 {}
 T {vcm2} 75 214 0 1 0.2 0.2 {}
+B 5 97.5 237.5 102.5 242.5 {name=cmo1 dir=out}
+L 7 80 240 100 240 {}
+T {cmo1} 75 234 0 1 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.25 0.25 {}
-T {@name} -40 245 0 0 0.2 0.2 {}
+T {@name} -40 265 0 0 0.2 0.2 {}

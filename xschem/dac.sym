@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vss dir=inout}
 L 7 -100 0 -80 0 {}
 T {vss} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {dn} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=nb_dac dir=in}
 L 7 -100 100 -80 100 {}
 T {nb_dac} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=range dir=in}
+L 7 -100 120 -80 120 {}
+T {range} -75 114 0 0 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.25 0.25 {}
-T {@name} -40 125 0 0 0.2 0.2 {}
+T {@name} -40 145 0 0 0.2 0.2 {}
