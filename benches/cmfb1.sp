@@ -17,7 +17,7 @@ vinp sp 0 {0.6 + 0}
 vinn sn 0 {0.6 + 0}
 
 * first integrator with its real loads on v1
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmo1 cmi1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cmo1 cmi1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 xsecond vdda 0 v1p v1n v2p v2n cmo2 cmo2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
 
@@ -28,8 +28,19 @@ iinj 0 cmo1 dc 0 ac 0
 .csparam logic_high = {vdd}
 
 .control
-foreach state 1 2
+* cases 1 and 2 are the DAC states with range low, 3 and 4 with range high
+foreach state 1 2 3 4
   if $state = 2
+    alter vdp dc = 0
+    alter vdn dc = $&logic_high
+  end
+  if $state = 3
+    echo "range high"
+    alter vrange dc = $&logic_high
+    alter vdp dc = $&logic_high
+    alter vdn dc = 0
+  end
+  if $state = 4
     alter vdp dc = 0
     alter vdn dc = $&logic_high
   end
@@ -83,8 +94,10 @@ foreach state 1 2
   set margin_plot_$state = $curplot
 end
 
-* worse of the two DAC states
+* worse of the two DAC states at each range
 let worst = min({$margin_plot_1}.margin, {$margin_plot_2}.margin)
+let worst_high = min({$margin_plot_3}.margin, {$margin_plot_4}.margin)
 echo "pm_deg = $&worst"
+echo "pm_deg_high = $&worst_high"
 .endc
 .end

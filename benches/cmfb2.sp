@@ -19,7 +19,7 @@ esp sp sp_dc servo 0 -0.5
 esn sn sn_dc servo 0 0.5
 
 * first integrator as in the modulator, CMFB1 closed
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cm1 cm1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * second integrator with the loop opened at cmo2/cmi2, quantizer idle on v2

@@ -17,11 +17,13 @@ vinp sp 0 {0.6 + 0}
 binn sn 0 v = 1.2 - v(sp)
 
 * cells with CMFB1 closed
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmi1 cmi1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cmi1 cmi1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * outputs shorted; the short carries (i_od - I_dac)/2
 vshort v1p v1n 0
+
+.csparam logic_high = {vdd}
 
 .control
 echo "sweeping v_id over +-260 mV"
@@ -31,5 +33,15 @@ let i_short = i(vshort)
 setscale vid
 wrdata gm1_sweep.txt i_short
 echo "sweep written to gm1_sweep.txt"
+
+* repeat with range high
+alter vrange dc = $&logic_high
+echo "sweeping v_id over +-260 mV with range high"
+dc vinp 0.47 0.73 1m
+let vid = 2 * v(sp) - 1.2
+let i_short = i(vshort)
+setscale vid
+wrdata gm1_sweep_high.txt i_short
+echo "sweep written to gm1_sweep_high.txt"
 .endc
 .end

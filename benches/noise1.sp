@@ -13,14 +13,14 @@ vinp sp 0 dc {0.6 + 0} ac 1
 vinn sn 0 {0.6 + 0}
 
 * first integrator, DAC switched fully to v1p, outputs shorted
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cmi1 cmi1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cmi1 cmi1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 vshort v1p v1n 0
 hout out 0 vshort 1
 
 * copy of the DAC sink chain into a fixed 0.4 V node, for its own current noise
 iref2 vdda iref2 1u
-xcopy vdda 0 iref2 bias_en boost sink sink_off dp dn
+xcopy vdda 0 iref2 bias_en boost range sink sink_off dp dn cm_copy
 + pb_tail_2 pb_cas_2 pb_tail2_2 pb_cmfb_2 nb_dac_2 vcm1_2 vcm2_2 dac_chain
 vsink sink 0 dc 0.4 ac 1
 vsink_off sink_off 0 0.4

@@ -13,7 +13,7 @@ esn sn cm sp cm -1
 vdp dp 0 {vdd * dstate}
 vdn dn 0 {vdd * (1 - dstate)}
 
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cm1 cm1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 
 * outputs shorted; the short carries (i_od - I_dac)/2 or (i_od + I_dac)/2

@@ -21,42 +21,59 @@ vboost boost 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd} {ten + 2*T} {vdd} {ten + 2*T + 1
 vrst rst 0 {vdd}
 vcmp_clk cmp_clk 0 0
 
+* range low; the second run takes it high
+vrange range 0 0
+
 * cells as in the modulator
 .include benches/chain_cells.spice
-xfirst vdda 0 iref bias_en boost inp inn v1p v1n cm1 cm1 dp dn
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cm1 cm1 dp dn
 + pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
 xsecond vdda 0 v1p v1n v2p v2n cm2 cm2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
 xquant vdda 0 v2p v2n cmp_clk rst dp dn q quantizer_stage
 cq q 0 5f
 
+.csparam logic_high = {vdd}
+
 .control
 save v(bias_en) v(pb_tail) v(pb_tail2) v(pb_cmfb) v(nb_dac) v(pb_cas) v(v1p) v(v1n) v(v2p) v(v2n) v(cm1) v(cm2)
-tran 5n 40u 0 20n
-meas tran t_on WHEN v(bias_en)=0.9 RISE=1
 
-* settled: every line within 2 mV of its value at the end
-let v1cm = (v(v1p) + v(v1n)) / 2
-let v2cm = (v(v2p) + v(v2n)) / 2
-let t_last = 0
-foreach node pb_tail pb_tail2 pb_cmfb nb_dac pb_cas cm1 cm2
-  let wave = v($node)
-  let final = wave[length(wave) - 1]
-  let t_out = vecmax(time * (abs(wave - final) gt 2m))
+* settle once with range low, then again with range high
+foreach level 0 1
+  if $level = 1
+    echo "range high"
+    alter vrange dc = $&logic_high
+  end
+  tran 5n 40u 0 20n
+  meas tran t_on WHEN v(bias_en)=0.9 RISE=1
+
+  * settled: every line within 2 mV of its value at the end
+  let v1cm = (v(v1p) + v(v1n)) / 2
+  let v2cm = (v(v2p) + v(v2n)) / 2
+  let t_last = 0
+  foreach node pb_tail pb_tail2 pb_cmfb nb_dac pb_cas cm1 cm2
+    let wave = v($node)
+    let final = wave[length(wave) - 1]
+    let t_out = vecmax(time * (abs(wave - final) gt 2m))
+    if t_out > t_last
+      let t_last = t_out
+    end
+  end
+  let final1 = v1cm[length(v1cm) - 1]
+  let t_out = vecmax(time * (abs(v1cm - final1) gt 2m))
   if t_out > t_last
     let t_last = t_out
   end
+  let final2 = v2cm[length(v2cm) - 1]
+  let t_out = vecmax(time * (abs(v2cm - final2) gt 2m))
+  if t_out > t_last
+    let t_last = t_out
+  end
+  let t_settle_us = (t_last - t_on) * 1e6
+  if $level = 0
+    echo "t_settle_us = $&t_settle_us"
+  else
+    echo "t_settle_us_high = $&t_settle_us"
+  end
 end
-let final1 = v1cm[length(v1cm) - 1]
-let t_out = vecmax(time * (abs(v1cm - final1) gt 2m))
-if t_out > t_last
-  let t_last = t_out
-end
-let final2 = v2cm[length(v2cm) - 1]
-let t_out = vecmax(time * (abs(v2cm - final2) gt 2m))
-if t_out > t_last
-  let t_last = t_out
-end
-let t_settle_us = (t_last - t_on) * 1e6
-echo "t_settle_us = $&t_settle_us"
 .endc
 .end

@@ -47,3 +47,19 @@ def test_bad_sweep_fails(case):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert not figures
+
+
+def test_suffix_names_the_figures():
+    result = subprocess.run([sys.executable, str(TOOL), "--suffix", "_high", str(CASES / "gm_linear_6us.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "gm0_us_high = 6.0000" in result.stdout
+    assert "gm_dev_pct_high = " in result.stdout
+    assert "gm0_us = " not in result.stdout
+
+
+def test_bad_suffix_fails():
+    result = subprocess.run([sys.executable, str(TOOL), "--suffix", "_high=1", str(CASES / "gm_linear_6us.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

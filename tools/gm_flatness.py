@@ -50,9 +50,16 @@ def local_slope(voltage, current, centre):
 
 
 def main(argv):
-    if len(argv) != 2:
-        fail("usage: gm_flatness.py SWEEP")
-    path = argv[1]
+    arguments = argv[1:]
+    suffix = ""
+    if len(arguments) == 3 and arguments[0] == "--suffix":
+        suffix = arguments[1]
+        arguments = arguments[2:]
+        if not suffix.replace("_", "").isalnum():
+            fail(f"suffix {suffix!r} is not a plain name")
+    if len(arguments) != 1:
+        fail("usage: gm_flatness.py [--suffix SUFFIX] SWEEP")
+    path = arguments[0]
     print(f"gm_flatness: reading {path}", flush=True)
     voltage, current = read_sweep(path)
     if voltage[0] > -HALF_RANGE - WINDOW + 1e-9 or voltage[-1] < HALF_RANGE + WINDOW - 1e-9:
@@ -67,8 +74,8 @@ def main(argv):
         fail(f"gm at zero input is {gm0:.4g} S, not positive: check the sweep's polarity")
 
     deviation = 100 * np.max(np.abs(gm / gm0 - 1))
-    print(f"gm0_us = {1e6 * gm0:.4f}")
-    print(f"gm_dev_pct = {deviation:.4f}")
+    print(f"gm0_us{suffix} = {1e6 * gm0:.4f}")
+    print(f"gm_dev_pct{suffix} = {deviation:.4f}")
 
 
 if __name__ == "__main__":
