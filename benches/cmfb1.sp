@@ -28,7 +28,7 @@ iinj 0 cmo1 dc 0 ac 0
 .csparam logic_high = {vdd}
 
 .control
-* cases 1 and 2 are the DAC states with range low, 3 and 4 with range high
+* run both DAC states with range low (cases 1, 2), then with range high (3, 4)
 foreach state 1 2 3 4
   if $state = 2
     alter vdp dc = 0
@@ -90,7 +90,7 @@ foreach state 1 2 3 4
   let f_unity = real(frequency[low]) * (real(frequency[high]) / real(frequency[low]))^weight
   let phase_unity = loop_phase[low] + weight * (loop_phase[high] - loop_phase[low])
   let margin = 180 + phase_unity
-  echo "DAC state $state: unity gain at $&f_unity Hz, margin $&margin degrees"
+  echo "case $state: unity gain at $&f_unity Hz, margin $&margin degrees"
   set margin_plot_$state = $curplot
 end
 

@@ -20,7 +20,7 @@ vsink sink 0 dc 0.4 ac 1
 vsink_off sink_off 0 0.4
 hsink sink_out 0 vsink 1
 
-* feed-forward node of the first integrator at its operating point
+* feed-forward node of the first integrator, held at its operating point
 vcmo1 cmo1 0 0.72
 
 .csparam logic_high = {vdd}
@@ -32,7 +32,7 @@ foreach level 0 1
     alter vrange dc = $&logic_high
   end
 
-  * DAC current at the operating point
+  * find the DAC current at the operating point
   op
   let dac_ua = -1e6 * i(vsink)
   echo "DAC current $&dac_ua uA"
@@ -42,7 +42,7 @@ foreach level 0 1
     quit 1
   end
 
-  * in-band current noise over the DAC current
+  * integrate the in-band current noise over the DAC current
   noise v(sink_out) vsink dec 40 100 4k
   let rel_ppm = 1e12 * onoise_total / {$op_plot}.dac_ua
   if $level = 0

@@ -51,7 +51,7 @@ cs2n s2n 0 1e-18
 .control
 save sp sn v1p v1n v2p v2n servo vs1p#branch vs1n#branch vs2p#branch vs2n#branch
 
-* every figure at range low, then again at range high
+* take every figure at range low, then again at range high
 foreach level 0 1
   if $level = 1
     echo "range high"

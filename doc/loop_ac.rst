@@ -24,6 +24,12 @@ servo loop gain is under 1 %, which is 1 mHz with the present cells.
 The bench stops with an error if the servo needs more than 300 mV at the input. Beyond
 that the TCC leaves its flat range and the figures no longer describe the integrator.
 
+Every figure is taken twice, with range low and then with range high, and the second set
+carries the suffix ``_high``. With range high the static DAC sinks 25 % more, so the servo
+needs 25 % more input (about 313 mV at tt and 335 mV at ss_cold), and the limit grows to
+375 mV with it. The modulator never drives the TCC that far, because the input stays within
+±250 mV, so the range-high gain describes the TCC just past the edge of its flat range.
+
 Figures
 -------
 
@@ -53,30 +59,39 @@ leaves the impedance between v2p and v2n, R2 + 1/(s·C2), and r2c2_us is
 longer at ss_cold), because Gm2 and the load on v2 add their own phase. Gm2 lags by
 0.6 degrees at the zero at tt. The log prints both values.
 
-Run the bench with ``signoff sim signoff/decant.toml loop_ac --corner CORNER``. Each corner
-takes 8 to 14 s.
+Run the bench with ``signoff sim signoff/decant.toml loop_ac --corner CORNER``. It runs each
+range in turn, so a corner takes about twice as long as the 8 to 14 s of a single set.
 
 Results
 -------
 
-From the ``loop_ac`` runs of ``.ci/run`` on a clean clone at commit dbdef9a:
+From ``signoff sim signoff/decant.toml loop_ac --corner CORNER`` at commit e0d0afb:
 
-================ ======== ======== ======== ==========
-Figure           tt       ss_cold  ff_hot   limit
-================ ======== ======== ======== ==========
-int1_gain_db     51.4     52.2     43.4     >= 50
-int1_pole_hz     63.5     48.3     194
-c1_pf            19.47    21.77    17.43
-int2_gain_db     57.0     58.6     51.8     >= 50
-int2_pole_hz     75.6     55.8     153
-gm2_us           3.44     3.41     3.41
-r2c2_us          1.439    1.749    1.161
-================ ======== ======== ======== ==========
+================== ======== ======== ======== ==========
+Figure             tt       ss_cold  ff_hot   limit
+================== ======== ======== ======== ==========
+int1_gain_db       51.7     52.5     44.0     >= 50
+int1_pole_hz       61.2     46.4     181
+c1_pf              19.48    21.77    17.44
+int2_gain_db       57.0     58.6     51.7     >= 50
+int2_pole_hz       75.5     55.8     155
+gm2_us             3.44     3.41     3.41
+r2c2_us            1.439    1.749    1.161
+int1_gain_db_high  50.9     51.3     44.3     >= 50
+int1_pole_hz_high  67.3     53.3     175
+================== ======== ======== ======== ==========
+
+The second integrator's figures with range high equal those with range low to the printed
+digits. The first release gave 51.4, 52.2 and 43.4 dB for int1_gain_db (``.ci/run`` at commit
+dbdef9a). The degenerated DAC sink conducts less at the v1 common mode (see the DAC note), which
+gains 0.3 to 0.6 dB. With range high the TCC sits further out on its curve and the sink carries
+25 % more, which costs 0.8 and 1.2 dB at tt and ss_cold. At ff_hot the range-high gain is
+0.3 dB higher than the range-low one, and both rows stay open there.
 
 The first integrator's gain was 33 to 37 dB with plain long NMOS loads and an uncascoded
 DAC sink, which set most of the conductance on v1. Self-cascoded loads and a cascoded sink
 (see the first-integrator and DAC notes) raised it to the figures above. At ff_hot the
-remaining conductance, mostly the TCC held near full scale by the servo, keeps it at 43 dB,
+remaining conductance, mostly the TCC held near full scale by the servo, keeps it at 44 dB,
 so the row stays open. c1_pf follows the capacitor corner and includes half of each node's
 grounded capacitance, now also the 1.8 pF CMFB1 Miller capacitors. r2c2_us follows the
 resistor and capacitor corners together, +22 % at ss_cold and -19 % at ff_hot.

@@ -32,7 +32,7 @@ C {lab_pin.sym} 120 -380 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -320 0 0 {name=l16 sig_type=std_logic lab=sinkm}
 C {lab_pin.sym} 80 -350 0 1 {name=l17 sig_type=std_logic lab=nb_dac}
 C {lab_pin.sym} 120 -350 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {shared LVT cascode on nb_dac, raises the sink to about 190 MOhm at tt; weak inversion leaves the units about 0.25 V} 160 -370 0 0 0.2 0.2 {}
+T {shared LVT cascode on nb_dac, raises the sink to about 230 MOhm at tt; weak inversion leaves the units about 0.18 V} 160 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 40 0 0 {name=MSR W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 10 0 0 {name=l104 sig_type=std_logic lab=sinkm}
 C {lab_pin.sym} 500 40 0 1 {name=l105 sig_type=std_logic lab=range}
