@@ -1,10 +1,9 @@
 CMFB1 loop phase margin by two injections
 
-* supplies, reference and logic levels
-vdd vdda 0 {vdd}
-iref vdda iref 1u
-ven bias_en 0 {vdd}
-vboost boost 0 0
+.include benches/chain_cells.spice
+.include benches/chain_supplies.spice
+
+* DAC state
 vdp dp 0 {vdd}
 vdn dn 0 0
 
@@ -16,15 +15,11 @@ vrst rst 0 {vdd}
 * is set by the specification, not by the supply
 vinp sp 0 {0.6 + 0}
 vinn sn 0 {0.6 + 0}
-rsp sp inp 10k
-rsn sn inn 10k
 
 * first integrator with its real loads on v1
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xint vdda 0 inp inn v1p v1n cmo1 cmi1 pb_tail pb_cas pb_cmfb vcm1 bias_en integrator1
-xcap v1p v1n rst bias_en 0 vdda integrator1_cap
-xdac 0 v1p v1n dp dn nb_dac dac
-xint2 vdda 0 v1p v1n v2p v2n cmo2 cmo2 rst pb_tail2 pb_cmfb vcm2 bias_en integrator2
+xfirst vdda 0 iref bias_en boost range inp inn v1p v1n cmo1 cmi1 dp dn
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 first_stage
+xsecond vdda 0 v1p v1n v2p v2n cmo2 cmo2 rst bias_en pb_tail2 pb_cmfb vcm2 second_stage
 
 * loop broken between cmo1 and cmi1: series voltage and shunt current injection
 vinj cmi1 cmo1 dc 0 ac 1
@@ -33,8 +28,19 @@ iinj 0 cmo1 dc 0 ac 0
 .csparam logic_high = {vdd}
 
 .control
-foreach state 1 2
+* run both DAC states with range low (cases 1, 2), then with range high (3, 4)
+foreach state 1 2 3 4
   if $state = 2
+    alter vdp dc = 0
+    alter vdn dc = $&logic_high
+  end
+  if $state = 3
+    echo "range high"
+    alter vrange dc = $&logic_high
+    alter vdp dc = $&logic_high
+    alter vdn dc = 0
+  end
+  if $state = 4
     alter vdp dc = 0
     alter vdn dc = $&logic_high
   end
@@ -84,12 +90,14 @@ foreach state 1 2
   let f_unity = real(frequency[low]) * (real(frequency[high]) / real(frequency[low]))^weight
   let phase_unity = loop_phase[low] + weight * (loop_phase[high] - loop_phase[low])
   let margin = 180 + phase_unity
-  echo "DAC state $state: unity gain at $&f_unity Hz, margin $&margin degrees"
+  echo "case $state: unity gain at $&f_unity Hz, margin $&margin degrees"
   set margin_plot_$state = $curplot
 end
 
-* worse of the two DAC states
+* worse of the two DAC states at each range
 let worst = min({$margin_plot_1}.margin, {$margin_plot_2}.margin)
+let worst_high = min({$margin_plot_3}.margin, {$margin_plot_4}.margin)
 echo "pm_deg = $&worst"
+echo "pm_deg_high = $&worst_high"
 .endc
 .end
