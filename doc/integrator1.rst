@@ -37,7 +37,7 @@ cascodes      pfet_01v8_lvt W=275 L=0.7 nf=55         pfet_01v8_lvt W=15 L=0.7 n
 drains        inp side into v1n                       inp side into v1p (crossed)
 ============  ======================================  ======================================
 
-A tail unit of either cell is two stacks of two devices in series (W=2 L=8 in the main cell, W=2 L=16 in the auxiliary cell), which keeps its ratio to the W=2 L=8 diode in ``bias`` at four times the gate area. Every device is its own instance, so each draws its own mismatch. Both cells lose the same 4 % of current to the stacks, so their balance holds. The two resistors set that balance and must be drawn side by side in the same poly width. The auxiliary cascodes are narrower than the main ones in proportion, because a fully switched auxiliary side carries twice its quiescent current and would otherwise run out of drain room at ff_hot.
+A tail unit of either cell is two stacks of two devices in series (W=2 L=8 in the main cell, W=2 L=16 in the auxiliary cell), which keeps its ratio to the W=2 L=8 diode in ``bias`` at four times the gate area. Every device is its own instance, so each draws its own mismatch. Both cells lose the same 4 % of current to the stacks, so their balance holds. The two resistors set that balance and must be drawn side by side in the same poly width. A fully switched auxiliary side carries twice its quiescent current, so its cascode needs more drain room at ff_hot than the main one. The auxiliary cascodes are drawn at L=1 and W/L=25, which puts a larger gate-source voltage on them than the main cascodes (L=0.7, W/L=393) and splits the room between the auxiliary pair at ss_cold and the cascode at ff_hot.
 
 Each load is a self-cascode of three devices at 1.9 uA. Two nfet_01v8 W=18 L=20 nf=3 in series (720 um2) set the current and most of the noise, and an nfet_01v8_lvt W=36 L=4 nf=6 on top shares their gate (cmi1). The top device runs in weak inversion, so its source sits about 0.24 V above vss at tt, which keeps the long pair saturated and leaves the top device 0.15 V at a v1 of 0.40 V. The self-cascode lowers the load conductance from about 49 nS to 3 nS at tt and from 86 nS to 14 nS at ff_hot.
 
@@ -82,14 +82,27 @@ check                            window          tt       ss_cold   ff_hot
 ===============================  ==============  =======  ========  ========
 highest TCC source               <= 1.33 V       1.188    1.312     1.020
 tail Vsd                         >= 0.29 V       0.61     0.31      0.96
-pair Vsd (source to drain)       >= 0.13 V       0.17     0.15      0.19
-cascode Vsd at v1 = 0.465 V      >= 0.13 V       0.32     0.47      0.125
+pair Vsd (source to drain)       >= 0.13 V       0.156    0.139     0.173
+cascode Vsd at v1 = 0.465 V      >= 0.13 V       0.330    0.479     0.140
 v1 common mode                   0.37 to 0.43 V  0.399    0.423     0.376
 ===============================  ==============  =======  ========  ========
 
 The loads and the DAC sink have the bottom of the window. At ff_hot with v1 forced to 0.305 V, the long load pair keeps 0.26 V (Vdsat 0.16 V) and the sink units 0.26 V (Vdsat 0.23 V), but the LVT top devices keep only 0.046 V and 0.040 V and enter the triode region. The load stack then conducts 165 nS and the sink stack 253 nS, against 324 nS and 250 nS for the plain loads and sink before the change, so the leak at the bottom of the swing is no worse than it was. At tt, v1 = 0.335 V leaves the top devices 0.09 V and 0.08 V (12 nS and 24 nS).
 
-At ff_hot the main cascodes keep 0.14 V at the top of the swing and the auxiliary cascodes 0.125 V, which is slightly under the 0.13 V target. It happens only where the auxiliary cell is fully switched, where it adds almost nothing to gm. A narrower auxiliary cascode gives it more room but takes it from the auxiliary pair, which has 0.15 V at ss_cold.
+The first four rows come from a DC deck that forces v1p and v1n and holds cmi1 at the ``gm1`` operating point, run with ngspice on the schematic netlist of commit STEP1 with the corner headers and ``.spiceinit`` of ``signoff sim``. That deck is not one of the sign-off benches. At ff_hot the main cascodes keep 0.140 V at the top of the swing and the auxiliary cascodes 0.143 V. The pair row is set by the auxiliary pair at ss_cold (0.139 V, against 0.176 V for the main pair).
+
+The auxiliary cascodes were W=15 L=0.7 nf=6 before, which left them 0.125 V at ff_hot. The same deck gave these trials (worst auxiliary cascode at ff_hot, worst auxiliary pair at ss_cold, ``loop_ac`` int1_gain_db at tt):
+
+=====================  ==========  ==========  ============
+auxiliary cascode      cascode     pair        gain at tt
+=====================  ==========  ==========  ============
+W=15 L=0.7 nf=6        0.125 V     0.153 V     51.42 dB
+W=12.5 L=0.7 nf=5      0.132 V     0.146 V     51.38 dB
+W=20 L=1 nf=8          0.152 V     0.130 V     51.66 dB
+W=25 L=1 nf=10         0.143 V     0.139 V     51.70 dB
+=====================  ==========  ==========  ============
+
+A narrower cascode at L=0.7 takes its room from the pair and lowers the gain, while L=1 raises the output resistance as well.
 
 Results
 -------
