@@ -89,7 +89,7 @@ v1 common mode                   0.37 to 0.43 V  0.399    0.423     0.376
 
 The loads and the DAC sink have the bottom of the window. At ff_hot with v1 forced to 0.305 V, the long load pair keeps 0.26 V (Vdsat 0.16 V) and the sink units 0.26 V (Vdsat 0.23 V), but the LVT top devices keep only 0.046 V and 0.040 V and enter the triode region. The load stack then conducts 165 nS and the sink stack 253 nS, against 324 nS and 250 nS for the plain loads and sink before the change, so the leak at the bottom of the swing is no worse than it was. At tt, v1 = 0.335 V leaves the top devices 0.09 V and 0.08 V (12 nS and 24 nS).
 
-The first four rows come from a DC deck that forces v1p and v1n and holds cmi1 at the ``gm1`` operating point, run with ngspice on the schematic netlist of commit STEP1 with the corner headers and ``.spiceinit`` of ``signoff sim``. That deck is not one of the sign-off benches. At ff_hot the main cascodes keep 0.140 V at the top of the swing and the auxiliary cascodes 0.143 V. The pair row is set by the auxiliary pair at ss_cold (0.139 V, against 0.176 V for the main pair).
+The first four rows come from a DC deck that forces v1p and v1n and holds cmi1 at the ``gm1`` operating point, run with ngspice on the schematic netlist of commit 2661268 with the corner headers and ``.spiceinit`` of ``signoff sim``. That deck is not one of the sign-off benches. At ff_hot the main cascodes keep 0.140 V at the top of the swing and the auxiliary cascodes 0.143 V. The pair row is set by the auxiliary pair at ss_cold (0.139 V, against 0.176 V for the main pair).
 
 The auxiliary cascodes were W=15 L=0.7 nf=6 before, which left them 0.125 V at ff_hot. The same deck gave these trials (worst auxiliary cascode at ff_hot, worst auxiliary pair at ss_cold, ``loop_ac`` int1_gain_db at tt):
 

@@ -67,26 +67,6 @@ C {lab_pin.sym} 720 2480 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 2450 0 1 {name=l35 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 720 2450 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {holds the loads off in power-down} 760 2430 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1550 0 0 {name=CWv1p m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1520 0 0 {name=l37 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 1400 1580 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1440 1530 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1750 0 0 {name=CWv1n m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1720 0 0 {name=l39 sig_type=std_logic lab=v1n}
-C {lab_pin.sym} 1400 1780 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1440 1730 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1950 0 0 {name=CWsa m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1920 0 0 {name=l41 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1400 1980 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1440 1930 0 0 0.2 0.2 {}
-C {capa.sym} 1400 2150 0 0 {name=CWsb m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 2120 0 0 {name=l43 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1400 2180 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1440 2130 0 0 0.2 0.2 {}
-C {capa.sym} 1400 2350 0 0 {name=CWcmi1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 2320 0 0 {name=l45 sig_type=std_logic lab=cmi1}
-C {lab_pin.sym} 1400 2380 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1440 2330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPA W=175 L=1 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 530 0 0 {name=l48 sig_type=std_logic lab=da}
