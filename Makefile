@@ -14,8 +14,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer test check demo tcc-fit clean
-all: venv netlist sequencer
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit clean
+all: venv netlist sequencer layout
 
 # python environment
 venv: $(VENV)/.done
@@ -36,6 +36,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # wake-up sequencer, synthesised to kit cells
 include rtl/sequencer.mk
 sequencer: build/sequencer/sequencer.spice
+
+# drawn cells
+include layout/layout.mk
 
 # tool tests
 test: venv
