@@ -118,8 +118,10 @@ proc row_centres {left widths} {
     return $centres
 }
 
-# Unit patterns: A, B for the two sides, x for the auxiliary cell
-set pair_main {A B B A A B B A A B}
+# Unit patterns: A drives v1n, B drives v1p, x marks the auxiliary cell, D a dummy.
+# The main pair and cascode halves sit either side of the auxiliary block, where
+# ABABB|AABAB keeps the A and B centroids 0.7 um apart (ABBAA|BBAAB: 8.8 um).
+set pair_main {A B A B B A A B A B}
 set pair_aux {A B B A A B B A A B B A A B}
 set cascode_aux {A B B A A B B A A B}
 set tail_order {D A B B A A B B A A B xA xB xB xA B A A B B A A B B A D}
@@ -140,12 +142,12 @@ set y_cmfbn -126.485
 set y_cap -146.2
 
 # Cross-row lines (metal3), mirrored about x = 0
-set x_sa -36.78
-set x_sb 35.49
+set x_sa -39.21
+set x_sb 40.5
 set x_sxa -9.15
 set x_sxb 7.86
-set x_da -40.11
-set x_db 40.0
+set x_da -40.5
+set x_db 39.21
 set x_dxa -5.43
 set x_dxb 9.15
 set x_v1n -30.0
