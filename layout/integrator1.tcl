@@ -1,11 +1,13 @@
 # Integrator1 layout
 
+# Start an empty top cell
 drc off
+units internal
 snap internal
 load integrator1 -silent
 box values 0 0 0 0
 
-# Place and paint in microns
+# Paint in microns
 proc u {v} {
     return [format "%.3fum" [expr {round($v * 200.0) / 200.0}]]
 }
@@ -63,7 +65,7 @@ proc label_at {name layer x y} {
     port make
 }
 
-# Kit generators: one definition per parameter set, placed by its centre
+# Place a kit generator by its centre, one definition per parameter set
 set definitions [dict create]
 proc place_device {name generator parameters x y {orientation 0}} {
     global definitions
@@ -85,7 +87,7 @@ proc place_device {name generator parameters x y {orientation 0}} {
     select clear
 }
 
-# MOS geometry of the kit generator (unrotated, centre at 0)
+# Locate columns, gates and rings of a generated MOS (unrotated, centre at 0)
 proc pitch {l} {return [expr {$l + 0.29}]}
 proc column_x {cx l nf k} {return [expr {$cx + ($k - $nf / 2.0) * [pitch $l]}]}
 proc gate_x {cx l nf j} {return [expr {$cx + ($j + 0.5 - $nf / 2.0) * [pitch $l]}]}
@@ -107,7 +109,7 @@ proc gate_strap {cx cy w l nf type side} {
     return $y
 }
 
-# Row of abutting units: returns the list of unit centres
+# Find the centres of a row of abutting units
 proc row_centres {left widths} {
     set centres {}
     set x $left
@@ -129,7 +131,7 @@ set tail_order {D A B B A A B B A A B xA xB xB xA B A A B B A A B B A D}
 set vdda_x 84.0
 set vss_x 44.0
 
-# Vertical plan
+# Set the row heights
 set y_tail 0.0
 set y_rdeg -23.205
 set y_raux -34.595
@@ -141,7 +143,7 @@ set y_cmfbp -117.83
 set y_cmfbn -126.485
 set y_cap -146.2
 
-# Cross-row lines (metal3), mirrored about x = 0
+# Set the cross-row lines (metal3); most sit on a via column of their own net
 set x_sa -39.21
 set x_sb 40.5
 set x_sxa -9.15
@@ -159,8 +161,9 @@ set x_cmi1 -23.0
 set x_cmo1 23.0
 
 # ---------------------------------------------------------------- tail row
-# Each unit is one two-finger place_device drawn as a series stack, turned so the
-# fingers run vertically; its middle diffusion is the stack's inner node.
+puts "integrator1: tail row"
+# Each unit is one two-finger device, which is a series stack of two with the
+# middle diffusion as its inner node, turned so that the fingers run vertically.
 set widths {}
 foreach kind $tail_order {lappend widths 3.66}
 set centres [row_centres -47.58 $widths]
@@ -182,7 +185,7 @@ foreach kind $tail_order cx $centres {
     set strap_half [expr {$stack / 2.0 + ($l - 0.04) / 2.0}]
     vwire m1 $strap_x [expr {$y_tail - $strap_half}] [expr {$y_tail + $strap_half}] 0.23
 
-    # source strip to the rail on the ring
+    # Tie the source strip to the ring rail
     vwire m1 $cx $top [expr {$y_tail + $ring}] 0.23
     if {$kind eq "D"} {
         vwire m1 $cx $bottom $top 0.23
@@ -205,7 +208,7 @@ hwire m2 $tail_sb -45.75 45.75
 hwire m2 $tail_sxa -10.0 10.0
 hwire m2 $tail_sxb -10.0 10.0
 
-# rails: main units ring at +8.86, auxiliary at +16.86
+# Join the ring rails (main units at +8.86, auxiliary units at +16.86)
 set rail_low [expr {$y_tail + 8.86}]
 set rail_high [expr {$y_tail + 16.86}]
 hwire m1 $rail_low -49.0 -7.32 0.23
@@ -216,8 +219,9 @@ vwire m1 49.0 $rail_low $rail_high 0.23
 foreach x [list [expr {-$vdda_x}] $vdda_x] {via12 $x $rail_high}
 
 # ---------------------------------------------------------------- resistors
-# Strips run horizontally; the outer strip of each place_device is a dummy tied to
-# the ring at both ends.
+puts "integrator1: degeneration resistors"
+# Strips run horizontally. The outer strip of each resistor is a dummy tied to
+# the ring at both ends, and the others are joined in series at alternate ends.
 proc place_resistor {name l nx cx cy} {
     place_device $name res_high_po_0p35 "l $l nx $nx n_guard 1 viagl 100 viagr 100" $cx $cy 90
 }
@@ -249,7 +253,7 @@ place_resistor RAUX $raux_l 17 0 $y_raux
 series_strips 0 $y_rdeg $rdeg_l 5
 series_strips 0 $y_raux $raux_l 17
 
-# terminals: first active strip's left head, last active strip's right head
+# Take the ends to their lines: first active strip at the left, last at the right
 proc resistor_end {cx cy l nx k side line_x} {
     set x [head_x $cx $l $side]
     set y [strip_y $cy $nx $k]
@@ -264,11 +268,12 @@ resistor_end 0 $y_raux $raux_l 17 15 1 $x_sxb
 
 
 # ---------------------------------------------------------------- pair and cascode rows
+puts "integrator1: pair and cascode rows"
 # Units of one row abut, so their guard rings merge into one ring and well.
 # Every track runs the length of the row; a unit connects by a via where its
 # strip crosses its own net's track.
 proc mos_unit {name generator w l nf type cx cy nets tracks gate_side rings} {
-    # nets: {even-column net, odd-column net, gate net}; tracks: net -> y offset
+    # nets: {even-column net, odd-column net, gate net}; tracks: net to y offset
     place_device $name $generator "w $w l $l nf $nf viagt $rings viagb $rings" $cx $cy
     lassign $nets even odd gate
     for {set k 0} {$k <= $nf} {incr k} {
@@ -284,7 +289,7 @@ proc mos_unit {name generator w l nf type cx cy nets tracks gate_side rings} {
     via1 $middle $track_y
 }
 
-# Dummy: every strip joined on metal2 at the centre line, gate and strips to the ring
+# Tie every strip and the gate of a dummy to the ring
 proc mos_dummy {name generator w l nf type cx cy} {
     place_device $name $generator "w $w l $l nf $nf viagt 100 viagb 100" $cx $cy
     set ring [ring_y $w $type]
@@ -351,16 +356,17 @@ foreach net {dxa dxb} {
     hwire m2 [expr {$y_cascode + [dict get $cascode_tracks $net]}] -18.6 18.6
 }
 
-# supply rails on the shared rings
+# Tie the row rings to the supply lines
 foreach y [list [expr {$y_pair + 3.33}] [expr {$y_pair - 3.33}] [expr {$y_cascode + 3.33}] [expr {$y_cascode - 3.33}]] {
     hwire m1 $y [expr {-$vdda_x}] $vdda_x 0.23
     foreach x [list [expr {-$vdda_x}] $vdda_x] {via12 $x $y}
 }
 
-# one well under every PMOS row above the NMOS
+# Paint one well under the PMOS rows
 paint_rect nwell -82.5 [expr {$y_cascode - 3.9}] 82.5 [expr {$y_tail + 17.6}]
 
 # ---------------------------------------------------------------- load tops and diode top
+puts "integrator1: load tops"
 set tops_tracks [dict create cmi1 3.275 v1p 2.5 lpu 1.9 dfu 1.3 cmo1 -1.3 lnu -1.9 v1n -2.5]
 set widths {5.43 9.72 9.72 9.72 14.01 9.72 9.72 9.72 5.43}
 set centres [row_centres -41.595 $widths]
@@ -394,8 +400,9 @@ foreach y [list [expr {$y_tops + 3.8475}] [expr {$y_tops - 3.8475}]] {
 }
 
 # ---------------------------------------------------------------- loads and diode
-# Two-finger devices turned upright: the stack's lower place_device at the bottom
-# strip (vss), the inner node at the middle strip, the upper drain at the top.
+puts "integrator1: loads and feed-forward diode"
+# Two-finger stacks turned upright: the lower device's source is the bottom
+# strip (vss), the inner node the middle strip, the upper drain the top strip.
 set loads_gate [expr {$y_loads + 10.0}]
 set loads_gate_ff [expr {$y_loads - 10.0}]
 set loads_lp [expr {$y_loads + 5.0}]
@@ -451,7 +458,8 @@ hwire m1 $y [expr {-$vss_x}] $vss_x 0.23
 foreach x [list [expr {-$vss_x}] $vss_x] {via12 $x $y}
 
 # ---------------------------------------------------------------- CMFB1
-# Small devices: each terminal drops through a via stack and a metal3 drop_stub
+puts "integrator1: CMFB1"
+# Small devices: each terminal drops through a via stack and a metal3 stub
 # to a metal2 track above or below its row.
 set above_cmfbp [dict create vdda -114.0 pb_cmfb -114.6 cs1 -115.2 cs2 -115.2]
 set between [dict create cmo1 -120.6 cmfbm -121.2 v1p -121.8 v1n -122.4 vcm1 -123.0 bias_en -123.6 en_b -124.2]
@@ -465,7 +473,7 @@ proc drop_stub {x y net} {
     via2 $x $track
 }
 
-# terminals: {left strip net, right strip net, gate net, gate side}
+# Place a small device; nets: {left strip, right strip, gate, gate side}
 proc small_device {name generator w l type cx cy nets} {
     if {$type eq "p"} {set rings "viagt 100"} else {set rings "viagb 100"}
     place_device $name $generator "w $w l $l nf 1 $rings" $cx $cy
@@ -480,7 +488,7 @@ proc small_device {name generator w l type cx cy nets} {
     drop_stub $cx $y $gate
 }
 
-# narrow devices: the strips jog out on metal2 so the stubs clear the gate's
+# Place a W=0.42 device; its strips jog out on metal2 so their stubs clear the gate's
 proc narrow_device {name generator type cx cy nets} {
     if {$type eq "p"} {set rings "viagt 100"} else {set rings "viagb 100"}
     place_device $name $generator "w 0.42 l 1 nf 1 $rings" $cx $cy
@@ -516,7 +524,7 @@ small_device MM2 nfet_01v8 1 4 n 12.5 $y_cmfbn {vss cmo1 cmfbm 1}
 narrow_device MPD nfet_01v8 n -17.5 $y_cmfbn {cmi1 vss en_b 1}
 narrow_device MNI nfet_01v8 n 17.5 $y_cmfbn {en_b vss bias_en 1}
 
-# rings to the vss track below the row
+# Tie the rings to the vss track below the row
 foreach cx {-17.5 -12.5 12.5 17.5} ring {0.995 1.285 1.285 0.995} {
     set y [expr {$y_cmfbn - $ring}]
     via1 $cx $y
@@ -540,6 +548,7 @@ hwire m2 [dict get $tracks vss] [expr {-$vss_x}] $vss_x
 hwire m2 [dict get $tracks cmi1] [expr {$x_cmi1 - 0.2}] -18.7
 
 # ---------------------------------------------------------------- Miller capacitors
+puts "integrator1: Miller capacitors"
 place_device CCN cap_mim_m3_1 "w 30 l 30" -17.0 $y_cap
 place_device CCP cap_mim_m3_1 "w 30 l 30" 17.0 $y_cap
 set cap_top [expr {$y_cap + 15.2}]
@@ -550,6 +559,7 @@ foreach x [list $x_v1n $x_v1p] {
 }
 
 # ---------------------------------------------------------------- cross-row lines
+puts "integrator1: cross-row lines"
 proc cross_line {x y_top y_bottom rows} {
     vwire m3 $x $y_top $y_bottom 0.5
     foreach y $rows {via2 $x $y}
@@ -585,6 +595,7 @@ foreach side {-1 1} {
 }
 
 # ---------------------------------------------------------------- ports
+puts "integrator1: port labels"
 label_at vdda m3 [expr {-$vdda_x}] -30.0
 label_at vss m3 [expr {-$vss_x}] -100.0
 label_at inp m2 -60.0 [expr {$y_pair + 2.82}]
