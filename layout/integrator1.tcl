@@ -549,8 +549,9 @@ hwire m2 [dict get $tracks cmi1] [expr {$x_cmi1 - 0.2}] -18.7
 
 # ---------------------------------------------------------------- Miller capacitors
 puts "integrator1: Miller capacitors"
+# Mirror CCP so that both bottom-plate straps face the gap between the two
 place_device CCN cap_mim_m3_1 "w 30 l 30" -17.0 $y_cap
-place_device CCP cap_mim_m3_1 "w 30 l 30" 17.0 $y_cap
+place_device CCP cap_mim_m3_1 "w 30 l 30" 17.0 $y_cap h
 set cap_top [expr {$y_cap + 15.2}]
 paint_rect m3 -32.93 [expr {$cap_top - 0.3}] 32.93 [expr {$cap_top + 0.3}]
 foreach x [list $x_v1n $x_v1p] {
