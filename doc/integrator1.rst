@@ -110,17 +110,17 @@ Results
 =========  ================  ======  ========  ========  =======
 bench      figure            tt      ss_cold   ff_hot    limit
 =========  ================  ======  ========  ========  =======
-gm1        gm0_us            5.847   5.397     6.319
-gm1        gm_dev_pct        0.066   0.173     0.213     1.5
+gm1        gm0_us            5.850   5.400     6.323
+gm1        gm_dev_pct        0.065   0.226     0.188     1.5
 cmfb1      pm_deg            68.7    70.3      68.6      >= 55
 noise1     vn_uv             19.5    20.8      18.6      25
-noise1     vn_static_uv      57.6    64.6      50.7
+noise1     vn_static_uv      57.6    64.6      50.6
 startup    t_settle_us       6.09    7.02      6.54      10
-loop_ac    int1_gain_db      51.4    52.2      43.4      >= 50
+loop_ac    int1_gain_db      51.7    52.5      43.5      >= 50
 offset     vos_mv sigma      1.61                        3
 =========  ================  ======  ========  ========  =======
 
-Each was run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` on the schematic netlists, and the offset with ``--samples 30`` at tt (-2.66 to +3.82 mV over the 30 samples). The untrimmed gain at tt is 5.847 uS x 250 mV / 1.5 uA = 0.975.
+Each was run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` on the schematic netlists. The ``gm1``, ``cmfb1``, ``noise1`` and ``loop_ac`` rows were run at commit 2661268 (auxiliary cascodes W=25 L=1 nf=10, wire-load estimates still in the schematic). The ``startup`` and ``offset`` rows are from the schematic before that change, and the offset was run with ``--samples 30`` at tt (-2.66 to +3.82 mV over the 30 samples). The figures of the extracted cell are in the Layout section. The untrimmed gain at tt is 5.850 uS x 250 mV / 1.5 uA = 0.975.
 
 The ``cmfb1`` bench holds rst high. Without the modulator loop the open integrator would rail on the static DAC current, and the differential short leaves the common-mode loop as it is, so both DAC states give the same margin.
 
@@ -160,7 +160,89 @@ Without the feed-forward branch, v1 sits below vcm1 at enable, so CMFB1 held the
 
 The feed-forward branch now takes the loads to their current as pb_cmfb comes up, and the boost of pb_cmfb in ``bias`` charges cmi1 three times faster for the first two clock periods. The v1 common mode now peaks at 0.53 V (ff_hot) to 0.63 V (ss_cold) and is within 2 mV of its final value 4.2 to 5.4 us after bias_en. The last lines to settle are the second integrator's common mode and nb_dac.
 
+Layout
+------
+
+The layout is written by the Magic script ``layout/integrator1.tcl``, which places the kit's own device generators and joins them with straight metal on fixed tracks. ``make layout`` runs it and writes ``build/layout/integrator1.gds``. Metal1 stays inside the devices, metal2 runs in tracks along each row, metal3 lines link the rows, and metal4 only reaches the top plates of the MIM capacitors. The plot below is written from the GDS by ``tools/plot_layout.py`` (``make layout-plot``).
+
+.. image:: integrator1_layout.png
+
+The cell is 168.5 um wide and 179.0 um high (30,162 um2). Its rows, from the top down, are:
+
+===================  ====================================================================
+row                  content
+===================  ====================================================================
+tail                 20 main and 4 auxiliary tail units, each a two-finger series stack turned upright, with a dummy at each end
+resistors            RDEG (3 strips of 65.07 um in series) above RAUX (15 strips of 63.335 um), both horizontal
+pair                 main pair in 10 units of 7 fingers, the auxiliary pair (14 single fingers) between its two halves, a dummy at each end
+cascode              main cascodes in 10 units of 11 fingers, the auxiliary cascodes (10 units of 2 fingers) between the halves, a dummy at each end
+load tops            MLP0 and MLN0 in 3 units of 2 fingers each, MDF0 in the middle, a dummy at each end
+loads                MLP1 with MLP2 and MLN1 with MLN2 as 3 upright two-finger stacks each, MDF1 with MDF2 as one stack in the middle, a dummy at each end
+CMFB1 PMOS           MFF1, MCT1, MS1A, MS1B and their mirror images MS2B, MS2A, MCT2, MFF2 about the axis; MPI at the left
+CMFB1 NMOS           MM1 and MM2 either side of the axis, MPD and MNI outside them
+capacitors           CCN at the left, CCP mirrored at the right
+===================  ====================================================================
+
+The four PMOS rows and the resistors share one n-well. Each row's units abut, so their guard rings merge, and the rings are tied to the supply lines at both edges of the cell. v1n and v1p run down the cell on metal3 lines 30 um either side of the axis.
+
+Matching is drawn as follows. A is the inp side of either cell (sa, da, and v1n for the main cell), B the inn side.
+
+=====================  ==================================================================  ===================
+group                  as drawn                                                            A to B centroid
+=====================  ==================================================================  ===================
+main pair              ABABB, auxiliary block, AABAB; one well, dummies at both ends       0.70 um
+main cascodes          the same order in the row below                                     0.22 um
+tail units             ABBAABBAAB, xA xB xB xA, BAABBAABBA; dummies at both ends           0 (main and aux)
+auxiliary pair         ABBAABBAABBAAB in single fingers, in the pair row                   0.35 um
+auxiliary cascodes     ABBAABBAAB in units of 2 fingers, in the cascode row                0.74 um
+RDEG and RAUX          side by side, W=0.35, horizontal, a dummy strip on each outer side
+loads and diode        P N N D P P N in both load rows, dummies at both ends               1.1 and 1.4 um
+CMFB1                  pairs, tails and feed-forward units mirrored about the axis
+MIM capacitors         side by side, mirrored, the bottom-plate straps facing each other
+=====================  ==================================================================  ===================
+
+With the auxiliary block between the halves of the main pair, the plain ABBAA, BBAAB order would leave the A and B centroids 8.8 um apart (9.8 um for the cascodes). The order drawn is still anti-symmetric about the axis, so v1p and v1n stay mirror images. The long load devices and the diode stack share one row, and their LVT top devices share the row above in the same order.
+
+LVS merges the units of a device and the strips of a resistor. Each strip of a resistor is a kit device with its own end contacts, so the drawn RDEG simulates 1.0 % higher than one strip of 195.2 um (197.1 against 195.2 kOhm at tt) and RAUX 1.4 % higher. The schematic with its two resistors split into the same strips gives a gm0 of 5.804 uS and a gm_dev_pct of 0.057 % at tt in the ``gm1`` circuit, so the split accounts for the whole 0.8 % by which gm0 of the extracted cell is lower than on the schematic.
+
+Checks
+~~~~~~
+
+``signoff run signoff/integrator1.toml`` at commit 91499b1 gave:
+
+====================  ======================================================================
+check                 result
+====================  ======================================================================
+drc                   pass, KLayout deck and Magic full rules (antenna and density not run)
+lvs                   match
+pex                   2.99 pF of wiring capacitance in all (figure integrator1.wiring_fF)
+gm_flatness_drawn     0.056, 0.204 and 0.205 % at tt, ss_cold and ff_hot (limit 1.5 %)
+fault                 integrator1_open_tail caught by LVS
+====================  ======================================================================
+
+The run ends in SIGNOFF FAIL only because the pending list still holds the row ``integrator1:spec:gm_flatness_drawn``, which is now met. gm0 of the extracted cell is 5.804, 5.356 and 6.275 uS. The wiring capacitance that replaced the estimates in the schematic is, counted with every coupling, 200 and 198 fF on v1p and v1n (50 fF estimated), 78 and 79 fF on sa and sb (30 fF), and 390 fF on cmi1 (30 fF).
+
+Extracted in the modulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/decant.toml`` takes integrator1 from its layout, so every bench of the modulator simulates it extracted, with capacitance only. At commit 91499b1 these were run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` (the offset with ``--samples 30`` at tt):
+
+=========  ================  ======  ========  ========  =======
+bench      figure            tt      ss_cold   ff_hot    limit
+=========  ================  ======  ========  ========  =======
+gm1        gm_dev_pct        0.056   0.204     0.205     1.5
+gm1        gm0_us            5.804   5.356     6.275
+cmfb1      pm_deg            68.2    69.7      68.2      >= 55
+noise1     vn_uv             19.7    20.9      18.7      25
+noise1     vn_static_uv      58.1    65.1      51.0
+offset     vos_mv sigma      2.09                        3
+loop_ac    int1_gain_db      51.6    52.4      43.3      >= 50
+startup    t_settle_us       6.59    7.22      6.96      10
+=========  ================  ======  ========  ========  =======
+
+Every row that was met on the schematic is met on the extracted cell. The 30 offset samples range from -5.52 to +4.88 mV. The same run at commit 49b5555, whose layout differs only in the orientation of CCP, gave a sigma of 1.91 mV (-4.29 to +2.40 mV). Thirty samples fix a sigma only to about 13 %. The first integrator's gain still misses 50 dB at ff_hot, as on the schematic, and is 0.1 to 0.2 dB lower than there.
+
 Not yet run
 -----------
 
-The noise breakdown was not repeated for the two-shape TCC. Power-down and wake-up were run with the whole modulator by ``.ci/run`` at commit 6db1e38 (0.16, 0.12 and 0.65 nA; valid 17.46 µs after en at every corner).
+The noise breakdown was not repeated for the two-shape TCC. The whole-modulator benches (``dc``, ``wakeup``, ``active`` and ``powerdown``) were not run on the extracted cell, and no antenna check was run on the layout. Power-down and wake-up were run with the whole modulator by ``.ci/run`` at commit 6db1e38 (0.16, 0.12 and 0.65 nA; valid 17.46 µs after en at every corner).
