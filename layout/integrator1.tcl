@@ -128,6 +128,7 @@ set pair_aux {A B B A A B B A A B B A A B}
 set cascode_aux {A B B A A B B A A B}
 set tail_order {D A B B A A B B A A B xA xB xB xA B A A B B A A B B A D}
 
+# Set the supply lines just outside the widest PMOS and NMOS rows
 set vdda_x 84.0
 set vss_x 44.0
 
@@ -246,6 +247,7 @@ proc series_strips {cx cy l nx} {
     }
 }
 
+# Split RDEG (L=195.2) into 3 strips and RAUX (L=950) into 15 of nearly the same length
 set rdeg_l 65.07
 set raux_l 63.335
 place_resistor RDEG $rdeg_l 5 0 $y_rdeg
@@ -265,7 +267,6 @@ resistor_end 0 $y_rdeg $rdeg_l 5 1 -1 $x_sa
 resistor_end 0 $y_rdeg $rdeg_l 5 3 1 $x_sb
 resistor_end 0 $y_raux $raux_l 17 1 -1 $x_sxa
 resistor_end 0 $y_raux $raux_l 17 15 1 $x_sxb
-
 
 # ---------------------------------------------------------------- pair and cascode rows
 puts "integrator1: pair and cascode rows"
@@ -302,6 +303,8 @@ proc mos_dummy {name generator w l nf type cx cy} {
     vwire m1 [gate_x $cx $l $nf 0] $strap [expr {$cy + $ring}] 0.23
 }
 
+# Draw MPA and MPB as 5 units of 7 fingers each (W=175 nf=35), MXA and MXB as
+# single fingers (W=17.5 nf=7)
 set pair_tracks [dict create inp 2.82 sa 2.0 da 1.4 sxa 0.9 dxa 0.3 dxb -0.3 sxb -0.9 db -1.4 sb -2.0 inn -2.82]
 set widths [list 3.72]
 foreach kind [lrange $pair_main 0 4] {lappend widths 10.17}
@@ -329,6 +332,8 @@ foreach net {sxa dxa dxb sxb} {
     hwire m2 [expr {$y_pair + [dict get $pair_tracks $net]}] -17.01 17.01
 }
 
+# Draw MCA and MCB as 5 units of 11 fingers each (W=275 nf=55), MCXA and MCXB
+# as 5 units of 2 fingers each (W=25 nf=10)
 set cascode_tracks [dict create pb_cas 2.82 da 2.0 dxa 0.9 v1n 0.3 v1p -0.3 dxb -0.9 db -2.0]
 set widths [list 3.12]
 foreach kind [lrange $pair_main 0 4] {lappend widths 12.03}
@@ -367,6 +372,7 @@ paint_rect nwell -82.5 [expr {$y_cascode - 3.9}] 82.5 [expr {$y_tail + 17.6}]
 
 # ---------------------------------------------------------------- load tops and diode top
 puts "integrator1: load tops"
+# Draw MLP0 and MLN0 as 3 units of 2 fingers each (W=36 nf=6), MDF0 whole
 set tops_tracks [dict create cmi1 3.275 v1p 2.5 lpu 1.9 dfu 1.3 cmo1 -1.3 lnu -1.9 v1n -2.5]
 set widths {5.43 9.72 9.72 9.72 14.01 9.72 9.72 9.72 5.43}
 set centres [row_centres -41.595 $widths]
@@ -412,7 +418,7 @@ set loads_ring [expr {20.29 + 0.57}]
 set widths {7.57 7.57 7.57 7.57 10.945 7.57 7.57 7.57 7.57}
 set centres [row_centres -35.7525 $widths]
 set index 0
-foreach kind {D P N N F P P N D} cx $centres width $widths {
+foreach kind {D P N N F P P N D} cx $centres {
     incr index
     if {$kind eq "F"} {set w 9.375} else {set w 6}
     place_device load$index nfet_01v8 "w $w l 20 nf 2 viagr 100" $cx $y_loads 90
