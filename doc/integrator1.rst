@@ -208,7 +208,7 @@ LVS merges the units of a device and the strips of a resistor. Each strip of a r
 Checks
 ~~~~~~
 
-``signoff run signoff/integrator1.toml`` at commit 91499b1 gave:
+``signoff run signoff/integrator1.toml`` at commit 3896be1 gave (the same figures as at 91499b1, whose layout is the same):
 
 ====================  ======================================================================
 check                 result
