@@ -208,7 +208,7 @@ LVS merges the units of a device and the strips of a resistor. Each strip of a r
 Checks
 ~~~~~~
 
-``signoff run signoff/integrator1.toml`` at commit 3896be1 gave (the same figures as at 91499b1, whose layout is the same):
+``signoff run signoff/integrator1.toml`` at commit 3896be1 gave:
 
 ====================  ======================================================================
 check                 result
@@ -225,7 +225,7 @@ The run ends in SIGNOFF FAIL only because the pending list still holds the row `
 Extracted in the modulator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/decant.toml`` takes integrator1 from its layout, so every bench of the modulator simulates it extracted, with capacitance only. At commit 91499b1 these were run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` (the offset with ``--samples 30`` at tt):
+``signoff/decant.toml`` takes integrator1 from its layout, so every bench of the modulator simulates it extracted, with capacitance only. At commit 91499b1, whose layout is the same as that of 3896be1, these were run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` (the offset with ``--samples 30`` at tt):
 
 =========  ================  ======  ========  ========  =======
 bench      figure            tt      ss_cold   ff_hot    limit
