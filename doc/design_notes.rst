@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each design failure met while building the first release, with its cause and its fix.
-The runs named are ``signoff sim signoff/decant.toml BENCH --corner C`` unless a note
-says otherwise.
+Each design failure met while building the first and second releases, with its cause and
+its fix. The runs named are ``signoff sim signoff/decant.toml BENCH --corner C`` unless a
+note says otherwise. Figures given here are those of the trials that were run at the time.
+The figures of the design as it stands are in the results table in the README.
 
 Device models and scaling
 -------------------------
@@ -30,7 +31,7 @@ Shifted TCC cells could not flatten a strongly degenerated cell
 
 R·I of 1.1 V out of reach
    With the wells at vdda the body effect scales each cell's gm by about 0.77, so 6 µA at
-   5.9 µS allows R·I of about 0.75 V, not the plan's 1.1 V.
+   5.9 µS allows R·I of about 0.75 V, not the 1.1 V of the first budget.
 
 gm droop from DIBL
    With the pair at L=0.5 the droop was 1.35 to 1.53 %; L=1 halves it.
@@ -38,14 +39,17 @@ gm droop from DIBL
 Cascode length and width
    A cascode at L=0.5 left 0.09 V at ff_hot, and L=1 squeezed the pair. L=0.7 balances the
    two. A wider cascode has a lower gate-source voltage and so less room, which is why the
-   crossed cell's cascodes are W=15 rather than the fit's 27.5.
+   crossed cell's cascodes were drawn at W=15 rather than the fit's 27.5 in the first
+   release. They are now L=1 (see below).
 
 Noise over the limit
    The first cut gave 40 µV. The twelve tails (17.5 µV) and the loads (18 µV each) were
    mostly flicker, and the unfiltered DAC chain added 11 µV. Tails became 2 x 2 stacks of
    the bias unit (four times the area, exact mirror ratio), the loads two long devices in
-   series, and the DAC line was filtered; the block now gives 19.5 to 22.6 µV. About half
-   of what is left is thermal noise of the tails and loads, which more area cannot reduce.
+   series, and the DAC line was filtered, which brought ``noise1`` under the 25 µV limit
+   at every corner (see the results table in the README for its present figures). About
+   half of what is left is thermal noise of the tails and loads, which more area cannot
+   reduce.
 
 Stacked tails draw 4 % less
    The upper device of a stack runs at a small Vds and sees less DIBL than the bias diode.
@@ -53,21 +57,23 @@ Stacked tails draw 4 % less
    their balance holds.
 
 CMFB1 margin with the larger loads
-   Four times the load gate area dropped the margin to 53 to 55 degrees; 1.8 pF Miller
-   capacitors restored 64 to 73 degrees.
+   Four times the load gate area dropped the margin to 53 to 55 degrees in that trial.
+   1.8 pF Miller capacitors brought it back above 55 degrees at every corner (64 to
+   73 degrees in the trial run).
 
 v1 running away at wake-up
    At enable v1 sits below vcm1, so CMFB1 holds the loads off while the tails come up; v1
    then overshot to 1.4 V and fell back at 0.3 V/µs while CMFB1 lifted 10 pF of load gates,
    and the second integrator, whose inputs sit on v1, turned off. A fixed 1 µA into a diode
-   at the CMFB1 output now carries most of the load current, so CMFB1 only trims; v1 peaks
-   at 0.53 to 0.63 V and settles within 5.4 µs.
+   at the CMFB1 output now carries most of the load current, so CMFB1 only trims. In the
+   first release's ``startup`` runs v1 then peaked at 0.53 to 0.63 V and settled within
+   5.4 µs.
 
 First integrator DC gain
-   ``loop_ac`` showed 33 to 37 dB against the plan's 50 dB, because the NMOS loads and the
+   ``loop_ac`` showed 33 to 37 dB against the 50 dB row, because the NMOS loads and the
    DAC sink set the conductance on v1. The loads and the feed-forward diode became
    self-cascodes with an LVT upper device, and the DAC sink got a shared LVT cascode on
-   nb_dac, which gives about 51, 52 and 43 dB at tt, ss_cold and ff_hot. Three attempts
+   nb_dac, which meets the row at tt and ss_cold but not at ff_hot. Three attempts
    were made. With a W=24 lower load pair the extra gate capacitance on cmi1 let v1 overshoot
    to 1.08 V at wake-up (startup 10.2 µs at ss_cold); with W=18 and a two-finger diode the
    diode's narrower fingers shifted the mirror ratio by 3 % and v1 sat 8 mV low; a
@@ -75,17 +81,59 @@ First integrator DC gain
    full scale) still holds the gain at 43 dB, and near the bottom of the v1 window the LVT
    upper devices leave saturation, so the row stays open.
 
+Auxiliary cascode short of drain room at ff_hot
+   The crossed cell's cascodes (pfet_01v8_lvt W=15 L=0.7 nf=6) kept 0.125 V at a v1 of
+   0.465 V at ff_hot, against 0.13 V. At W/L = 21 and L=0.7 their gate-source voltage was
+   too small for a fully switched side. W=25 L=1 nf=10 splits the room between pair and
+   cascode. The auxiliary cascodes then keep 0.143 V at ff_hot (0.140 V for the main ones)
+   and the auxiliary pair 0.139 V at ss_cold, and the gain at tt rose by about 0.3 dB. On the same window deck (cascode at ff_hot, auxiliary
+   pair at ss_cold, ``loop_ac`` gain at tt), the trials W=12.5 L=0.7 gave 0.132 V, 0.146 V
+   and 51.38 dB, and W=20 L=1 gave 0.152 V, 0.130 V and 51.66 dB.
+
+First integrator layout
+-----------------------
+
+Missing via cuts
+   Minimum-size vias (0.26 µm) placed on 5 nm centres got no cut in Magic's GDS output,
+   which left one load unit open in LVS. Every contact is now drawn 0.06 µm larger.
+
+Short between dxa and dxb
+   Their tracks were 0.4 µm apart, and a via pad on one touched the other. Tracks are now
+   on a 0.6 µm pitch.
+
+Shared guard rings
+   Between rows of different unit sizes the overlapping rings had misaligned contacts
+   (licon.2, ct.2, ct.1_b), and one resistor's tap sat within 0.525 µm of the other
+   (rpm.3). Rows are now 1 µm apart, and each ring is tied to its supply on its own.
+
+Metal notches
+   Metal1 notched on the ring rails, and metal2 notched between nearby vias of one net.
+   The rails were widened, and each line that crosses the rows is placed exactly on a via
+   column.
+
+Pair centroid
+   A plain ABBA order with the auxiliary block in the middle left the A and B centroids
+   8.8 µm apart. ABABB | AABAB is still mirror-symmetric and brings them within 0.7 µm
+   (0.22 µm for the cascodes).
+
+Resistor strips
+   Splitting RDEG and RAUX into strips adds the end-contact resistance of each strip
+   (+1.0 % and +1.4 %), so the extracted Gm1 is 0.8 % below the schematic's (5.804 against
+   5.847 µS at tt). The schematic with the same split gives 5.804 µS, so the split accounts
+   for the whole difference.
+
 Second integrator and quantizer
 -------------------------------
 
 Integrator2 DC gain
    Plain long NMOS loads gave 17 to 23 MΩ at 0.25 V, about 40 dB. Self-cascoded loads
-   with an LVT upper device, and then a self-cascoded input pair, raised it to 52 to 59 dB.
+   with an LVT upper device, and then a self-cascoded input pair, raised it above 50 dB at
+   every corner.
 
 CMFB2 margin
    The load gates put so much capacitance on cmi2 that the margin was 8 degrees. Part of C2
    now goes from each R2/C2 junction to vss, behind R2, which gives the loop a pole-zero
-   pair and 74 to 82 degrees without adding a differential pole.
+   pair and a margin well above 55 degrees without adding a differential pole.
 
 CMFB2 sensing range
    The weakly inverted CMFB2 inputs let a 110 mV v2 difference move the common mode by
@@ -93,8 +141,8 @@ CMFB2 sensing range
 
 Quantizer leakage
    In preset the quantizer leaked 199 nA at ff_hot through L=0.15 PMOS drivers. Every
-   PMOS is now L ≥ 0.5 and the tail L=1 (0.2 nA), and the worst decision delay is still
-   12 ns.
+   PMOS is now L ≥ 0.5 and the tail L=1 (0.2 nA in that run), and the worst decision delay
+   in the first release's scratch runs stayed at 12 ns.
 
 Sequencer
 ---------
@@ -115,19 +163,50 @@ DAC line current through the filter resistor
    feeds the diode side.
 
 DAC chain noise near half the clock rate
-   The stream moves the DAC chain's noise near fs/2 into the band. Unfiltered, the chain
-   gave 11.4 µV at the input at tt. A 150 kΩ and 3 pF low-pass between the diode and the
-   sink gate brings the whole chain to 9.9 µV, of which the sink itself is 7.1 µV.
+   The stream moves the DAC chain's noise near fs/2 into the band. Unfiltered, the first
+   release's chain gave 11.4 µV at the input at tt. A 150 kΩ and 3 pF low-pass between the
+   diode and the sink gate brought the whole chain to 9.9 µV, of which the sink itself was
+   7.1 µV. In the second release the sink gates take the place of the 3 pF capacitor.
 
 Boost overshoot on the DAC line
-   During boost the tail line carries three times its current, and an extra boost mirror
-   into the DAC diode drove it 0.3 V above its final value, which the filter then took
-   8 µs to remove. The extra mirror is gone (the boosted tail line already triples the
-   DAC diode current), the filter is bypassed while boost is high, and its time constant
-   is 0.6 µs.
+   In an early cut the tail line was boosted to three times its current, and an extra
+   boost mirror into the DAC diode drove it 0.3 V above its final value, which the filter
+   then took 8 µs to remove. The filter is now bypassed while boost is high. The tail line
+   is no longer boosted, and the DAC line takes its boost from a single unit on pb_cmfb.
 
-Whole-circuit simulation
-------------------------
+Range input and DAC level noise
+-------------------------------
+
+Reference switch
+   The degenerated reference diode sits 0.15 V higher, and the W=2 L=0.5 enable switch
+   could no longer pass 1 µA at ss_cold. The iref node rose to 4.3 V and every line lost
+   current. An LVT switch of the same size in parallel fixed it.
+
+Range unit switch in the source
+   With the switch between the fifth DAC unit and its resistor, the node between them
+   floated while range was low, and its slow charge held nb_dac back by 4.6 µs at tt. The
+   switch moved to the unit's drain.
+
+Degeneration under the old overdrive
+   Degeneration added under the first release's 0.2 V of overdrive left the DAC cascode
+   0.04 V. The sink then conducted 37 nS, and the first integrator's gain fell to 45.5 dB.
+   The units were widened, so that overdrive and degeneration together fit where the old
+   overdrive alone did.
+
+Start-up with the larger DAC gates
+   A boost of 1.5 units brought the DAC current up before the TCC tails. v1 stayed below
+   vcm1, CMFB1 held the loads off, and v1 then overshot to about 1.2 V, so ``startup`` took
+   10.5 to 13.7 µs at ss_cold in those trials. The boost stays one unit, and the DAC diode
+   current was doubled so that the line settles faster.
+
+``loop_ac`` guard with range high
+   With range high the static DAC needs 313 mV (tt) and 335 mV (ss_cold) of input to
+   balance, past the bench's 300 mV guard. The guard is 375 mV for the range-high run only,
+   so that figure describes the TCC slightly past its flat range, a point the modulator
+   never holds.
+
+Simulation and benches
+----------------------
 
 Flip-flops missing clock edges
    At ngspice's default tolerances and trapezoidal integration, the kit flip-flops missed
@@ -139,3 +218,18 @@ Run time
    The sequencer alone needs about 2 s per simulated µs with a 10 ns step limit. With
    Gear and bypass the 175 µs ``dc`` bench takes 178 s at tt on one thread with the machine
    otherwise idle.
+
+Window figures not reproducible
+   A window deck run outside signoff, without its ``.spiceinit`` (``ngbehavior=hsa``), gave
+   0.149 V where the first-integrator note gave 0.125 V. With that ``.spiceinit`` the deck
+   reproduces the note. The window figures in the block notes are taken with the corner
+   headers and ``.spiceinit`` of ``signoff sim``.
+
+Mismatch draws moved by the fixture
+   Nesting the cells in fixture subcircuits changed the order of the mismatch draws, and
+   the offset sigma moved from 1.61 to 1.88 mV with no change to the design. The shared
+   fixture keeps bias, integrator and DAC in their original order.
+
+String comparison in the control language
+   ``if $level = high`` compares vectors, not strings, in ngspice's control language. The
+   benches use numeric levels.
