@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation only, and
-again later in a second pass on the same basis. Each finding below gives its failing case,
-its severity, the fix taken into the design or the reason for none, and the test or run that
-covers it. Where the covering run has been made, its result is given with the run that made it.
+The architecture was reviewed before any circuit design, by reading and hand calculation
+only, and again later in a second pass on the same basis. The architecture of the second and
+third releases was reviewed a third time, against the first release as built. Each finding
+below gives its failing case, its severity, the fix taken into the design or the reason for
+none, and the test or run that covers it. The figures of the covering benches are in the
+results table in the README. What no row of that table shows is given below each table,
+with the run that made it.
 
 First review
 ------------
@@ -25,7 +28,7 @@ First review
      - blocking
      - Every cell strongly degenerated (R·I_tail about 1.1 V); the fit is run on cell sweeps
        at tt, ff_hot and res low at −20 °C before the sizes are fixed.
-     - ``gm1`` at every corner (``gm_flatness``); the fit record in ``doc/tcc_fit.rst``.
+     - ``gm1`` at every corner (``gm_flatness``); the TCC fit record.
    * - R2
      - 3 µA of TCC current cannot hold 6 µS flat over ±250 mV (best sums stay at ±4 %).
      - blocking
@@ -99,34 +102,30 @@ First review
      - shift = R·(I_a − I_b)/2.
      - ``tests/test_tcc_fit.py`` on an unequal-tail cell.
 
-Results of the covering runs
-----------------------------
+Results: see the results table in the README. Beyond its rows:
 
-From ``.ci/run`` on a clean clone at commit dbdef9a (schematic, tt / ss_cold / ff_hot),
-except where a row names another run:
-
-- R1, R2: ``gm_flatness`` 0.066 / 0.173 / 0.213 % on 5.3 µA of TCC tails; the fit over tt,
-  ss_cold, ff_hot and res low at −20 °C is in ``doc/tcc_fit.rst`` (``make tcc-fit``).
-  ``active`` 14.0 µA at tt.
-- R3: ``startup`` 6.1 / 7.0 / 6.5 µs and ``wakeup`` 17.46 µs at every corner; the windows are
-  in the integrator notes (one gap: the crossed TCC cell's cascode keeps 0.125 V at ff_hot
-  against 0.13 V).
-- R4: ``powerdown`` 0.16 / 0.12 / 0.65 nA; ``dc`` 0.499 at tt, 0.471 and 0.534 at the corners.
-- R5: ``main_typical`` 0.499 at tt. The crossings are not run yet (``signoff/pending``).
-- R6, R7: ``noise`` 19.5 / 20.8 / 18.6 µV; the sink stays saturated at the bottom of the v1
-  window at ff_hot (DAC note).
+- R1, R2: the fit over tt, ss_cold, ff_hot and res low at −20 °C is in the TCC fit record
+  (``make tcc-fit`` reruns it).
+- R3: the windows are in the integrator notes. The first release left one gap, the crossed
+  TCC cell's cascode at 0.125 V at ff_hot against 0.13 V. The second release's auxiliary
+  cascodes (W=25 L=1 nf=10) keep 0.143 V there (window deck at commit 2661268, first
+  integrator note). The v1 common mode at ff_hot sits 0.4 mV under its 0.37 V design window
+  (first integrator note, Windows).
+- R5: ``make crossings`` runs the short benches at the crossings outside CI and writes their
+  table. The crossings are listed as open until that run is recorded.
+- R6, R7: at the bottom of the v1 window at ff_hot the DAC units stay saturated and the DAC
+  cascode enters the triode region (DAC note).
 - R8: ``tests/test_gm_flatness.py`` recovers a known 6 µS and catches a factor of two and a
   swapped sign.
-- R9, R10: ``startup`` as above; pb_tail is not boosted (bias note) and the load gates get a
-  feed-forward bias (integrator1 note).
-- R11, R12: every whole-circuit bench starts with en low; ``powerdown`` as above. The
-  sequencer's reset test comes in a later release.
-- R13: ``loop_ac`` measures C1 as 19.5 / 21.8 / 17.4 pF effective.
+- R9, R10: pb_tail is not boosted (bias note), and the load gates get a feed-forward bias
+  (first integrator note).
+- R11, R12: every whole-circuit bench starts with en low. The sequencer's reset test comes
+  in a later release.
+- R13: ``loop_ac`` prints the effective C1 (``c1_pf``). Its figures, with the run that made
+  them, are in the loop time-constant note.
 - R14: ``tests/test_tcc_fit.py`` maps I_a = 0.4 µA, I_b = 0.2 µA, R = 1 MΩ to 100 mV.
-- S1: ``int1_dc_gain`` 51.4 / 52.2 / 43.4 dB (open at ff_hot), ``int2_dc_gain``
-  57.0 / 58.6 / 51.8 dB.
-- S3: ``cmfb1_margin`` 68.7 / 70.3 / 68.6 degrees, ``cmfb2_margin`` 78.4 / 82.2 / 74.5 degrees.
-- S4: ``noise`` as above.
+- S1: ``int1_dc_gain`` and ``int1_dc_gain_high`` stay open at ff_hot, with their reasons in
+  the pending list.
 
 Second review
 -------------
@@ -153,9 +152,9 @@ Second review
      - With low resistors at −20 °C the untrimmed gain is about 1.12 (Gm1 6.73 µS in
        the ``gm1`` circuit), so inputs between about 223 mV and 250 mV saturate the loop and read alike.
      - serious
-     - None yet. A static range setting that raises I_dac on low-resistance parts changes
-       the ports and needs its own review; it is listed as open.
-     - ``signoff/pending`` (``input_range_low_resistors``).
+     - The static range input of the second release, which raises I_dac by 25 % on
+       high-gain parts (row U2 below).
+     - ``full_scale`` with range high; the crossings with range low and high (U2).
    * - S3
      - The common-mode margins were measured without the loads on the integrator outputs
        (C1's plates, the DAC, the second integrator's gates, the quantizer).
@@ -171,3 +170,107 @@ Second review
        in-band part by its white density near 500 kHz over the band. The DAC line is
        low-pass filtered in the bias cell to keep that density down.
      - ``noise1`` at every corner.
+
+Third review: the second and third releases
+-------------------------------------------
+
+The architecture of the second and third releases was reviewed on the same basis, with the
+first release as built. Four findings (U1, U2, U3 and U9) come from runs of the first
+release's own benches at the sign-off corners and at the crossings, the others from reading
+and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The whole-circuit result depended on the simulator's step limit. At ff_hot with a
+       20 ns step limit instead of 50 ns, ``dc`` never left reset (valid stayed low and the
+       stream stayed at −1), and the sequencer alone with Gear and a 10 ns limit counted one
+       clock early. With bypass off and reltol 1e-4 every limit counted right, but ``dc``
+       then took 12 minutes.
+     - blocking
+     - The whole-circuit decks run the sequencer so that it gives one count at every step
+       limit, and every whole-circuit deck stays within 10 minutes at one corner. The
+       sequencer note gives the choice and what each option tried gave.
+     - ``sequencer_count`` (the sequencer alone at every corner, step limits of 50, 20 and
+       10 ns); ``wakeup`` (``valid_clocks``).
+   * - U2
+     - Full scale fell short of ±250 mV. At ff_hot the gain is 1.07 (full scale 234 mV),
+       and at low resistors and −20 °C with typical devices +230 mV and +250 mV both give a
+       mean of exactly 1.
+     - blocking
+     - A static range input raises the DAC level by 25 % when high. The locked rows are
+       taken with range low.
+     - ``full_scale`` (range high, +250 mV, every corner); the crossings table of
+       ``make crossings``.
+   * - U3
+     - Level noise of the DAC current multiplies the signal. The chain's in-band noise was
+       54 µV at the input (220 ppm of full scale), about 11 µV of it white and the rest
+       flicker. At −6 dBFS it adds about 19 µV beside the input noise and costs about 2.5 dB
+       of SNDR.
+     - serious
+     - The chain's noise was broken down device by device first. The reference diode and
+       every mirror of it are degenerated, the DAC diode's PMOS feed is doubled and built of
+       stacked units, and the DAC diode and sink are widened and degenerated. The sink stays
+       NMOS, the sink gates replace the filter capacitor, and the DAC line's boost stays one
+       unit.
+     - ``dac_noise`` (``dac_rel_ppm`` and ``dac_rel_ppm_high``, at most 100 ppm at every
+       corner); ``startup`` with range high.
+   * - U4
+     - Range high moves the v1 common mode. The feed-forward was sized for 0.73 µA of DAC
+       common-mode current per side, and range high adds 0.18 µA, which would pull v1 from
+       0.376 V to about 0.35 V at ff_hot. With a 51 mV step the swing then reaches about
+       0.27 V, where the load and sink cascodes are in the triode region.
+     - serious
+     - Range also switches a matching correction out of the feed-forward at the CMFB1
+       output node, from the bias cell, so ``integrator1`` is unchanged.
+     - The range-high figures of ``gm1``, ``cmfb1``, ``loop_ac`` and ``startup``, with their
+       project rows (``gm_flatness_high``, ``cmfb1_margin_high``, ``int1_dc_gain_high``,
+       ``startup_high``).
+   * - U5
+     - The range rule ignored temperature. The gain rises about 0.1 % per °C on cooling, so
+       a part calibrated hot at 0.96 keeps range low and reaches 1.05 to 1.08 at −20 °C,
+       where inputs above about 235 mV clip.
+     - serious
+     - The power manager decides on the gain referred to −20 °C and sets range high when
+       g·(1 + 0.001·(T + 20)) > 0.97.
+     - The range rule in the README (section Choosing range).
+   * - U6
+     - An overload row measured against its own undisturbed mean would need about 480 µs of
+       whole circuit, 2.75 times ``dc``, and break the time allowed for one deck.
+     - serious
+     - +400 mV for 32 clocks from valid, then zero input. The mean of the 127 clocks that
+       start 64 clocks after the release must be within ±0.01 (about 240 µs). Every
+       whole-circuit deck is timed at ss_cold with its final options.
+     - ``overload`` at every corner.
+   * - U7
+     - The count check left out the failing step limit and the whole circuit. ``wakeup``
+       passed with valid one clock early (16.7 µs).
+     - minor
+     - The 20 ns step limit is added, and ``wakeup`` prints the clock count and holds it to
+       the RTL's.
+     - ``sequencer_count`` at 20 ns; the ``wakeup`` clock count (``valid_clocks``).
+   * - U8
+     - The SNDR model would count the DAC's white noise twice. ``noise1`` already holds the
+       chain's white part near fs/2 (10 to 12 µV), and multiplying the whole ``dac_noise``
+       spectrum by the stream adds it again (+1.2 dB of noise).
+     - minor
+     - The model multiplies only the in-band part of the DAC spectrum.
+     - Not covered yet. The model, its ``sndr`` bench and its parameter test come in the
+       third release.
+   * - U9
+     - The quantizer's decision delay had no bench. The 12 ns worst case came from scratch
+       runs only, and nothing in CI would see it grow past the 30 ns budget.
+     - minor
+     - A ``quantizer`` bench measures the delay at 1 mV after a full-scale decision of the
+       other sign, the kickback and the offset over 30 samples.
+     - ``quantizer`` (``q_delay_ns`` at most 30 ns at every corner).
+
+Results: see the results table in the README. The crossings table of ``make crossings``
+is not part of CI, and the crossings stay on the pending list until it is recorded.
