@@ -1,7 +1,7 @@
 First integrator
 ================
 
-``integrator1`` is the transconductor of the first integrator with its loads and common-mode feedback. The input pair drives a cascoded tanh cascode cell (TCC) into v1p and v1n, long-L NMOS loads sink the common current, and CMFB1 holds the output common mode at vcm1. C1 and the reset switch are in ``integrator1_cap``. The fit that chose the TCC is recorded in ``doc/tcc_fit.rst``.
+``integrator1`` is the transconductor of the first integrator with its loads and common-mode feedback. The input pair drives a cascoded tanh cascode cell (TCC) into v1p and v1n, long-L NMOS loads sink the common current, and CMFB1 holds the output common mode at vcm1. C1 and the reset switch are in ``integrator1_cap``. The fit that chose the TCC is in the TCC fit record.
 
 Ports
 -----
@@ -25,7 +25,7 @@ bias_en    in     high converts, low powers down (vccd levels)
 Design
 ------
 
-The TCC is the sum of two cells that share inp, inn, pb_tail and pb_cas, with every well at vdda. The main cell carries the gm and the crossed auxiliary cell subtracts a narrow gm bump at zero input, which flattens the sum (``doc/tcc_fit.rst``).
+The TCC is the sum of two cells that share inp, inn, pb_tail and pb_cas, with every well at vdda. The main cell carries the gm and the crossed auxiliary cell subtracts a narrow gm bump at zero input, which flattens the sum (see the TCC fit record).
 
 ============  ======================================  ======================================
 part          main cell                               auxiliary cell
@@ -33,7 +33,7 @@ part          main cell                               auxiliary cell
 tails         5 units of 0.5 uA per side              one W=2 L=16 unit (0.25 uA) per side
 pair          pfet_01v8_lvt W=175 L=1 nf=35           pfet_01v8_lvt W=17.5 L=1 nf=7
 degeneration  res_high_po W=0.35 L=195.2 (195 kOhm)   res_high_po W=0.35 L=950 (947 kOhm)
-cascodes      pfet_01v8_lvt W=275 L=0.7 nf=55         pfet_01v8_lvt W=15 L=0.7 nf=6
+cascodes      pfet_01v8_lvt W=275 L=0.7 nf=55         pfet_01v8_lvt W=25 L=1 nf=10
 drains        inp side into v1n                       inp side into v1p (crossed)
 ============  ======================================  ======================================
 
@@ -41,11 +41,11 @@ A tail unit of either cell is two stacks of two devices in series (W=2 L=8 in th
 
 Each load is a self-cascode of three devices at 1.9 uA. Two nfet_01v8 W=18 L=20 nf=3 in series (720 um2) set the current and most of the noise, and an nfet_01v8_lvt W=36 L=4 nf=6 on top shares their gate (cmi1). The top device runs in weak inversion, so its source sits about 0.24 V above vss at tt, which keeps the long pair saturated and leaves the top device 0.15 V at a v1 of 0.40 V. The self-cascode lowers the load conductance from about 49 nS to 3 nS at tt and from 86 nS to 14 nS at ff_hot.
 
-The width of the long pair is a compromise. W=24 gives the top device more room and about 1 dB more gain at ff_hot, but its extra gate capacitance on cmi1 delays the loads at wake-up, and the ``startup`` bench then settles 10.2 us after bias_en at ss_cold.
+The width of the long pair is a compromise. In a trial, W=24 gave the top device more room and about 1 dB more gain at ff_hot, but its extra gate capacitance on cmi1 delayed the loads at wake-up, and the ``startup`` bench then settled 10.2 us after bias_en at ss_cold.
 
 CMFB1 uses two LVT differential pairs, one sensing v1p and one v1n against vcm1, each with its own 0.5 uA tail (one W=2 L=8 unit from pb_cmfb). Separate tails keep the sensed common mode exact for any differential swing. The v1-side drains feed an NMOS mirror whose output meets the vcm1-side drains at cmo1. Two 1.8 pF MIM capacitors (W=L=30) from v1p and v1n to cmi1 Miller-compensate the loop. Each of them also loads its v1 node, which adds about 0.9 pF to the 18 pF of C1 for differential signals.
 
-A feed-forward branch sets the loads close to their current without help from CMFB1. Two W=2 L=8 units on pb_cmfb push 1 uA into an NMOS diode at cmo1, which mirrors it 1.92 times into each load. The diode is built like a load (two nfet_01v8 W=9.375 L=20 in series under an nfet_01v8_lvt W=18.75 L=4 nf=3), so the ratio holds for the self-cascode. The long diode devices must stay single fingers. Split into two fingers of 4.7 um they carry 3 % less current than the 6 um fingers of the loads, and the v1 common mode drops by 8 mV. CMFB1 only trims the difference. The diode is 4 % wider than half a load to make up for the current that the stacked TCC tails lose, which puts the v1 common mode within 2 mV of the value without the branch at every corner. The diode also lowers the DC gain of the common-mode loop, so a 1 % error in the feed-forward ratio moves the v1 common mode by about 2 mV.
+A feed-forward branch sets the loads close to their current without help from CMFB1. Two W=2 L=8 units on pb_cmfb push 1 uA into an NMOS diode at cmo1, which mirrors it 1.92 times into each load. The diode is built like a load (two nfet_01v8 W=9.375 L=20 in series under an nfet_01v8_lvt W=18.75 L=4 nf=3), so the ratio holds for the self-cascode. The long diode devices must stay single fingers. Split into two fingers of 4.7 um they carry 3 % less current than the 6 um fingers of the loads, and the v1 common mode drops by 8 mV. CMFB1 only trims the difference. The diode is 4 % wider than half a load to make up for the current that the stacked TCC tails lose, which puts the v1 common mode within 2 mV of the value without the branch at every corner. The diode also lowers the DC gain of the common-mode loop, so a 1 % error in the feed-forward ratio moves the v1 common mode by about 2 mV. With range high the DAC sinks 25 % more, and the bias cell takes a matching correction of about 0.1 uA out of the cmo1 node (see the bias note), so the cell itself does not change with range.
 
 In power-down every bias line is off and a W=0.42 L=1 switch, driven by an inverter on vdda, pulls cmi1 to vss.
 
@@ -57,12 +57,12 @@ Taken from the ``gm1`` circuit (outputs shorted, CMFB closed, DAC on v1p):
 =================  =========  =========  =========
 node or current    tt         ss_cold    ff_hot
 =================  =========  =========  =========
-vcm1 from bias     0.398 V    0.424 V    0.370 V
-v1 common mode     0.399 V    0.423 V    0.376 V
+vcm1 from bias     0.399 V    0.426 V    0.369 V
+v1 common mode     0.398 V    0.424 V    0.370 V
 cmi1               0.719 V    0.748 V    0.685 V
 main TCC sources   1.105 V    1.229 V    0.938 V
 main pair drains   0.810 V    0.957 V    0.619 V
-pb_cas             0.318 V    0.339 V    0.296 V
+pb_cas             0.319 V    0.340 V    0.295 V
 main cell, side    2.39 uA    2.35 uA    2.43 uA
 aux cell, side     0.240 uA   0.236 uA   0.243 uA
 load, each         1.89 uA    1.86 uA    1.92 uA
@@ -70,7 +70,7 @@ feed-forward       1.00 uA    0.98 uA    1.01 uA
 load middle node   0.245 V    0.226 V    0.272 V
 =================  =========  =========  =========
 
-The cmi1 and load middle node rows come from the ``loop_ac`` circuit, where the v1 common mode is 0.401, 0.426 and 0.375 V. The TCC draws 5.27 uA at tt. The feed-forward branch adds 1 uA to the supply current.
+The v1 common mode row is from operating points of the ``gm1`` circuit and the vcm1 and pb_cas rows from operating points of the bias cell, both at commit b3f7fc5 in plain ngspice with the model files that signoff uses (see the bias note). The other rows were taken on the first release's schematic (commit dbdef9a) and were not repeated after the bias and DAC changes of the range input. The cmi1 and load middle node rows come from the ``loop_ac`` circuit of that release, where the v1 common mode was 0.401, 0.426 and 0.375 V. The TCC draws 5.27 uA at tt. The feed-forward branch adds 1 uA to the supply current.
 
 Windows
 -------
@@ -84,12 +84,14 @@ highest TCC source               <= 1.33 V       1.188    1.312     1.020
 tail Vsd                         >= 0.29 V       0.61     0.31      0.96
 pair Vsd (source to drain)       >= 0.13 V       0.156    0.139     0.173
 cascode Vsd at v1 = 0.465 V      >= 0.13 V       0.330    0.479     0.140
-v1 common mode                   0.37 to 0.43 V  0.399    0.423     0.376
+v1 common mode                   0.37 to 0.43 V  0.398    0.424     0.370
 ===============================  ==============  =======  ========  ========
 
-The loads and the DAC sink have the bottom of the window. At ff_hot with v1 forced to 0.305 V, the long load pair keeps 0.26 V (Vdsat 0.16 V) and the sink units 0.26 V (Vdsat 0.23 V), but the LVT top devices keep only 0.046 V and 0.040 V and enter the triode region. The load stack then conducts 165 nS and the sink stack 253 nS, against 324 nS and 250 nS for the plain loads and sink before the change, so the leak at the bottom of the swing is no worse than it was. At tt, v1 = 0.335 V leaves the top devices 0.09 V and 0.08 V (12 nS and 24 nS).
-
 The first four rows come from a DC deck that forces v1p and v1n and holds cmi1 at the ``gm1`` operating point, run with ngspice on the schematic netlist of commit 2661268 with the corner headers and ``.spiceinit`` of ``signoff sim``. That deck is not one of the sign-off benches. At ff_hot the main cascodes keep 0.140 V at the top of the swing and the auxiliary cascodes 0.143 V. The pair row is set by the auxiliary pair at ss_cold (0.139 V, against 0.176 V for the main pair).
+
+Since the bias change of the second release, the v1 common mode at ff_hot is 0.3696 V (vcm1 0.369 V), 0.4 mV under the 0.37 V edge of its design window. This is a known small miss of the design window, not of a limit. It comes from the same operating points at commit b3f7fc5. The first release had 0.376 V there, and with range high the common mode at ff_hot is 0.3707 V.
+
+The loads and the DAC sink have the bottom of the window. In the first release (commit dbdef9a), at ff_hot with v1 forced to 0.305 V, the long load pair keeps 0.26 V (Vdsat 0.16 V) and the sink units 0.26 V (Vdsat 0.23 V), but the LVT top devices keep only 0.046 V and 0.040 V and enter the triode region. The load stack then conducts 165 nS and the sink stack 253 nS, against 324 nS and 250 nS for the plain loads and sink before the change, so the leak at the bottom of the swing is no worse than it was. At tt, v1 = 0.335 V leaves the top devices 0.09 V and 0.08 V (12 nS and 24 nS).
 
 The auxiliary cascodes were W=15 L=0.7 nf=6 before, which left them 0.125 V at ff_hot. The same deck gave these trials (worst auxiliary cascode at ff_hot, worst auxiliary pair at ss_cold, ``loop_ac`` int1_gain_db at tt):
 
@@ -104,23 +106,28 @@ W=25 L=1 nf=10         0.143 V     0.139 V     51.70 dB
 
 A narrower cascode at L=0.7 takes its room from the pair and lowers the gain, while L=1 raises the output resistance as well.
 
+With range high the DAC step grows to 51 mV and the swing to +-81 mV per side. At ff_hot, with v1 forced +-81 mV about its range-high common mode of 0.3707 V (0.452 V and 0.289 V), the window deck gave:
+
+===============================  ==================================
+device                           drain room at ff_hot, range high
+===============================  ==================================
+TCC tail                         0.952 V
+TCC pair                         0.190 V
+TCC cascode                      0.158 V
+long load pair                   0.250 V
+LVT top of the load              0.039 V (triode)
+DAC cascode                      0.036 V (triode)
+DAC units                        0.164 V (Vdsat 0.145 V)
+===============================  ==================================
+
+The DAC current moves by 0.7 % across the window. As with range low, the LVT top devices of the loads and the DAC leave saturation at the bottom of the swing, while the long devices under them stay saturated. These figures were taken with the window deck method above, with the bias and DAC cells of the range input, at commit e0d0afb. That commit still has the earlier auxiliary cascodes (W=15 L=0.7 nf=6) and the schematic wire-load estimates, and the check was not repeated on the merged cell.
+
 Results
 -------
 
-=========  ================  ======  ========  ========  =======
-bench      figure            tt      ss_cold   ff_hot    limit
-=========  ================  ======  ========  ========  =======
-gm1        gm0_us            5.850   5.400     6.323
-gm1        gm_dev_pct        0.065   0.226     0.188     1.5
-cmfb1      pm_deg            68.7    70.3      68.6      >= 55
-noise1     vn_uv             19.5    20.8      18.6      25
-noise1     vn_static_uv      57.6    64.6      50.6
-startup    t_settle_us       6.09    7.02      6.54      10
-loop_ac    int1_gain_db      51.7    52.5      43.5      >= 50
-offset     vos_mv sigma      1.61                        3
-=========  ================  ======  ========  ========  =======
+The cell is measured by ``gm1`` (rows gm_flatness and, with range high, gm_flatness_high), ``offset`` (offset_sigma), ``noise1`` (noise), ``cmfb1`` (cmfb1_margin, cmfb1_margin_high), ``startup`` (startup, startup_high) and ``loop_ac`` (int1_dc_gain, int1_dc_gain_high). Their figures are in the results table in the README. The modulator's configuration takes the cell from its layout, so they are figures of the extracted cell.
 
-Each was run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` on the schematic netlists. The ``gm1``, ``cmfb1``, ``noise1`` and ``loop_ac`` rows were run at commit 2661268 (auxiliary cascodes W=25 L=1 nf=10, wire-load estimates still in the schematic). The ``startup`` and ``offset`` rows are from the schematic before that change, and the offset was run with ``--samples 30`` at tt (-2.66 to +3.82 mV over the 30 samples). The figures of the extracted cell are in the Layout section. The untrimmed gain at tt is 5.850 uS x 250 mV / 1.5 uA = 0.975.
+``gm1`` also prints gm0_us, which no row holds. On the extracted cell it is 5.804 uS at tt (``signoff run signoff/integrator1.toml`` at commit 3896be1). With the 1.465 uA that the DAC sinks at tt with range low (DAC note, commit b3f7fc5), the untrimmed gain at tt is 5.804 uS x 250 mV / 1.465 uA = 0.990.
 
 The ``cmfb1`` bench holds rst high. Without the modulator loop the open integrator would rail on the static DAC current, and the differential short leaves the common-mode loop as it is, so both DAC states give the same margin.
 
@@ -133,12 +140,12 @@ load, one side              2.7      1.8       13.5
 DAC sink, active side       5.3      3.4       26.2
 ==========================  =======  ========  ========
 
-The gain misses 50 dB at ff_hot only. There the top devices of the loads and of the sink keep about 0.10 V, which leaves them close to the triode region, and the TCC adds more than at tt. More gain at ff_hot would need less conductance from the TCC cascodes as well, because even ideal loads and an ideal sink would leave only about 48 to 52 dB.
+These conductances were taken on the first release's schematic (commit dbdef9a). The degenerated DAC sink of the second release conducts less at the v1 common mode (see the DAC note). The gain misses 50 dB at ff_hot only, and the row is listed open there. There the top devices of the loads and of the sink keep about 0.10 V, which leaves them close to the triode region, and the TCC adds more than at tt. More gain at ff_hot would need less conductance from the TCC cascodes as well, because even ideal loads and an ideal sink would leave only about 48 to 52 dB.
 
 Noise
 -----
 
-The in-band contributions below were taken on the one-cell TCC of the noise round (6 uA of tails, 21.9 uV at tt) and were not repeated for the two-shape TCC, whose ``noise1`` figures are in the results table. The DAC sink chain is not in the table. It accounts for the rest of ``vn_uv`` (about 12 uV at tt after the swap to its white density).
+The in-band contributions below were taken on the one-cell TCC of the noise round (6 uA of tails, 21.9 uV at tt) and were not repeated for the two-shape TCC, whose ``noise1`` figures are in the results table. The DAC sink chain is not in the table. In the first release it accounted for the rest of ``vn_uv`` (about 12 uV at tt after the swap to its white density).
 
 =====================================  =======  ========  ========
 source                                 tt       ss_cold   ff_hot
@@ -158,7 +165,7 @@ Start-up
 
 Without the feed-forward branch, v1 sits below vcm1 at enable, so CMFB1 held the loads off while the TCC tails came up. Once v1 crossed vcm1 the CMFB had to lift cmi1 through the Miller capacitors with its 1 uA of tail current, so v1 overshot to about 1.3 V and fell at about 0.3 V/us (the CMFB current over the 3.6 pF of Miller capacitance). The second integrator's pair turned off on that common mode, and the ``startup`` bench settled 10.7 us (tt) to 11.8 us (ss_cold) after bias_en.
 
-The feed-forward branch now takes the loads to their current as pb_cmfb comes up, and the boost of pb_cmfb in ``bias`` charges cmi1 three times faster for the first two clock periods. The v1 common mode now peaks at 0.53 V (ff_hot) to 0.63 V (ss_cold) and is within 2 mV of its final value 4.2 to 5.4 us after bias_en. The last lines to settle are the second integrator's common mode and nb_dac.
+The feed-forward branch now takes the loads to their current as pb_cmfb comes up, and the boost of pb_cmfb in ``bias`` charges cmi1 three times faster for the first two clock periods. In the ``startup`` runs at commit 9658a50, which added the branch, the v1 common mode peaked at 0.53 V (ff_hot) to 0.63 V (ss_cold) and was within 2 mV of its final value 4.2 to 5.4 us after bias_en. The last lines to settle are the second integrator's common mode and nb_dac.
 
 Layout
 ------
@@ -216,33 +223,27 @@ check                 result
 drc                   pass, KLayout deck and Magic full rules (antenna and density not run)
 lvs                   match
 pex                   2.99 pF of wiring capacitance in all (figure integrator1.wiring_fF)
-gm_flatness_drawn     0.056, 0.204 and 0.205 % at tt, ss_cold and ff_hot (limit 1.5 %)
+gm_flatness_drawn     met at every corner (figures in the results table in the README)
 fault                 integrator1_open_tail caught by LVS
 ====================  ======================================================================
 
-The run ends in SIGNOFF FAIL only because the pending list still holds the row ``integrator1:spec:gm_flatness_drawn``, which is now met. gm0 of the extracted cell is 5.804, 5.356 and 6.275 uS. The wiring capacitance that replaced the estimates in the schematic is, counted with every coupling, 200 and 198 fF on v1p and v1n (50 fF estimated), 78 and 79 fF on sa and sb (30 fF), and 390 fF on cmi1 (30 fF).
+That run ended in SIGNOFF FAIL only because the pending list still held the row ``integrator1:spec:gm_flatness_drawn``, which the run met. The row has since been taken off the list. gm0 of the extracted cell was 5.804, 5.356 and 6.275 uS in that run. The wiring capacitance that replaced the estimates in the schematic is, counted with every coupling, 200 and 198 fF on v1p and v1n (50 fF estimated), 78 and 79 fF on sa and sb (30 fF), and 390 fF on cmi1 (30 fF).
 
 Extracted in the modulator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/decant.toml`` takes integrator1 from its layout, so every bench of the modulator simulates it extracted, with capacitance only. At commit 91499b1, whose layout is the same as that of 3896be1, these were run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` (the offset with ``--samples 30`` at tt):
+The modulator's configuration takes integrator1 from its layout, so every bench of the modulator simulates it extracted, with capacitance only. The row figures of the extracted cell are in the results table in the README. At commit 91499b1, whose layout is the same as that of 3896be1 and whose bias and DAC cells are still those of the first release, the short benches were run with ``signoff sim signoff/decant.toml BENCH --corner CORNER`` (the offset with ``--samples 30`` at tt). Every row that was met on the schematic was met on the extracted cell, and the first integrator's gain missed 50 dB at ff_hot, as on the schematic, by 0.1 to 0.2 dB more. Of the figures that no row holds, that run gave:
 
-=========  ================  ======  ========  ========  =======
-bench      figure            tt      ss_cold   ff_hot    limit
-=========  ================  ======  ========  ========  =======
-gm1        gm_dev_pct        0.056   0.204     0.205     1.5
+=========  ================  ======  ========  ========
+bench      figure            tt      ss_cold   ff_hot
+=========  ================  ======  ========  ========
 gm1        gm0_us            5.804   5.356     6.275
-cmfb1      pm_deg            68.2    69.7      68.2      >= 55
-noise1     vn_uv             19.7    20.9      18.7      25
 noise1     vn_static_uv      58.1    65.1      51.0
-offset     vos_mv sigma      2.09                        3
-loop_ac    int1_gain_db      51.6    52.4      43.3      >= 50
-startup    t_settle_us       6.59    7.22      6.96      10
-=========  ================  ======  ========  ========  =======
+=========  ================  ======  ========  ========
 
-Every row that was met on the schematic is met on the extracted cell. The 30 offset samples range from -5.52 to +4.88 mV. The same run at commit 49b5555, whose layout differs only in the orientation of CCP, gave a sigma of 1.91 mV (-4.29 to +2.40 mV). Thirty samples fix a sigma only to about 13 %. The first integrator's gain still misses 50 dB at ff_hot, as on the schematic, and is 0.1 to 0.2 dB lower than there.
+Its 30 offset samples ranged from -5.52 to +4.88 mV. A trial run at commit 49b5555, whose layout differs only in the orientation of CCP, gave a sigma of 1.91 mV (-4.29 to +2.40 mV). Thirty samples fix a sigma only to about 13 %.
 
 Not yet run
 -----------
 
-The noise breakdown was not repeated for the two-shape TCC. The whole-modulator benches (``dc``, ``wakeup``, ``active`` and ``powerdown``) were not run on the extracted cell, and no antenna check was run on the layout. Power-down and wake-up were run with the whole modulator by ``.ci/run`` at commit 6db1e38 (0.16, 0.12 and 0.65 nA; valid 17.46 µs after en at every corner).
+The noise breakdown was not repeated for the two-shape TCC. The whole-modulator benches (``dc``, ``wakeup``, ``active`` and ``powerdown``) were not run on the extracted cell at the commits named in this note, so their figures for it come only from the CI run of the results table in the README. No antenna check was run on the layout. The range-high window check was not repeated on the merged cell.
