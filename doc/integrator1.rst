@@ -89,7 +89,7 @@ v1 common mode                   0.37 to 0.43 V  0.398    0.424     0.370
 
 The first four rows come from a DC deck that forces v1p and v1n and holds cmi1 at the ``gm1`` operating point, run with ngspice on the schematic netlist of commit 2661268 with the corner headers and ``.spiceinit`` of ``signoff sim``. That deck is not one of the sign-off benches. At ff_hot the main cascodes keep 0.140 V at the top of the swing and the auxiliary cascodes 0.143 V. The pair row is set by the auxiliary pair at ss_cold (0.139 V, against 0.176 V for the main pair).
 
-Since the bias change of the second release, the v1 common mode at ff_hot is 0.3696 V (vcm1 0.369 V), 0.4 mV under the 0.37 V edge of its design window. This is a known small miss of the design window, not of a limit. It comes from the same operating points at commit b3f7fc5. The first release had 0.376 V there, and with range high the common mode at ff_hot is 0.3707 V.
+Since the bias change of the second release, the v1 common mode at ff_hot is 0.3696 V (vcm1 0.369 V), 0.4 mV under the 0.37 V edge of its design window. This is a known small miss of the design window, not of a limit. The figure comes from the operating points of the ``gm1`` circuit at commit b3f7fc5 (see the operating point above). The first release had 0.376 V there, and with range high the common mode at ff_hot is 0.3707 V.
 
 The loads and the DAC sink have the bottom of the window. In the first release (commit dbdef9a), at ff_hot with v1 forced to 0.305 V, the long load pair keeps 0.26 V (Vdsat 0.16 V) and the sink units 0.26 V (Vdsat 0.23 V), but the LVT top devices keep only 0.046 V and 0.040 V and enter the triode region. The load stack then conducts 165 nS and the sink stack 253 nS, against 324 nS and 250 nS for the plain loads and sink before the change, so the leak at the bottom of the swing is no worse than it was. At tt, v1 = 0.335 V leaves the top devices 0.09 V and 0.08 V (12 nS and 24 nS).
 
