@@ -44,22 +44,20 @@ DAC current, range low (µA)            1.465   1.448   1.473
 DAC current, range high (µA)           1.832   1.812   1.841
 conductance at the v1 CM, low (nS)     4.4     2.1     22.6
 conductance at the v1 CM, high (nS)    5.2     3.1     28.8
-``dac_rel_ppm``                        81.0    76.2    84.8
-``dac_rel_ppm_high``                   80.3    75.6    83.9
-C1 from ``loop_ac`` (pF)               19.48   21.77   17.44
 ====================================== ======= ======= =======
 
 The DAC currents and conductances are taken at the v1 common mode of each corner (0.398,
 0.424 and 0.370 V) from operating points of the bias cell and the DAC in plain ngspice with
-the model files that signoff uses, at commit b3f7fc5. The noise figures and C1 come from
-``signoff sim signoff/decant.toml dac_noise --corner CORNER`` and ``loop_ac`` at commit
-e0d0afb (the design is that of b3f7fc5).
+the model files that signoff uses, at commit b3f7fc5. The level noise (rows dac_noise and
+dac_noise_high) is in the results table in the README, and C1 as ``loop_ac`` measures it is
+in the loop time-constant note.
 
 The conductance at the v1 common mode is lower than the first release's 5.3, 3.4 and
 26.2 nS. At ff_hot with range high the bottom of the v1 window (0.289 V) leaves the cascode
 0.036 V, in the triode region, and the sink conducts 369 nS there (253 nS in the first release
 at 0.305 V, its range-low bottom). The units stay saturated, with 0.164 V over a saturation
-voltage of 0.145 V, and the DAC current moves by 0.7 % across the window.
+voltage of 0.145 V, and the DAC current moves by 0.7 % across the window. These figures come
+from the window deck of the first-integrator note at commit e0d0afb.
 
 Level noise
 -----------
@@ -122,9 +120,9 @@ which more area does not lower.
 
 The larger gate area would have slowed the nb_dac line. The 3 pF MOS filter capacitor is
 gone and the sink gates take its place. The line settles with its capacitance over the DAC
-diode's transconductance, which the doubled diode current doubles. ``startup`` settles in 6.4,
-8.3 and 6.4 µs with range low and in 6.4, 9.0 and 7.4 µs with range high (tt, ss_cold,
-ff_hot), from ``signoff sim signoff/decant.toml startup --corner CORNER`` at commit e0d0afb.
+diode's transconductance, which the doubled diode current doubles. The ``startup`` figures
+with range low and high (rows startup and startup_high) are in the results table in the
+README.
 
 First integrating capacitor
 ---------------------------
