@@ -74,7 +74,8 @@ The DAC line's boost must not be larger, although the DAC gates now carry more c
 1.5 units on pb_cmfb (one W=3 L=8 device, or three stacks of two units) the DAC current came
 up before the TCC tails did, v1 sat below vcm1, CMFB1 held the loads off, and v1 then
 overshot to about 1.2 V. At ss_cold with range high ``startup`` then settled 10.5 to 11.6 µs
-after bias_en, against 9.0 µs with the single unit.
+after bias_en in those trials, past the 10 µs limit. The figures with the single unit are in
+the results table in the README (rows startup and startup_high).
 
 Power-down
 ----------
