@@ -49,8 +49,9 @@ C1 floats between v1p and v1n, so the differential output follows
 v1p - v1n = Gm1·v_id / (2·s·C1), and C1 = Gm1 / (4·pi·f_unity) at the unity-gain frequency
 of the first integrator. Gm1 comes from a second AC run in which v1p and v1n are held at AC
 ground by 1 F capacitors, and it is taken at f_unity. A grounded capacitance on each v1
-node adds half its value to c1_pf. At tt each node carries about 1.3 pF of wire estimates,
-CMFB1 compensation capacitor and second-integrator input.
+node adds half its value to c1_pf. Each node carries the CMFB1 Miller capacitor, the
+extracted wiring of integrator1 (about 0.2 pF), the bottom-plate estimate of
+integrator1_cap (150 fF) and the second integrator's input.
 
 Gm2 comes from a third run with v2p and v2n held at AC ground. Dividing v2/v1 by Gm2/2
 leaves the impedance between v2p and v2n, R2 + 1/(s·C2), and r2c2_us is
@@ -65,34 +66,35 @@ range in turn, so a corner takes about twice as long as the 8 to 14 s of a singl
 Results
 -------
 
-From ``signoff sim signoff/decant.toml loop_ac --corner CORNER`` at commit e0d0afb:
+The DC gains are held by the rows int1_dc_gain, int2_dc_gain and int1_dc_gain_high, whose
+figures are in the results table in the README. The other figures are not held by a row.
+From ``signoff sim signoff/decant.toml loop_ac --corner CORNER`` at commit e0d0afb, on the
+schematic netlists with the first release's auxiliary cascodes and wire-load estimates in
+integrator1:
 
-================== ======== ======== ======== ==========
-Figure             tt       ss_cold  ff_hot   limit
-================== ======== ======== ======== ==========
-int1_gain_db       51.7     52.5     44.0     >= 50
+================== ======== ======== ========
+Figure             tt       ss_cold  ff_hot
+================== ======== ======== ========
 int1_pole_hz       61.2     46.4     181
 c1_pf              19.48    21.77    17.44
-int2_gain_db       57.0     58.6     51.7     >= 50
 int2_pole_hz       75.5     55.8     155
 gm2_us             3.44     3.41     3.41
 r2c2_us            1.439    1.749    1.161
-int1_gain_db_high  50.9     51.3     44.3     >= 50
 int1_pole_hz_high  67.3     53.3     175
-================== ======== ======== ======== ==========
+================== ======== ======== ========
 
-The second integrator's figures with range high equal those with range low to the printed
-digits. The first release gave 51.4, 52.2 and 43.4 dB for int1_gain_db (``.ci/run`` at commit
-dbdef9a). The degenerated DAC sink conducts less at the v1 common mode (see the DAC note), which
-gains 0.3 to 0.6 dB. With range high the TCC sits further out on its curve and the sink carries
-25 % more, which costs 0.8 and 1.2 dB at tt and ss_cold. At ff_hot the range-high gain is
-0.3 dB higher than the range-low one, and both rows stay open there.
+In that run the second integrator's figures with range high equalled those with range low to
+the printed digits. Against the first release's CI run (commit dbdef9a), the degenerated DAC
+sink, which conducts less at the v1 common mode (see the DAC note), gained 0.3 to 0.6 dB of
+first-integrator gain. With range high the TCC sits further out on its curve and the sink
+carries 25 % more, which cost 0.8 and 1.2 dB at tt and ss_cold. At ff_hot the range-high gain
+was 0.3 dB higher than the range-low one, and both rows stay open there.
 
 The first integrator's gain was 33 to 37 dB with plain long NMOS loads and an uncascoded
 DAC sink, which set most of the conductance on v1. Self-cascoded loads and a cascoded sink
 (see the first-integrator and DAC notes) raised it to the figures above. At ff_hot the
-remaining conductance, mostly the TCC held near full scale by the servo, keeps it at 44 dB,
-so the row stays open. c1_pf follows the capacitor corner and includes half of each node's
+remaining conductance, mostly the TCC held near full scale by the servo, keeps it under
+50 dB, so the row stays open. c1_pf follows the capacitor corner and includes half of each node's
 grounded capacitance, now also the 1.8 pF CMFB1 Miller capacitors. r2c2_us follows the
 resistor and capacitor corners together, +22 % at ss_cold and -19 % at ff_hot.
 
