@@ -9,7 +9,7 @@ tails for the pair and one 0.5 uA tail for CMFB2.
 Each input device is a self-cascode of two pfet_01v8_lvt with their wells at vdda. The
 source half (W=20, L=8) sets the threshold and the drain half (W=20, L=0.5) raises the
 output resistance, so the pair needs no cascode bias. The two tails (pb_tail2, one unit
-each) are joined by the degeneration resistor RD (about 250 kOhm), which keeps Gm2
+each) are joined by the degeneration resistor RD (272 kOhm), which keeps Gm2
 within 8 % of its centre over the full v1 swing. The v1p device drives v2n, so a
 positive v1p - v1n makes v2p - v2n rise.
 
@@ -62,38 +62,36 @@ v1 at 0 V.
 Results
 -------
 
-The figures below come from scratch runs of the netlisted cell with the bias cell, except
-the phase margin, which is the committed ``cmfb2`` bench. Gm2 is measured with v2p and v2n
-held at 0.25 V. The gain and pole come from an AC run with v1 driven differentially at
-0.40 V CM and the quantizer inputs modelled as 20 fF each.
+The DC gain and the CMFB2 phase margin are held by the rows int2_dc_gain (``loop_ac``) and
+cmfb2_margin (``cmfb2``), whose figures are in the results table in the README. The figures
+below are not held by a row. They come from scratch runs of the netlisted cell with the bias
+cell at the first cut (commit ff3927d), whose integrator2 schematic is unchanged since. Gm2
+is measured with v2p and v2n held at 0.25 V. The pole comes from an AC run with v1 driven
+differentially at 0.40 V CM and the quantizer inputs modelled as 20 fF each.
 
 ================================== ======== ======== ========
 Figure                             tt       ss_cold  ff_hot
 ================================== ======== ======== ========
 Gm2 at v1 difference 0 (uS)        3.44     3.41     3.41
 Gm2 at ±130 mV (uS)                3.18     3.17     3.14
-DC gain v2/v1 (dB)                 57.0     58.5     51.8
 integrator pole (Hz)               75       56       152
 R2·C2 (us)                         1.47     1.78     1.20
 v2 CM minus vcm2 (mV)              -1       -3       +1
 CMFB2 loop gain (dB)               52.0     54.3     45.7
 CMFB2 crossover (kHz)              114      108      112
-CMFB2 phase margin (deg)           78.4     82.2     74.5
 tail Vsd, v1 at 0.40 V (V)         0.71     0.42     1.03
 tail Vdsat (V)                     0.22     0.20     0.25
 ================================== ======== ======== ========
 
 The pole is above 100 Hz at ff_hot. There the NMOS loads set the output resistance, and
-a larger load would put more capacitance on cmi2 and lower the CMFB2 margin. The DC gain
-stays above 50 dB at every corner. R2·C2 follows the resistor and capacitor corners
-(+22 % at ss_cold, -18 % at ff_hot).
+a larger load would put more capacitance on cmi2 and lower the CMFB2 margin. R2·C2
+follows the resistor and capacitor corners (+22 % at ss_cold, -18 % at ff_hot).
 
-The phase margin is made by ``signoff sim signoff/decant.toml cmfb2 --corner CORNER``. The
-bench opens the loop at cmo2/cmi2 and combines a voltage and a current injection (Tian's
+The ``cmfb2`` bench opens the loop at cmo2/cmi2 and combines a voltage and a current injection (Tian's
 method). The first integrator, its capacitor, the DAC and the bias cell drive v1 as in the
 modulator, a bench-only DC servo holds the differential operating point, and the idle
 quantizer loads v2. The worse of the two DAC states is printed. The gain, pole, Gm2 and
-R2·C2 rows are also measured, with both integrators loaded as in the modulator, by the
+R2·C2 are also measured, with both integrators loaded as in the modulator, by the
 ``loop_ac`` bench (see the loop time-constant note).
 
 Signal windows
