@@ -19,7 +19,7 @@ tails         five W=2 L=8 units per side        one W=2 L=16 unit per side
 pair          pfet_01v8_lvt W=175 L=1 nf=35      pfet_01v8_lvt W=17.5 L=1 nf=7
 degeneration  res_high_po W=0.35 L=195.2         res_high_po W=0.35 L=950
               (195 kOhm, R I = 0.49 V)           (947 kOhm, R I = 0.24 V)
-cascodes      pfet_01v8_lvt W=275 L=0.7 nf=55    pfet_01v8_lvt W=15 L=0.7 nf=6
+cascodes      pfet_01v8_lvt W=275 L=0.7 nf=55    pfet_01v8_lvt W=25 L=1 nf=10
 drains        inp side into v1n (straight)       inp side into v1p (crossed)
 ============  =================================  =================================
 
@@ -114,14 +114,6 @@ The ``noise1`` circuit at tt gives 32.6 uV in band (78.6 uV with the DAC static)
 Cells as built
 --------------
 
-In ``integrator1`` every tail unit is two stacks of two devices in series, of W=2 L=8 in the main cell and W=2 L=16 in the auxiliary cell. Both cells then carry about 4 % less than the fit (2.39 uA and 0.240 uA per side at tt), so the resistor ratio needed no change. The auxiliary cascodes are W=15 nf=6 instead of the fitted W=27.5 nf=11, to keep drain room at ff_hot when the auxiliary cell is fully switched. The ``gm1`` bench gives:
+In ``integrator1`` every tail unit is two stacks of two devices in series, of W=2 L=8 in the main cell and W=2 L=16 in the auxiliary cell. Both cells then carry about 4 % less than the fit (2.39 uA and 0.240 uA per side at tt), so the resistor ratio needed no change. The auxiliary cascodes are W=25 L=1 nf=10 instead of the swept W=27.5 L=0.7 nf=11, to keep drain room at ff_hot when the auxiliary cell is fully switched (first integrator note, Windows). The first release drew them at W=15 L=0.7 nf=6.
 
-==============  ========  =========
-corner          gm0       deviation
-==============  ========  =========
-tt              5.847 uS  0.066 %
-ss_cold         5.397 uS  0.176 %
-ff_hot          6.319 uS  0.218 %
-==============  ========  =========
-
-The ff_lowres_cold condition was not run on the built cells.
+The ``gm1`` bench measures the built cell. Its gm flatness (rows gm_flatness, gm_flatness_high and gm_flatness_mismatch) is in the results table in the README. Its gm0 is given with the drawn cell in the first integrator note, Layout. The ff_lowres_cold condition was not run on the built cells. ``make crossings`` runs ``gm1`` at the low-resistor crossing outside CI.
