@@ -111,8 +111,9 @@ Results: see the results table in the README. Beyond its rows:
   cascodes (W=25 L=1 nf=10) keep 0.143 V there (window deck at commit 2661268, first
   integrator note). The v1 common mode at ff_hot sits 0.4 mV under its 0.37 V design window
   (first integrator note, Windows).
-- R5: ``make crossings`` runs the short benches at the crossings outside CI and writes their
-  table. The crossings are listed as open until that run is recorded.
+- R5: ``make crossings`` runs the short benches at five crossings outside CI, and ``dc`` at
+  +250 mV at the two resistor crossings, and writes the crossings note. The crossings stay on
+  the pending list until that run is recorded.
 - R6, R7: at the bottom of the v1 window at ff_hot the DAC units stay saturated and the DAC
   cascode enters the triode region (DAC note).
 - R8: ``tests/test_gm_flatness.py`` recovers a known 6 µS and catches a factor of two and a

@@ -116,4 +116,4 @@ Cells as built
 
 In ``integrator1`` every tail unit is two stacks of two devices in series, of W=2 L=8 in the main cell and W=2 L=16 in the auxiliary cell. Both cells then carry about 4 % less than the fit (2.39 uA and 0.240 uA per side at tt), so the resistor ratio needed no change. The auxiliary cascodes are W=25 L=1 nf=10 instead of the swept W=27.5 L=0.7 nf=11, to keep drain room at ff_hot when the auxiliary cell is fully switched (first integrator note, Windows). The first release drew them at W=15 L=0.7 nf=6.
 
-The ``gm1`` bench measures the built cell. Its gm flatness (rows gm_flatness, gm_flatness_high and gm_flatness_mismatch) is in the results table in the README. Its gm0 is given with the drawn cell in the first integrator note, Layout. The ff_lowres_cold condition was not run on the built cells. ``make crossings`` runs ``gm1`` at the low-resistor crossing outside CI.
+The ``gm1`` bench measures the built cell. Its gm flatness (rows gm_flatness, gm_flatness_high and gm_flatness_mismatch) is in the results table in the README. Its gm0 is given with the drawn cell in the first integrator note, Layout. The ff_lowres_cold condition was not run on the built cells. ``make crossings`` runs ``gm1`` outside CI at five crossings, among them typical devices with low resistors and capacitors at -20 C.
