@@ -131,7 +131,7 @@ The cell is measured by ``gm1`` (rows gm_flatness and, with range high, gm_flatn
 
 The ``cmfb1`` bench holds rst high. Without the modulator loop the open integrator would rail on the static DAC current, and the differential short leaves the common-mode loop as it is, so both DAC states give the same margin.
 
-The DC gain of the first integrator is set by the conductance on v1 (``doc/loop_ac.rst``). With the self-cascoded loads and the cascoded DAC sink, the TCC is now the largest part. The table below gives each part at the v1 common mode, taken from replicas of the load and sink stacks driven from the bench's own cmi1 and nb_dac. The remainder, mostly the TCC, is inferred from Gm1 over the measured gain with the ``loop_ac`` servo holding the TCC near full scale. It comes to roughly 10 nS per side at tt and 15 to 25 nS at ff_hot, a loose figure because the replicas hold both sides at the same voltage.
+The DC gain of the first integrator is set by the conductance on v1 (see the loop time-constant note). With the self-cascoded loads and the cascoded DAC sink, the TCC is now the largest part. The table below gives each part at the v1 common mode, taken from replicas of the load and sink stacks driven from the bench's own cmi1 and nb_dac. The remainder, mostly the TCC, is inferred from Gm1 over the measured gain with the ``loop_ac`` servo holding the TCC near full scale. It comes to roughly 10 nS per side at tt and 15 to 25 nS at ff_hot, a loose figure because the replicas hold both sides at the same voltage.
 
 ==========================  =======  ========  ========
 conductance on v1 (nS)      tt       ss_cold   ff_hot
