@@ -106,21 +106,7 @@ W=25 L=1 nf=10         0.143 V     0.139 V     51.70 dB
 
 A narrower cascode at L=0.7 takes its room from the pair and lowers the gain, while L=1 raises the output resistance as well.
 
-With range high the DAC step grows to 51 mV and the swing to +-81 mV per side. At ff_hot, with v1 forced +-81 mV about its range-high common mode of 0.3707 V (0.452 V and 0.289 V), the window deck gave:
-
-===============================  ==================================
-device                           drain room at ff_hot, range high
-===============================  ==================================
-TCC tail                         0.952 V
-TCC pair                         0.190 V
-TCC cascode                      0.158 V
-long load pair                   0.250 V
-LVT top of the load              0.039 V (triode)
-DAC cascode                      0.036 V (triode)
-DAC units                        0.164 V (Vdsat 0.145 V)
-===============================  ==================================
-
-The DAC current moves by 0.7 % across the window. As with range low, the LVT top devices of the loads and the DAC leave saturation at the bottom of the swing, while the long devices under them stay saturated. These figures were taken with the window deck method above, with the bias and DAC cells of the range input, at commit e0d0afb. That commit still has the earlier auxiliary cascodes (W=15 L=0.7 nf=6) and the schematic wire-load estimates, and the check was not repeated on the merged cell.
+With range high the DAC step grows to 51 mV and the swing to +-81 mV per side. The ``window`` bench repeats the check about the actual v1 common mode of each corner, on the extracted cell, with +-65 mV per side for range low and +-81 mV for range high, and holds the tail, pair and cascode to the windows above with project rows (results table in the README). It also prints the drain room of the long load pair and of the DAC units, which no row holds. At ff_hot with range high (``signoff sim`` on a configuration that adds the bench, commit 850b9ea) the v1 common mode is 0.372 V, the TCC cascode keeps 0.148 V, the long load pair 0.250 V and the DAC units 0.162 V. The LVT top devices of the loads and of the DAC leave saturation at the bottom of that swing, as they do with range low, while the long devices under them stay saturated.
 
 Results
 -------
