@@ -2,10 +2,7 @@
 
 .include spice/decant.spice
 
-* Gear integration keeps the kit flip-flops from missing clock edges at the default
-* tolerances, where the trapezoidal rule needs reltol=1e-4; with bypass, which skips the
-* idle logic, the first 20 us ran in under 60 s against 76 s.
-.options method=gear bypass=1
+.include benches/transient_options.spice
 
 * supplies; the reference mirror has its own supply so that iref is counted once
 vdda vdda 0 {vdd}

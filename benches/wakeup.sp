@@ -9,6 +9,11 @@ meas tran t_en WHEN v(en)=0.9 RISE=1
 meas tran t_valid WHEN v(valid)=0.9 RISE=1
 let t_valid_us = (t_valid - t_en) * 1e6
 echo "t_valid_us = $&t_valid_us"
+
+* count clocks from en to valid, the first edge after en being clock 1
+meas tran t_first WHEN v(clk)=0.9 RISE=1 TD=$&t_en
+let valid_clocks = floor((t_valid - t_first) / 976.5625n) + 1
+echo "valid_clocks = $&valid_clocks"
 set wr_singlescale
 set wr_vecnames
 wrdata stream.txt v(clk) v(dout) v(valid)
