@@ -1,0 +1,144 @@
+DECANT quantizer: decision delay, kickback and input offset
+.param fs=0.18 vfirst=0.18 vtest=0 vnext=0 vlast=0
+
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+
+* v2 at 0.25 V common mode, a new level 600 ns after each cmp_clk edge
+* The levels are parameters so that the searches below can move them.
+vsp sp 0 pwl(0 {0.25 + vfirst/2} 2.6u {0.25 + vfirst/2} 2.601u {0.25 + vtest/2}
++ 3.576u {0.25 + vtest/2} 3.577u {0.25 + vnext/2} 4.553u {0.25 + vnext/2} 4.554u {0.25 + vlast/2})
+vsn sn 0 pwl(0 {0.25 - vfirst/2} 2.6u {0.25 - vfirst/2} 2.601u {0.25 - vtest/2}
++ 3.576u {0.25 - vtest/2} 3.577u {0.25 - vnext/2} 4.553u {0.25 - vnext/2} 4.554u {0.25 - vlast/2})
+
+* integrator2's output impedance on each side: R2 and about 110 fF of node capacitance
+xr2p sp v2p 0 sky130_fd_pr__res_high_po w=0.35 l=146
+xr2n sn v2n 0 sky130_fd_pr__res_high_po w=0.35 l=146
+xc2p v2p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2n v2n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* cmp_clk through the kit AND as the sequencer drives it; edges from 2 us
+vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 487.28125n 976.5625n)
+xclkand clk_src vccd 0 0 vccd vccd cmp_clk sky130_fd_sc_hd__and2_2
+
+* rst presets the latch, then falls before the first edge
+vrst rst_src 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+xrstbuf rst_src 0 0 vccd vccd rst sky130_fd_sc_hd__buf_2
+
+xq vdda 0 v2p v2n cmp_clk rst dp dn q quantizer
+
+* DAC switch gates with the sink biased as in the modulator; v1 at its common mode
+iref vdda iref 1u
+ven bias_en 0 {vdd}
+vboost boost 0 0
+xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
+xdac 0 v1p v1n dp dn nb_dac dac
+vv1p v1p 0 0.4
+vv1n v1n 0 0.4
+
+* output buffer on vccd and its next stage
+xqbuf q 0 0 vccd vccd dout sky130_fd_sc_hd__buf_2
+cdout dout 0 20f
+
+.control
+save v(v2p) v(v2n) v(cmp_clk) v(dp) v(dn) v(q) v(vdda)
+let half_value = 0
+
+* find each trip point by bisection on the decision after a full-scale one
+* The edge at 2.0 us decides vfirst and the one at 2.98 us decides vtest; q is read 400 ns
+* later, while cmp_clk is still high. The latch state left by the first decision moves the
+* trip point, so it is found after each sign. Search state is kept in variables, which
+* survive new plots.
+foreach history 1 -1
+  echo "phase: trip point after a full-scale decision of sign $history"
+  let first = $history * 0.18
+  alterparam vfirst = $&first
+  set low = -0.06
+  set high = 0.06
+
+  * check that the trip point lies inside the search range
+  alterparam vtest = $low
+  reset
+  tran 0.1n 3.4u 0 5n
+  meas tran vsupply FIND v(vdda) AT=1u
+  let half_value = vsupply / 2
+  set half = "$&half_value"
+  meas tran q_low FIND v(q) AT=3.38u
+  if q_low > $half
+    echo "error: the trip point is below -60 mV"
+    quit 1
+  end
+  alterparam vtest = $high
+  reset
+  tran 0.1n 3.4u 0 5n
+  meas tran q_high FIND v(q) AT=3.38u
+  if q_high < $half
+    echo "error: the trip point is above +60 mV"
+    quit 1
+  end
+
+  * bisect to 7 uV
+  set count = 0
+  while $count < 14
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alterparam vtest = $middle
+    reset
+    tran 0.1n 3.4u 0 5n
+    meas tran q_end FIND v(q) AT=3.38u
+    if q_end > $half
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let next = $count + 1
+    set count = "$&next"
+  end
+  let trip = ($low + $high) / 2
+  if $history > 0
+    set trip_high = "$&trip"
+  else
+    set trip_low = "$&trip"
+  end
+end
+
+* offset as the centre of the two trip points, hysteresis as half their distance
+let vos_mv = ($trip_high + $trip_low) / 2 * 1000
+let hysteresis_mv = ($trip_low - $trip_high) / 2 * 1000
+echo "vos_mv = $&vos_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+
+* decide 1 mV beyond each trip point after a full-scale decision of the other sign
+* Edges at 2.0 us (full scale +), 2.98 (1 mV below), 3.95 (full scale -), 4.93 (1 mV above)
+echo "phase: decision delay and kickback"
+let below = $trip_high - 1m
+let above = $trip_low + 1m
+let negative = -0.18
+alterparam vfirst = 0.18
+alterparam vtest = $&below
+alterparam vnext = $&negative
+alterparam vlast = $&above
+reset
+tran 0.1n 5.5u 0 5n
+meas tran t_clk_down WHEN v(cmp_clk)=$half RISE=2
+meas tran t_dp_fall WHEN v(dp)=$half FALL=1 TD=$&t_clk_down
+meas tran t_dn_rise WHEN v(dn)=$half RISE=1 TD=$&t_clk_down
+meas tran t_clk_up WHEN v(cmp_clk)=$half RISE=4
+meas tran t_dp_rise WHEN v(dp)=$half RISE=1 TD=$&t_clk_up
+meas tran t_dn_fall WHEN v(dn)=$half FALL=1 TD=$&t_clk_up
+let delay_down = max(t_dp_fall, t_dn_rise) - t_clk_down
+let delay_up = max(t_dp_rise, t_dn_fall) - t_clk_up
+let q_delay_ns = max(delay_down, delay_up) * 1e9
+echo "q_delay_ns = $&q_delay_ns"
+
+* peak v2 disturbance over the last 1 mV decision, from just before its edge to the next level
+let v2d = v(v2p) - v(v2n)
+let t_before = t_clk_up - 1n
+let t_after = t_clk_up + 590n
+meas tran v2d_before FIND v2d AT=$&t_before
+meas tran v2d_max MAX v2d FROM=$&t_before TO=$&t_after
+meas tran v2d_min MIN v2d FROM=$&t_before TO=$&t_after
+let kickback_mv = max(v2d_max - v2d_before, v2d_before - v2d_min) * 1000
+echo "kickback_mv = $&kickback_mv"
+.endc
+.end
