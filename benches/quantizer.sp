@@ -1,5 +1,11 @@
 DECANT quantizer: decision delay, kickback and input offset
 .param fs=0.18 vfirst=0.18 vtest=0 vnext=0 vlast=0
+.include benches/transient_options.spice
+
+* tighten the tolerance for decisions on millivolts
+* At the default reltol a mismatch sample decided erratically over a 3 mV band around its
+* trip point; at 1e-4 the decisions are monotonic and agree with reltol 1e-5 to 1 mV.
+.options reltol=1e-4
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
@@ -77,9 +83,9 @@ foreach history 1 -1
     quit 1
   end
 
-  * bisect to 7 uV
+  * bisect to 30 uV
   set count = 0
-  while $count < 14
+  while $count < 12
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alterparam vtest = $middle
