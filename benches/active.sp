@@ -1,5 +1,5 @@
 DECANT active: supply current while converting at zero input
-.param vid=0 ten=2u range_high=0
+.param vid=0 vid_release=0 trelease=1 ten=2u range_high=0
 .include benches/modulator_fixture.spice
 
 .control

@@ -1,5 +1,5 @@
 DECANT dc: sinc2 mean at +50 % DC input
-.param vid=0.125 ten=1u range_high=0
+.param vid=0.125 vid_release=0.125 trelease=1 ten=1u range_high=0
 .include benches/modulator_fixture.spice
 
 .control

@@ -15,9 +15,9 @@ xmref pref pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
 xmout irefm pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
 viref irefm iref 0
 
-* input at 0.6 V common mode through 10 kohm per side
-vinp inp_src 0 {0.6 + vid/2}
-vinn inn_src 0 {0.6 - vid/2}
+* input at 0.6 V common mode through 10 kohm per side, stepping to vid_release at trelease
+vinp inp_src 0 pwl(0 {0.6 + vid/2} {trelease} {0.6 + vid/2} {trelease + 1n} {0.6 + vid_release/2})
+vinn inn_src 0 pwl(0 {0.6 - vid/2} {trelease} {0.6 - vid/2} {trelease + 1n} {0.6 - vid_release/2})
 rinp inp_src inp 10k
 rinn inn_src inn 10k
 

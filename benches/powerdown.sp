@@ -1,5 +1,5 @@
 DECANT powerdown: analog current with en low and the clock running
-.param vid=0 ten=1 range_high=0
+.param vid=0 vid_release=0 trelease=1 ten=1 range_high=0
 .include benches/modulator_fixture.spice
 
 .control

@@ -1,5 +1,5 @@
 DECANT wakeup: enable to data-valid and the first zero-input mean
-.param vid=0 ten=5u range_high=0
+.param vid=0 vid_release=0 trelease=1 ten=5u range_high=0
 .include benches/modulator_fixture.spice
 
 .control

@@ -26,8 +26,12 @@ stream = load_tool()
 
 
 def write_record(path, bits, valid_clock=20, clock_high=1.8, dout_high=1.8,
-                 names=("time", "v(clk)", "v(dout)", "v(valid)"), valid_rises=True):
-    """Write a wrdata-style record whose samples after valid are exactly bits."""
+                 names=("time", "v(clk)", "v(dout)", "v(valid)"), valid_rises=True, release=None):
+    """Write a wrdata-style record whose samples after valid are exactly bits.
+
+    With release = (clock, name), a fourth column steps from 0.4 to 0 between that
+    clock's rising edge and its sampling edge, so bit number clock is the first after it.
+    """
     clocks = valid_clock + len(bits)
     start = 0.5e-6
 
@@ -51,10 +55,17 @@ def write_record(path, bits, valid_clock=20, clock_high=1.8, dout_high=1.8,
     valid_level = clock_high if valid_rises else 0.0
     valid_points = [(0.0, 0.0), (valid_time, 0.0), (valid_time + EDGE, valid_level)]
 
-    time = sorted({point[0] for points in (clock_points, dout_points, valid_points) for point in points})
+    signals = [clock_points, dout_points, valid_points]
+    if release is not None:
+        release_clock, release_name = release
+        step = start + (valid_clock + release_clock) * PERIOD + 100e-9
+        signals.append([(0.0, 0.4), (step, 0.4), (step + EDGE, 0.0)])
+        names = tuple(names) + (release_name,)
+
+    time = sorted({point[0] for points in signals for point in points})
     time = np.array(time)
     columns = [time]
-    for points in (clock_points, dout_points, valid_points):
+    for points in signals:
         x, y = zip(*points)
         columns.append(np.interp(time, x, y))
     table = np.column_stack(columns)
@@ -168,6 +179,74 @@ def test_sampling_starts_after_valid(tmp_path):
             row[2] = f"{1.8:.9e}"
     path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
     assert mean_of(path) == pytest.approx(-1.0, abs=1e-6)
+
+
+# window after a release
+def release_mean(path, settle=64, release="vin"):
+    result = run("mean", path, "--settle", settle, "--release", release, "--name", "mean_release")
+    assert result.returncode == 0, result.stderr
+    label, value = result.stdout.strip().split(" = ")
+    assert label == "mean_release"
+    return float(value)
+
+
+def test_release_window_starts_64_clocks_after_the_step(tmp_path):
+    # Ones everywhere except exactly the 127 samples that start 64 after the release.
+    release_clock = 32
+    bits = [1] * (release_clock + 64) + [0] * 127 + [1] * 20
+    path = write_record(tmp_path / "release.txt", bits, release=(release_clock, "vin"))
+    assert release_mean(path) == pytest.approx(-1.0, abs=1e-6)
+
+    # One clock early or late brings a one in at an end tap of weight 1/4096.
+    assert release_mean(path, settle=63) == pytest.approx(-1 + 2 / 4096, abs=1e-6)
+    assert release_mean(path, settle=65) == pytest.approx(-1 + 2 / 4096, abs=1e-6)
+
+
+def test_release_window_gives_a_known_mean(tmp_path):
+    release_clock = 32
+    bits = [1] * (release_clock + 64) + pattern([1, 1, 0, 1, 0, 1, 0, 1], 127) + [0] * 10
+    path = write_record(tmp_path / "quarter.txt", bits, release=(release_clock, "vin"))
+    mean = release_mean(path)
+    assert mean == pytest.approx(0.25, abs=1e-6)
+    assert abs(mean - 0.5) > 0.1 and abs(mean - 0.125) > 0.1
+
+
+def test_release_counts_from_the_step_not_from_valid(tmp_path):
+    # Moving the step by one clock moves the window by one clock.
+    bits = [1] * 96 + [0] * 127 + [1] * 20
+    path = write_record(tmp_path / "moved.txt", bits, release=(33, "vin"))
+    assert release_mean(path) == pytest.approx(-1 + 2 / 4096, abs=1e-6)
+
+
+def test_missing_release_column_fails(tmp_path):
+    path = write_record(tmp_path / "norelease.txt", [1] * 300)
+    expect_failure(run("mean", path, "--settle", 64, "--release", "vin", "--name", "m"), "no column for vin")
+
+
+def test_release_without_a_step_fails(tmp_path):
+    path = write_record(tmp_path / "flat.txt", [1] * 300, release=(32, "vin"))
+    lines = path.read_text().splitlines()
+    flat = [lines[0]] + [" ".join(line.split()[:-1] + ["4.0e-01"]) for line in lines[1:]]
+    path.write_text("\n".join(flat) + "\n")
+    expect_failure(run("mean", path, "--settle", 64, "--release", "vin", "--name", "m"), "no step")
+
+
+def test_release_before_valid_fails(tmp_path):
+    path = write_record(tmp_path / "early.txt", [1] * 300, release=(-5, "vin"))
+    expect_failure(run("mean", path, "--settle", 64, "--release", "vin", "--name", "m"), "before valid")
+
+
+def test_release_window_beyond_the_record_fails(tmp_path):
+    path = write_record(tmp_path / "short.txt", [1] * 200, release=(32, "vin"))
+    expect_failure(run("mean", path, "--settle", 64, "--release", "vin", "--name", "m"), "too few samples")
+
+
+def test_garbled_release_column_fails(tmp_path):
+    path = write_record(tmp_path / "garbled.txt", [1] * 300, release=(32, "vin"))
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-1] + ["0.4x"])
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(run("mean", path, "--settle", 64, "--release", "vin", "--name", "m"), "not a number")
 
 
 # output discipline

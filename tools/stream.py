@@ -112,6 +112,18 @@ def sample_stream(time, clock, dout, valid):
     return np.where(levels > threshold, 1.0, -1.0), falling
 
 
+def release_time(time, values):
+    """Time at which a single step crosses halfway between the record's first and last levels."""
+    first, last = values[0], values[-1]
+    span = float(np.max(values) - np.min(values))
+    if span <= 0 or abs(last - first) < 0.5 * span:
+        raise StreamError("the release signal holds no step from one level to another")
+    steps = crossings(time, values, (first + last) / 2, rising=last > first)
+    if steps.size != 1:
+        raise StreamError(f"the release signal crosses its midpoint {steps.size} times, not once")
+    return float(steps[0])
+
+
 def sinc2_window():
     """Two 64-clock boxcars convolved: 127 taps that sum to 1."""
     box = np.ones(BOXCAR)
@@ -128,16 +140,32 @@ def sinc2_mean(bits, settle):
     return float(np.dot(window, bits[settle:needed]))
 
 
-def load_bits(path, clock, data, valid):
+def load_bits(path, clock, data, valid, release=None):
+    """Samples after valid and their edge times; with release, also the step's time."""
     names, table = read_wrdata(path)
     log(f"read {path}: {table.shape[0]} rows, columns {' '.join(names)}")
     time = table[:, 0]
-    return sample_stream(time, column(names, table, clock), column(names, table, data),
-                         column(names, table, valid))
+    clock_values, valid_values = column(names, table, clock), column(names, table, valid)
+    bits, edges = sample_stream(time, clock_values, column(names, table, data), valid_values)
+    if release is None:
+        return bits, edges, None
+
+    released = release_time(time, column(names, table, release))
+    valid_rise = crossings(time, valid_values, float(np.max(clock_values)) / 2, rising=True)[0]
+    if released <= valid_rise:
+        raise StreamError(f"the release at {released * 1e6:.4f} us comes before valid "
+                          f"at {valid_rise * 1e6:.4f} us")
+    return bits, edges, released
 
 
 def command_mean(args):
-    bits, _ = load_bits(args.file, args.clock, args.data, args.valid)
+    bits, edges, released = load_bits(args.file, args.clock, args.data, args.valid, args.release)
+
+    # count the settling clocks from the release instead of from valid
+    if released is not None:
+        first = int(np.searchsorted(edges, released))
+        log(f"release at {released * 1e6:.4f} us, {first} sampling edges after valid")
+        bits = bits[first:]
     mean = sinc2_mean(bits, args.settle)
     log(f"{np.count_nonzero(bits[args.settle:args.settle + TAPS] > 0)} ones in the window")
     print(f"{args.name} = {mean:.6f}")
@@ -177,7 +205,7 @@ def in_band_sndr(frequency, power, band):
 
 
 def command_spectrum(args):
-    bits, edges = load_bits(args.file, args.clock, args.data, args.valid)
+    bits, edges, _ = load_bits(args.file, args.clock, args.data, args.valid)
     bits = bits[args.settle:]
     if args.count:
         bits = bits[:args.count]
@@ -215,11 +243,12 @@ def main(argv=None):
     spectral = commands.add_parser("spectrum", help="windowed FFT of the samples after valid")
     for sub in (mean, spectral):
         sub.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
-        sub.add_argument("--settle", type=int, default=0, help="clocks skipped after valid")
+        sub.add_argument("--settle", type=int, default=0, help="clocks skipped after valid (or the release)")
         sub.add_argument("--clock", default="clk")
         sub.add_argument("--data", default="dout")
         sub.add_argument("--valid", default="valid")
     mean.add_argument("--name", required=True, help="figure name to print")
+    mean.add_argument("--release", help="column holding one input step; --settle counts from it")
     spectral.add_argument("--count", type=int, default=0, help="samples used (default: all)")
     spectral.add_argument("--band", type=float, default=4000.0, help="signal band in Hz")
     spectral.add_argument("--output", help="write frequency and dBFS columns here")

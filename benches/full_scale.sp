@@ -1,0 +1,12 @@
+DECANT full_scale: sinc2 mean at +250 mV DC with range high
+.param vid=0.25 vid_release=0.25 trelease=1 ten=1u range_high=1
+.include benches/modulator_fixture.spice
+
+.control
+save v(clk) v(dout) v(valid)
+tran 2n 175u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata stream.txt v(clk) v(dout) v(valid)
+.endc
+.end
