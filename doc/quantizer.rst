@@ -43,23 +43,115 @@ cmp_clk and rst come at vccd levels, which may be up to 0.36 V below vdda. The c
 inverter and the rst input of the latch are PMOS with L=0.5, so a low vccd leaks only
 picoamps through them.
 
-Decision delay
---------------
+Bench
+-----
 
-The delay is measured from cmp_clk crossing half the supply to the later of dp and dn
-crossing half the supply. The inputs sit at 0.25 V CM and the overdrive changes sign
-every clock, so each decision toggles both outputs. Each of dp and dn drives an nfet_01v8
-W=2 L=1 switch gate plus 30 fF of wire, and the cell adds its own 20 fF wire estimate on
-each line. The results come from a scratch transient of the netlisted cell.
+The ``quantizer`` bench (``benches/quantizer.sp``) measures the cell as the modulator uses
+it. Run it with ``signoff sim signoff/decant.toml quantizer --corner tt``.
 
-============== =========== ============ ===========
-Overdrive      tt (ns)     ss_cold (ns) ff_hot (ns)
-============== =========== ============ ===========
-1 mV           5.6         12.2         3.9
-50 mV          4.1         6.6          2.9
-============== =========== ============ ===========
+========================= ============================================================
+Connection                Bench
+========================= ============================================================
+v2p, v2n                  PWL sources with 1 ns steps at 0.25 V common mode, each through
+                          a kit res_high_po of R2's size (W=0.35, L=146) and loaded by a
+                          7 µm by 7 µm MIM capacitor to ground
+cmp_clk                   a 1 ns-edge source through a kit and2_2, as the sequencer's
+                          clock mask drives it
+rst                       a kit buf_2, high until 1.5 µs to preset the latch
+dp, dn                    a ``dac`` instance, its sink biased by the ``bias`` cell at 1 µA
+                          of reference, v1p and v1n held at 0.4 V
+q                         a kit buf_2 on vccd with 20 fF on its output
+========================= ============================================================
 
-The limit is 30 ns for decision plus DAC switching at every corner.
+The resistor and capacitor stand in for integrator2's output. An AC run of the loop_ac
+circuit at tt, with current injected into v2p and v2n, gave 144 kΩ per side at 1 MHz and a
+capacitive 1.45 kΩ at 1 GHz (110 fF), so kickback charge sees a 15 ns time constant.
+
+The bench prints four figures.
+
+================= ==================================================================
+Figure            Definition
+================= ==================================================================
+``vos_mv``        centre of the two trip points, each found by bisection to 30 µV on
+                  the decision after a full-scale (±180 mV) decision of one sign
+``hysteresis_mv`` half the distance between them, positive when the latch favours the
+                  decision it holds
+``q_delay_ns``    cmp_clk crossing mid-supply to the later of dp and dn crossing
+                  mid-supply, deciding 1 mV beyond the trip point after a full-scale
+                  decision of the other sign; the larger of the two directions
+``kickback_mv``   peak change of v2p - v2n from 1 ns before the last 1 mV decision to
+                  590 ns after it, so both clock edges are inside
+================= ==================================================================
+
+The bench runs at ``reltol=1e-4`` on top of the whole-circuit options. At ngspice's
+default tolerance the decisions of one mismatch sample (tt, seed 8) came out erratic over a
+3 mV band, flipping four times between -6 and -3 mV. At 1e-4 they were monotonic, with the
+trip point between -11 and -10 mV, as with ``reltol=1e-5`` and a 0.5 ns step limit. At the
+default tolerance the nominal cell also showed ±4.3 mV of apparent hysteresis at tt, which
+fell to 0.13 mV at 1e-4.
+
+The project row ``quantizer_delay`` holds ``q_delay_ns`` to at most 30 ns at every corner.
+The results come from ``signoff sim signoff/decant.toml quantizer --corner CORNER`` at
+commit dec42e3.
+
+============== ======= ======= =======
+Figure         tt      ss_cold ff_hot
+============== ======= ======= =======
+q_delay_ns     5.02    11.42   3.12
+kickback_mv    3.55    2.15    5.22
+vos_mv         0.00    0.00    0.00
+hysteresis_mv  0.13    0.01    0.86
+============== ======= ======= =======
+
+Offset
+------
+
+The offset was run for 30 seeded mismatch samples at tt with
+``signoff sim signoff/decant.toml quantizer --corner tt --samples 30 -j 1`` at commit
+dec42e3. The mean is -5.4 mV and the standard deviation 19.3 mV, from
+-43.3 to 26.6 mV. Every sample decided correctly 1 mV beyond its trip points,
+with a delay of at most 5.37 ns and kickback of at most 3.90 mV.
+
+====== ======= ============= ========== ===========
+sample vos_mv  hysteresis_mv q_delay_ns kickback_mv
+====== ======= ============= ========== ===========
+1      -21.87  0.53          4.98       3.62
+2      -25.06  0.23          5.22       3.22
+3      -15.57  0.06          5.08       3.85
+4      -23.66  0.21          5.15       3.68
+5      -21.46  0.32          5.29       3.53
+6      -12.73  0.09          5.04       3.54
+7      -5.55   0.18          5.25       3.55
+8      -10.21  0.53          5.29       3.72
+9      12.23   0.15          5.36       3.63
+10     22.69   0.09          5.06       3.48
+11     26.59   0.06          5.22       3.59
+12     15.51   0.18          5.11       3.37
+13     23.28   0.35          5.28       3.04
+14     1.66    0.21          4.93       3.51
+15     5.36    0.10          5.02       3.42
+16     20.00   0.70          5.36       3.50
+17     -10.97  0.23          4.93       3.84
+18     -27.42  0.72          5.12       3.58
+19     3.18    0.09          5.17       3.48
+20     -0.94   0.34          4.92       3.59
+21     -14.11  0.29          5.19       3.75
+22     6.78    0.09          4.95       3.65
+23     -24.90  0.13          5.37       3.66
+24     8.91    0.13          4.79       3.38
+25     3.24    0.12          5.08       3.54
+26     -19.39  0.37          5.30       3.47
+27     -38.10  0.29          5.17       3.90
+28     22.46   0.09          5.11       3.31
+29     -43.33  0.04          5.15       3.82
+30     -18.09  0.41          5.14       3.42
+====== ======= ============= ========== ===========
+
+The spread comes from the small devices of the StrongARM (input pair W=1 L=0.5, latch
+NMOS W=0.5 L=0.15). Inside the loop the offset is shaped like the quantisation error, so it
+does not reach the input at DC, but it shifts where v2 settles by the same amount, and the
+v2 window is 0.16 to 0.34 V per side. The trip-point search covers ±60 mV, and a sample
+outside it fails the run with a message.
 
 Current
 -------
@@ -78,7 +170,8 @@ bound, because in the loop the outputs toggle on about half of the clocks. With 
 Open points
 -----------
 
-- Offset, noise and kickback were not simulated on their own. In the loop transient
-  described in the integrator2 notes, kickback moves the v2 common mode by up to 23 mV for
-  about 30 ns after each falling edge of cmp_clk, and the stream mean follows the input.
-- The DAC switch size is an estimate until the ``dac`` cell lands.
+- Noise was not simulated. In the loop transient described in the integrator2 notes,
+  kickback moves the v2 common mode by up to 23 mV for about 30 ns after each falling edge
+  of cmp_clk. The bench above gives the differential part only.
+- The whole-circuit decks run the quantizer at the default ``reltol``, so the loop sees its
+  trip point to within about 1 mV only. That is small against the v2 swing.

@@ -75,9 +75,48 @@ ss_cold     0.09 µA                    0.18 µA
 ff_hot      0.24 µA                    0.36 µA
 =========== ========================== ===================
 
-Run every deck that holds the sequencer with ``reltol=1e-4`` (sign-off sets it). With ngspice's default of 1e-3 the kit flip-flops miss clock edges at ss_cold and ff_hot, even with a 2 ns step, and the sequence comes out late.
+Transient options
+~~~~~~~~~~~~~~~~~
 
-The sequencer is costly to simulate. A 100 µs transient of it alone at tt with ``reltol=1e-4`` and a 10 ns step takes about 3 min, and 2 min at the default tolerance. Gating the clock of its flip-flops once ``valid`` is high was tried and saved nothing, because the time goes into evaluating its 423 transistors at every step of the analog clock.
+Every deck that holds the sequencer's kit cells includes ``benches/transient_options.spice``, which sets ``method=gear bypass=1 trtol=1``. Do not run these cells at ngspice's default truncation-error test (``trtol=7``). At ff_hot the count then depends on the step limit.
+
+The cause is in the flip-flops. The kit's SPICE gives its transistors no junction areas, so the floating nodes in the keeper stacks of each ``dfrtp_1`` hold almost no charge. Gate coupling lifts such a node above the rail while it floats, and at the next clock edge the keeper transistor shares it onto the master node. With the default test, ngspice crosses a clock edge in steps of about 0.2 ns, overstates that charge sharing and can flip the master latch. In the failing run below (count_0 at ff_hot, 20 ns limit) the master node rose to 1.21 V at the rising edge and the flop lost its count. With ``trtol=1`` the steps across the edge fall to 10 to 30 ps, and the same node moved by 61 mV. Which edges fail depends on where the steps land, so the failure moves with the step limit.
+
+The table gives the clocks from ``en`` to ``rst`` falling and to ``valid`` rising for the sequencer alone at ff_hot, driven straight from a 1 ns-edge source with 5 to 20 fF loads (scratch decks, commit 09c916f). The RTL counts 10 and 18.
+
+================================= ============ ============== ============ ============
+options                           50 ns limit  20 ns limit    10 ns limit  5 ns limit
+================================= ============ ============== ============ ============
+gear, bypass (first release)      10, 18       never leaves   10, 18       not run
+                                               reset (count
+                                               stops at 4)
+gear, no bypass                   10, 18       7, 15          10, 18       10, 18
+gear, bypass, reltol 1e-4         10, 18       10, 18         10, 18       10, 18
+gear, no bypass, reltol 1e-4      10, 18       10, 18         10, 18       10, 18
+trapezoidal, reltol 1e-4          10, 18       10, 18         10, 18       10, 18
+gear, no bypass, trtol 1          10, 18       10, 18         10, 18       10, 18
+gear, bypass, trtol 1 (chosen)    10, 18       10, 18         10, 18       10, 18
+================================= ============ ============== ============ ============
+
+The chosen options also gave 10 and 18 at step limits of 100, 30, 15, 7 and 2 ns at ff_hot and ss_cold, and at 50, 20, 10 and 5 ns at tt, ss_cold and ff_hot with ``en`` at two phases. The ``sequencer_count`` bench drives the clock and ``en`` through kit buffers, which give sharper edges. With the first release's options it counted 5 and 10 at 50 ns, 8 and 11 at 20 ns and 4 and 7 at 10 ns at ff_hot. With the chosen options it counts 10 and 18 at every limit and corner.
+
+``reltol=1e-4`` fixes the count as well, but it tightens every analog node too. An earlier run of ``dc`` with bypass off and ``reltol=1e-4`` took 742 s against 232 s with the first release's options at tt. ``trtol=1`` costs little, because the analog nodes move slowly between clock edges. Running the synthesised netlist in ngspice's ``d_cosim`` (Icarus) was not tried, because the chosen options gave the right count at every corner and limit within the time allowed.
+
+Whole-circuit run times
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each whole-circuit deck must finish within 10 minutes at one corner on one ngspice thread. The table gives the times with the chosen options at ss_cold, the slowest corner, with ``signoff sim signoff/decant.toml BENCH --corner ss_cold`` on this machine with one other simulation beside it.
+
+RUNTIMES
+
+Most of the time goes into evaluating the sequencer's 423 transistors at every step of the analog clock. Gating the clock of its flip-flops once ``valid`` is high was tried in the first release and saved nothing.
+
+Verification
+~~~~~~~~~~~~
+
+Two benches hold the count. ``sequencer_count`` simulates the synthesised sequencer alone at every corner and at step limits of 50, 20 and 10 ns, with the clock and ``en`` each driven through a kit ``buf_2`` and every output loaded by the gates it drives in the modulator. It prints ``rst_clocks_50``, ``valid_clocks_50`` and the same for 20 and 10 ns, counting the first rising edge after ``en`` as clock 1. ``wakeup`` prints ``valid_clocks`` for the whole modulator.
+
+Their rows in ``signoff/decant.toml`` require exactly the RTL's count. ``tests/test_sequencer_count.py`` simulates ``rtl/sequencer.sv`` in Icarus with the kit's Verilog models, at the ``en`` time that each deck sets, and fails if a row allows anything else. Run it with ``.venv/bin/python -m pytest tests/test_sequencer_count.py``.
 
 Stream tool
 -----------
@@ -91,14 +130,20 @@ Stream tool
 
 ``mean`` samples ``dout`` at every falling edge of ``clk`` (threshold at half the clock's high level), starting at the first falling edge after ``valid`` rises. It skips ``--settle`` clocks, weights the next 127 samples, taken as ±1, with the sinc² window (two 64-clock boxcars convolved, normalised to a sum of 1) and prints ``NAME = value``. Samples stop where ``valid`` falls.
 
+With ``--release COLUMN``, ``--settle`` counts from an input step instead of from ``valid``. The column must hold one step from one level to another (the ``overload`` deck writes the differential input as ``vin``). The tool takes the step's time where it crosses halfway between its first and last levels, and the first sample after it is clock 0. The step must come after ``valid``.
+
+.. code-block:: sh
+
+   python3 tools/stream.py mean stream.txt --settle 64 --release vin --name mean_recovered
+
 ``spectrum`` takes the same samples, applies a Blackman-Harris window and writes the one-sided spectrum in dBFS per bin. It prints the in-band SNDR as a figure only when you give ``--name``. Without it, the SNDR goes to stderr when the band holds enough bins.
 
-Progress goes to stderr, and stdout carries only the figure. The tool exits non-zero with a message for a missing, empty or garbled file, a missing column, a record without a header, ``valid`` never rising, ``dout`` between levels at a sampling edge, or too few samples after ``valid``.
+Progress goes to stderr, and stdout carries only the figure. The tool exits non-zero with a message for a missing, empty or garbled file, a missing column, a record without a header, ``valid`` never rising, ``dout`` between levels at a sampling edge, too few samples after ``valid``, or a release column without exactly one step after ``valid``.
 
 Run its tests with ``.venv/bin/python -m pytest tests/test_stream.py``.
 
 Open items
 ----------
 
-* The sequencer is not yet checked at the slow and fast corners in a whole-circuit bench. Its bench, reset test and flow (``seq_bench``, ``seq_reset``, ``seq_flow``) follow in release 3.
-* The kit cells' SPICE has no junction areas, so their drain capacitance is underestimated until the layout is extracted.
+* The sequencer's self-checking bench, reset test and flow (``seq_bench``, ``seq_reset``, ``seq_flow``) follow in release 3.
+* The kit cells' SPICE has no junction areas, so their drain capacitance is underestimated until the layout is extracted. This is also what makes the count sensitive to the transient options (see above).
