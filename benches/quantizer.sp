@@ -1,5 +1,5 @@
 DECANT quantizer: decision delay, kickback and input offset
-.param fs=0.18 vfirst=0.18 vtest=0 vnext=0 vlast=0
+.param vfirst=0.18 vtest=0 vnext=0 vlast=0
 .include benches/transient_options.spice
 
 * tighten the tolerance for decisions on millivolts
@@ -10,39 +10,40 @@ DECANT quantizer: decision delay, kickback and input offset
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 
-* v2 at 0.25 V common mode, a new level 600 ns after each cmp_clk edge
+* drive v2 at 0.25 V common mode with a new level 600 ns after each cmp_clk edge
 * The levels are parameters so that the searches below can move them.
 vsp sp 0 pwl(0 {0.25 + vfirst/2} 2.6u {0.25 + vfirst/2} 2.601u {0.25 + vtest/2}
 + 3.576u {0.25 + vtest/2} 3.577u {0.25 + vnext/2} 4.553u {0.25 + vnext/2} 4.554u {0.25 + vlast/2})
 vsn sn 0 pwl(0 {0.25 - vfirst/2} 2.6u {0.25 - vfirst/2} 2.601u {0.25 - vtest/2}
 + 3.576u {0.25 - vtest/2} 3.577u {0.25 - vnext/2} 4.553u {0.25 - vnext/2} 4.554u {0.25 - vlast/2})
 
-* integrator2's output impedance on each side: R2 and about 110 fF of node capacitance
+* present integrator2's output impedance, R2 and about 110 fF of node capacitance
 xr2p sp v2p 0 sky130_fd_pr__res_high_po w=0.35 l=146
 xr2n sn v2n 0 sky130_fd_pr__res_high_po w=0.35 l=146
 xc2p v2p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc2n v2n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* cmp_clk through the kit AND as the sequencer drives it; edges from 2 us
+* clock through the kit AND as the sequencer drives it, first edge at 2 us
 vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 487.28125n 976.5625n)
 xclkand clk_src vccd 0 0 vccd vccd cmp_clk sky130_fd_sc_hd__and2_2
 
-* rst presets the latch, then falls before the first edge
+* preset the latch, then release rst before the first edge
 vrst rst_src 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 xrstbuf rst_src 0 0 vccd vccd rst sky130_fd_sc_hd__buf_2
 
 xq vdda 0 v2p v2n cmp_clk rst dp dn q quantizer
 
-* DAC switch gates with the sink biased as in the modulator; v1 at its common mode
+* load dp and dn with the DAC, its sink biased as in the modulator
+* v1 sits at the common mode that CMFB1 sets, which does not follow the supply.
 iref vdda iref 1u
 ven bias_en 0 {vdd}
 vboost boost 0 0
 xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
 xdac 0 v1p v1n dp dn nb_dac dac
-vv1p v1p 0 0.4
-vv1n v1n 0 0.4
+vv1p v1p 0 {0.4 + 0}
+vv1n v1n 0 {0.4 + 0}
 
-* output buffer on vccd and its next stage
+* load q with the output buffer on vccd and its next stage
 xqbuf q 0 0 vccd vccd dout sky130_fd_sc_hd__buf_2
 cdout dout 0 20f
 

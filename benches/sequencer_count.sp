@@ -6,7 +6,7 @@ DECANT sequencer_count: clocks from en to rst falling and to valid rising at thr
 vccd vccd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* clock and enable with 1 ns edges, each through a kit buffer as on the chip
+* drive clk and en with 1 ns edges through kit buffers
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 487.28125n 976.5625n)
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 xclkdrv clk_src 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
@@ -14,7 +14,7 @@ xendrv en_src 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 
 xseq vccd 0 clk en bias_en rst boost cmp_clk valid_core sequencer
 
-* bias_en: the power-down inverters of bias, integrator1, its capacitor and integrator2
+* load bias_en with the power-down inverters of bias, integrator1, its capacitor and integrator2
 xlbias1p bias_en_l1 bias_en vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=0.42
 xlbias1n bias_en_l1 bias_en 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42
 xlbias2p bias_en_l2 bias_en vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=0.42
@@ -24,32 +24,33 @@ xlbias3n bias_en_l3 bias_en 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42
 xlbias4p bias_en_l4 bias_en vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=0.42
 xlbias4n bias_en_l4 bias_en 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.42
 
-* rst: both integrator reset switches and the quantiser preset
+* load rst with both integrator reset switches and the quantizer preset
 xlrst1 rst_s1 rst rst_s1 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1
 xlrst2 rst_s2 rst rst_s2 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1
 xlrst3 vdda rst vdda vdda sky130_fd_pr__pfet_01v8 l=0.5 w=1
 xlrst4 0 rst 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
-vrsts1 rst_s1 0 0.4
-vrsts2 rst_s2 0 0.25
+* The switch channels sit at the v1 and v2 common modes, which do not follow the supply.
+vrsts1 rst_s1 0 {0.4 + 0}
+vrsts2 rst_s2 0 {0.25 + 0}
 
-* boost: the bias boost switches and their inverter
+* load boost with the bias boost switches and their inverter
 xlboost1 0 boost 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1
 xlboost2 0 boost 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1
 xlboost3p boost_l boost vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=0.42
 xlboost3n boost_l boost 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42
 
-* cmp_clk: the quantiser clock inverter
+* load cmp_clk with the quantizer clock inverter
 xlcmpp cmp_clk_l cmp_clk vdda vdda sky130_fd_pr__pfet_01v8 l=0.5 w=0.84
 xlcmpn cmp_clk_l cmp_clk 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 
-* valid: the top-level output buffer and its next stage
+* load valid with the top-level output buffer and its next stage
 xvalidbuf valid_core 0 0 vccd vccd valid sky130_fd_sc_hd__buf_2
 cvalid valid 0 20f
 
 .control
 save v(clk) v(en) v(rst) v(valid) v(vccd)
 
-* step through the three limits
+* count at each step limit
 echo "phase: step limit 50 ns"
 tran 2n 20u 0 50n
 meas tran vsup_50 FIND v(vccd) AT=1u
