@@ -107,7 +107,21 @@ Whole-circuit run times
 
 Each whole-circuit deck must finish within 10 minutes at one corner on one ngspice thread. The table gives the times with the chosen options at ss_cold, the slowest corner, with ``signoff sim signoff/decant.toml BENCH --corner ss_cold`` on this machine with one other simulation beside it.
 
-RUNTIMES
+============== ================ ======== =========================
+deck           simulated        time     figure at ss_cold
+============== ================ ======== =========================
+``dc``         175 µs           289 s    mean_p50 0.4702
+``wakeup``     155 µs           303 s    valid_clocks 18
+``active``     90 µs            137 s    idd_ua 13.71
+``powerdown``  30 µs            28 s     ipd_na 0.147
+``full_scale`` 175 µs           239 s    mean_fs 0.9360
+``overload``   238 µs           344 s    mean_recovered 0.0122
+============== ================ ======== =========================
+
+``dc`` and ``wakeup`` ran at commit 09c916f, the others at commit 9e516a1, which changed
+only the fixture's input source. With the same options at ff_hot and a 20 ns step limit
+instead of 50 ns (a scratch copy of ``dc``), valid rose 18 clocks after ``en`` and the mean
+was 0.5356 (0.5342 at 50 ns in the results table of commit 6db1e38), in 332 s.
 
 Most of the time goes into evaluating the sequencer's 423 transistors at every step of the analog clock. Gating the clock of its flip-flops once ``valid`` is high was tried in the first release and saved nothing.
 
