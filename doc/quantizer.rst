@@ -92,7 +92,7 @@ fell to 0.13 mV at 1e-4.
 
 The project row ``quantizer_delay`` holds ``q_delay_ns`` to at most 30 ns at every corner.
 The results come from ``signoff sim signoff/decant.toml quantizer --corner CORNER`` at
-commit dec42e3.
+commit e9a6bc3, and were the same at commit dec42e3.
 
 ============== ======= ======= =======
 Figure         tt      ss_cold ff_hot
