@@ -2,10 +2,7 @@
 
 .include spice/decant.spice
 
-* Gear integration keeps the kit flip-flops from missing clock edges at the default
-* tolerances, where the trapezoidal rule needs reltol=1e-4; with bypass, which skips the
-* idle logic, the first 20 us ran in under 60 s against 76 s.
-.options method=gear bypass=1
+.include benches/transient_options.spice
 
 * supplies; the reference mirror has its own supply so that iref is counted once
 vdda vdda 0 {vdd}
@@ -18,9 +15,9 @@ xmref pref pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
 xmout irefm pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
 viref irefm iref 0
 
-* input at 0.6 V common mode through 10 kohm per side
-vinp inp_src 0 {0.6 + vid/2}
-vinn inn_src 0 {0.6 - vid/2}
+* input at 0.6 V common mode through 10 kohm per side, stepping to vid_release at trelease
+vinp inp_src 0 pwl(0 {0.6 + vid/2} {trelease} {0.6 + vid/2} {trelease + 1n} {0.6 + vid_release/2})
+vinn inn_src 0 pwl(0 {0.6 - vid/2} {trelease} {0.6 - vid/2} {trelease + 1n} {0.6 - vid_release/2})
 rinp inp_src inp 10k
 rinn inn_src inn 10k
 

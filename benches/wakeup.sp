@@ -1,5 +1,5 @@
 DECANT wakeup: enable to data-valid and the first zero-input mean
-.param vid=0 ten=5u range_high=0
+.param vid=0 vid_release=0 trelease=1 ten=5u range_high=0
 .include benches/modulator_fixture.spice
 
 .control
@@ -9,6 +9,11 @@ meas tran t_en WHEN v(en)=0.9 RISE=1
 meas tran t_valid WHEN v(valid)=0.9 RISE=1
 let t_valid_us = (t_valid - t_en) * 1e6
 echo "t_valid_us = $&t_valid_us"
+
+* count clocks from en to valid, the first edge after en being clock 1
+meas tran t_first WHEN v(clk)=0.9 RISE=1 TD=$&t_en
+let valid_clocks = floor((t_valid - t_first) / 976.5625n) + 1
+echo "valid_clocks = $&valid_clocks"
 set wr_singlescale
 set wr_vecnames
 wrdata stream.txt v(clk) v(dout) v(valid)
