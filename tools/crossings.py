@@ -28,7 +28,7 @@ CROSSINGS = [
 RESISTOR_CROSSINGS = ["tt_rclow_cold", "tt_rchigh_hot"]
 
 # the shortest bench of each block
-SHORT_BENCHES = ["startup", "gm1", "noise1", "cmfb1", "cmfb2", "loop_ac", "dac_noise",
+SHORT_BENCHES = ["startup", "gm1", "window", "noise1", "cmfb1", "cmfb2", "loop_ac", "dac_noise",
                  "quantizer", "sequencer_count", "powerdown"]
 
 # mismatch rows recorded here only
