@@ -63,8 +63,9 @@ tcc-fit: venv
 	$(PYTHON) tools/tcc_sweeps.py --build build/tcc
 
 # short benches at the crossings of the ranges, and mismatch records (outside CI)
+CROSSINGS_JOBS ?= $(shell nproc)
 crossings: all
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

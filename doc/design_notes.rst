@@ -214,10 +214,25 @@ Flip-flops missing clock edges
    it, and device bypass halves the run time of the idle logic. Both are set in the
    whole-modulator fixture.
 
+Count depending on the step limit
+   With Gear and bypass alone, the ``dc`` deck at ff_hot with a 20 ns step limit never left
+   reset (the count stopped at 4), and a 10 ns limit without bypass counted one clock early.
+   The kit cells' SPICE gives their transistors no junction areas, so the floating keeper
+   nodes inside each ``dfrtp_1`` hold almost no charge; ngspice crossed a clock edge in
+   steps of about 0.2 ns and overstated the charge they share onto the master node (1.21 V
+   against 61 mV with fine steps). A tighter truncation-error test (``trtol=1``) keeps the
+   steps across an edge at tens of picoseconds, and the count is right at every corner and
+   at step limits from 2 to 100 ns. The options and what each tried set gave are in the
+   sequencer note.
+
 Run time
-   The sequencer alone needs about 2 s per simulated µs with a 10 ns step limit. With
-   Gear and bypass the 175 µs ``dc`` bench takes 178 s at tt on one thread with the machine
-   otherwise idle.
+   The sequencer alone needs about 2 s per simulated µs with a 10 ns step limit. The
+   whole-circuit run times with the final options are in the README's bench table.
+
+Quantizer decisions at the default tolerance
+   Decisions within a few millivolts of the trip point flipped erratically over a 3 mV band,
+   and the nominal cell showed 4.3 mV of false hysteresis. The ``quantizer`` bench runs at
+   ``reltol=1e-4``, which agrees with ``1e-5`` within 1 mV.
 
 Window figures not reproducible
    A window deck run outside signoff, without its ``.spiceinit`` (``ngbehavior=hsa``), gave
