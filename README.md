@@ -77,9 +77,9 @@ full ±250 mV, at the three sign-off corners. It is written by `tools/plot_gm.py
 
 The project needs, on the machine: the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 xschem, ngspice, Yosys with `read_slang`, Icarus Verilog, Magic, Netgen, KLayout, Python 3.11
-with `venv`, GNU make and patch, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. Only a last line
-of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+with `venv`, GNU make and patch, and the sign-off command `signoff`. `signoff` is the
+project's sign-off tool. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
 
 Two commands do all the set-up and work on a fresh machine:
 
@@ -96,9 +96,15 @@ creates. `.ci/run` installs the system packages it needs and calls `make check`.
 While you design, run one bench at one corner:
 
 ```
-make netlist sequencer
+make all
 signoff sim signoff/decant.toml dc --corner tt
 ```
+
+`make layout` draws integrator1 into `build/layout/integrator1.gds`, and
+`signoff extract signoff/integrator1.toml` matches it against the schematic in seconds.
+`make crossings` runs the short benches at the crossings of the supply, temperature,
+process and passive ranges, `dc` at +250 mV at the two resistor crossings and the mismatch
+records, and writes `doc/crossings.rst` (about half an hour on eight cores).
 
 ## Bench run times
 
