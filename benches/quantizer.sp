@@ -1,6 +1,7 @@
 DECANT quantizer: decision delay, kickback and input offset
 .param vfirst=0.18 vtest=0 vnext=0 vlast=0
 .include benches/transient_options.spice
+.include benches/chain_cells.spice
 
 * tighten the tolerance for decisions on millivolts
 * At the default reltol a mismatch sample decided erratically over a 3 mV band around its
@@ -35,13 +36,16 @@ xq vdda 0 v2p v2n cmp_clk rst dp dn q quantizer
 
 * load dp and dn with the DAC, its sink biased as in the modulator
 * v1 sits at the common mode that CMFB1 sets, which does not follow the supply.
+* The range correction leaves bias at cmo1, which sits near 0.7 V in the modulator.
 iref vdda iref 1u
 ven bias_en 0 {vdd}
 vboost boost 0 0
-xbias vdda 0 iref bias_en boost pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 bias
-xdac 0 v1p v1n dp dn nb_dac dac
+vrange range 0 0
+xchain vdda 0 iref bias_en boost range v1p v1n dp dn cmo1
++ pb_tail pb_cas pb_tail2 pb_cmfb nb_dac vcm1 vcm2 dac_chain
 vv1p v1p 0 {0.4 + 0}
 vv1n v1n 0 {0.4 + 0}
+vcmo1 cmo1 0 {0.7 + 0}
 
 * load q with the output buffer on vccd and its next stage
 xqbuf q 0 0 vccd vccd dout sky130_fd_sc_hd__buf_2
