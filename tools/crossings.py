@@ -84,11 +84,20 @@ def row_names(config):
 
 
 def simulate(config, benches, out, jobs, extra):
-    """One signoff sim; returns its exit code."""
+    """One signoff sim; returns the benches that did not run, with signoff's reason.
+
+    signoff sim also exits non-zero when a row is missed, so a run counts as failed only
+    where a bench line reports a simulator error or no table was written.
+    """
     command = ["signoff", "sim", str(config), *benches, "--out", str(out), "-j", str(jobs), *extra]
     log(" ".join(command))
     with open(out.with_suffix(".log"), "w") as handle:
-        return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+        code = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+    errors = [line.strip() for line in out.with_suffix(".log").read_text().splitlines()
+              if ": ngspice:" in line or ": error" in line.lower()]
+    if not (out / "spec" / "values.csv").is_file():
+        errors.append(f"signoff sim exited with {code} and wrote no table")
+    return errors
 
 
 def read_values(out, names):
@@ -125,17 +134,31 @@ def commit():
 
 
 def section(title, values, wanted_where):
-    """One table of row figures against the places they were taken."""
-    rows = sorted({row for row, where in values if where in wanted_where})
+    """One table of row figures against the places they were taken.
+
+    Mismatch samples of one corner are folded into one column of their least and greatest.
+    """
+    samples = {}
+    for row, where in list(values):
+        if " sample " in where:
+            corner = where.split(" sample ")[0]
+            samples.setdefault((row, f"{corner}, samples"), []).append(float(values.pop((row, where))[0]))
+    columns = [where for where in wanted_where if " sample " not in where]
+    columns += sorted({where for _, where in samples})
+    rows = sorted({row for row, _ in values} | {row for row, _ in samples})
+    units = {row: unit for (row, _), (_, unit, _) in values.items()}
     body = []
     for row in rows:
         cells = []
-        for where in wanted_where:
-            entry = values.get((row, where))
-            cells.append(f"{float(entry[0]):.4g}" if entry else "")
-        unit = next((values[row, where][1] for where in wanted_where if (row, where) in values), "")
-        body.append([row, *cells, unit])
-    return [title, "-" * len(title), ""] + rst_table(["row", *wanted_where, "unit"], body) + [""]
+        for where in columns:
+            if (row, where) in samples:
+                spread = samples[row, where]
+                cells.append(f"{min(spread):.4g} to {max(spread):.4g} ({len(spread)})")
+            else:
+                entry = values.get((row, where))
+                cells.append(f"{float(entry[0]):.4g}" if entry else "")
+        body.append([row, *cells, units.get(row, "")])
+    return [title, "-" * len(title), ""] + rst_table(["row", *columns, "unit"], body) + [""]
 
 
 def main():
@@ -152,22 +175,18 @@ def main():
     # run the short benches at every crossing
     corners = ",".join(name for name, _, _ in CROSSINGS)
     short = build / "short"
-    if simulate(config, SHORT_BENCHES, short, args.jobs, ["--corner", corners, "--samples", "0"]):
-        failures.append("short benches")
+    failures += simulate(config, SHORT_BENCHES, short, args.jobs, ["--corner", corners, "--samples", "0"])
 
     # run dc at +250 mV, range low and high, at the resistor crossings
     full = build / "full_scale"
-    if simulate(config, ["dc"], full, args.jobs,
-                ["--corner", ",".join(RESISTOR_CROSSINGS), "--at", "vid=0.25", "--at", "range_high=0,1"]):
-        failures.append("dc at +250 mV")
+    failures += simulate(config, ["dc"], full, args.jobs,
+                         ["--corner", ",".join(RESISTOR_CROSSINGS), "--at", "vid=0.25", "--at", "range_high=0,1"])
 
     # draw mismatch: offset at the outer corners, both common-mode margins at tt
     offset = build / "offset"
-    if simulate(config, ["offset"], offset, args.jobs, ["--corner", "ss_cold,ff_hot", "--samples", "30"]):
-        failures.append("offset under mismatch")
+    failures += simulate(config, ["offset"], offset, args.jobs, ["--corner", "ss_cold,ff_hot", "--samples", "30"])
     margins = build / "margins"
-    if simulate(config, ["cmfb1", "cmfb2"], margins, args.jobs, ["--corner", "tt", "--samples", "10"]):
-        failures.append("margins under mismatch")
+    failures += simulate(config, ["cmfb1", "cmfb2"], margins, args.jobs, ["--corner", "tt", "--samples", "10"])
 
     # collect every run into one table
     crossing_names = [name for name, _, _ in CROSSINGS]
@@ -204,11 +223,12 @@ def main():
         if missed:
             text += ["Rows not met in this run: " + "; ".join(missed) + ".", ""]
     if failures:
-        text += ["Runs that did not complete: " + "; ".join(failures) + ".", ""]
+        text += ["Runs that did not complete", "--------------------------", ""]
+        text += [f"- ``{failure}``" for failure in failures] + [""]
     Path(args.doc).write_text("\n".join(text))
     log(f"wrote {args.doc}")
     if failures:
-        log("failed: " + "; ".join(failures))
+        log(f"{len(failures)} runs did not complete; see {args.doc}")
         sys.exit(1)
 
 
