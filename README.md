@@ -10,7 +10,7 @@ decimates the stream and calibrates its gain against the chip reference.
 The first transconductor is built by tanh cascode cell (TCC) synthesis: cascoded,
 degenerated PMOS pairs whose shifts and scales come from a least-squares fit of one cell's
 DC sweep, so that the summed transconductance stays flat across full scale. The fit and
-its record are in `doc/tcc_fit.rst`.
+its record are in the TCC fit note under `doc/`.
 
 ```
  inp,inn ──10k── ┌────────────┐ v1p ┌────────────┐ v2p ┌────────────┐ q ┌──────┐
@@ -104,7 +104,7 @@ signoff sim signoff/decant.toml dc --corner tt
 `signoff extract signoff/integrator1.toml` matches it against the schematic in seconds.
 `make crossings` runs the short benches at the crossings of the supply, temperature,
 process and passive ranges, `dc` at +250 mV at the two resistor crossings and the mismatch
-records, and writes `doc/crossings.rst` (about half an hour on eight cores).
+records, and writes the crossings table under `doc/` (about 12 minutes on five cores).
 
 ## Bench run times
 
