@@ -3,7 +3,8 @@
 DECANT is a second-order continuous-time delta-sigma modulator for processor telemetry on
 SKY130 (sky130A, 1.8 V devices). It digitises an on-die voltage of ±250 mV differential
 full scale, arriving at 0.6 V common mode through 10 kΩ per side, into a 1-bit stream at
-1.024 MHz, giving about 11 bits over a 4 kHz band on about 10 µA. It powers down to
+1.024 MHz, aiming at about 11 bits over a 4 kHz band. It draws <!-- active current: generated -->about 14 µA<!-- end of active current --> at the
+typical corner while converting (the `active_current` row below). It powers down to
 leakage and wakes to valid data within 20 µs. The processor's power manager duty-cycles it,
 decimates the stream and calibrates its gain against the chip reference.
 
