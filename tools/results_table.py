@@ -55,16 +55,22 @@ def read_run(run_dir):
     for path in (table, values):
         if not path.is_file():
             fail(f"no {path}; run signoff first")
-    status = [line.split("|")[-2].strip() for line in table.read_text().splitlines()
-              if line.startswith("|") and not line.startswith("|---")][1:]
-    figures, netlists = {}, {}
+    lines = [line for line in table.read_text().splitlines()
+             if line.startswith("|") and not line.startswith("|---")][1:]
+    status = [line.split("|")[-2].strip() for line in lines]
+    figures, netlists, samples = {}, {}, {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
             corner = where.split(",")[0].split()[0].strip()
+            netlists.setdefault(record["row"], set()).add(record.get("netlist", ""))
+            if " sample " in where:
+                samples.setdefault((record["row"], corner), []).append(float(record["value"]))
+                continue
             note = " (σ of 30)" if "sigma" in where else ""
             figures[record["row"], corner] = f"{float(record['value']):.4g}{note}"
-            netlists.setdefault(record["row"], set()).add(record.get("netlist", ""))
+    for (row, corner), spread in samples.items():
+        figures[row, corner] = f"{min(spread):.4g} to {max(spread):.4g} ({len(spread)} samples)"
     return status, figures, netlists
 
 
