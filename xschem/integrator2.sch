@@ -219,13 +219,13 @@ C {capa.sym} 580 1440 0 0 {name=CWcmi2 m=1 value=50f footprint=1206 device="cera
 C {lab_pin.sym} 580 1410 0 0 {name=l126 sig_type=std_logic lab=cmi2}
 C {lab_pin.sym} 580 1470 0 0 {name=l127 sig_type=std_logic lab=vss}
 T {wire load estimate, remove once drawn} 640 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1440 0 0 {name=MCLP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1440 0 0 {name=MCLP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 1410 0 0 {name=l128 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1080 1470 0 0 {name=l129 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1040 1440 0 1 {name=l130 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1080 1440 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {overload clamp, off within the normal v2 swing, 0.5 uA at 0.52 V (ff_hot) to 0.69 V (ss_cold)} 1120 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 1440 0 0 {name=MCLN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {overload clamp, off within the normal v2 swing, 0.5 uA at 0.57 V (ff_hot) to 0.70 V (ss_cold)} 1120 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1440 0 0 {name=MCLN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 1410 0 0 {name=l132 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1560 1470 0 0 {name=l133 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1520 1440 0 1 {name=l134 sig_type=std_logic lab=v2n}
