@@ -59,13 +59,62 @@ the inverter NMOS is L=2, so every path across the rails in power-down has a lon
 The cell then draws 32 pA at tt and 87 pA at ff_hot, with the bias cell in power-down and
 v1 at 0 V.
 
+Overload clamp
+--------------
+
+MCLP and MCLN, two diode-connected nfet_01v8 (W=1 L=1) in anti-parallel between v2p and
+v2n, limit the second integrator's state when the input goes beyond full scale. Within the
+normal swing of about ±0.1 V differential they are off. Each carries 0.5 uA, about the
+largest current Gm2 can steer into one side, at a v2 difference of about 0.57 V at ff_hot,
+0.65 V at tt and 0.70 V at ss_cold. These levels come from DC sweeps of one device with its
+source at 0.1 V, where v2n sits while the clamp conducts, in a scratch deck with the corner
+headers and ``.spiceinit`` of ``signoff sim``. At 0.1 V of difference a device
+conducts about 6 pA at ff_hot.
+
+Without the clamp, +400 mV with range high winds v2 up much further than v1. At ss_cold
+v2p - v2n reached 1.25 V (v2p 1.36 V, v2n 0.11 V) by the end of the 32 clocks, while
+v1p - v1n reached only 0.38 V. After the release, v2 took 25 clocks to come back through
+zero, and by then the DAC had driven v1 to -0.61 V. The loop then rang with a period of
+about 50 clocks, with v1 peaks of -0.61, +0.48 and -0.37 V, the last inside the averaging
+window of the ``overload`` bench. The common-mode loops were not involved, because cmi1 and
+cmi2 moved by less than 12 mV throughout. With the first version of the clamp
+(W=2 L=0.5), v2 stopped at 0.67 V, and the v1 peaks were -0.39, +0.30, -0.23 and +0.14 V,
+so the ringing was over before the window opened. These waveforms come from a scratch copy
+of the ``overload`` deck that also writes v1 and v2, run in ngspice at ss_cold at commits
+5fb954e (no clamp) and bebf928. The run at 5fb954e lacked the compatibility mode of the
+sign-off ``.spiceinit`` and gave a mean of -0.012207, against -0.011719 from
+``signoff sim``.
+
+The clamp's conductance at zero difference lowers the DC gain of the integrator, by 0.07 dB
+at ff_hot and by less than 0.01 dB at tt and ss_cold. The first version at W=2 L=0.5 gave
+the same ``overload`` figures within 0.0015 but cost 0.31 dB at ff_hot.
+
+The figures below are from ``signoff sim signoff/decant.toml BENCH --corner C``, without
+the clamp at commit 5fb954e and with it at commit 5ea4b54. The ``noise1`` and ``window``
+benches do not contain this cell, and ``cmfb1`` gave the same margins with and without it.
+
+===============================  ==========  ==========  ==========
+figure                           tt          ss_cold     ff_hot
+===============================  ==========  ==========  ==========
+overload mean, no clamp          not run     -0.011719   not run
+overload mean, clamp             0           0           -0.000977
+int2_gain_db, no clamp           57.030      58.590      51.700
+int2_gain_db, clamp              57.026      58.586      51.631
+CMFB2 margin (deg), no clamp     78.45       82.23       74.48
+CMFB2 margin (deg), clamp        78.45       82.22       74.48
+dc mean at +50 %, no clamp       0.49561     not run     not run
+dc mean at +50 %, clamp          0.49609     not run     not run
+full_scale mean, no clamp       not run     not run     0.85059
+full_scale mean, clamp          not run     not run     0.85059
+===============================  ==========  ==========  ==========
+
 Results
 -------
 
 The DC gain and the CMFB2 phase margin are held by the rows int2_dc_gain (``loop_ac``) and
 cmfb2_margin (``cmfb2``), whose figures are in the results table in the README. The figures
 below are not held by a row. They come from scratch runs of the netlisted cell with the bias
-cell at the first cut (commit ff3927d), whose integrator2 schematic is unchanged since. Gm2
+cell at the first cut (commit ff3927d), before the overload clamp was added. Gm2
 is measured with v2p and v2n held at 0.25 V. The pole comes from an AC run with v1 driven
 differentially at 0.40 V CM and the quantizer inputs modelled as 20 fF each.
 
