@@ -104,8 +104,8 @@ CMFB2 margin (deg), no clamp     78.45       82.23       74.48
 CMFB2 margin (deg), clamp        78.45       82.22       74.48
 dc mean at +50 %, no clamp       0.49561     not run     not run
 dc mean at +50 %, clamp          0.49609     not run     not run
-full_scale mean, no clamp       not run     not run     0.85059
-full_scale mean, clamp          not run     not run     0.85059
+full_scale mean, no clamp        not run     not run     0.85059
+full_scale mean, clamp           not run     not run     0.85059
 ===============================  ==========  ==========  ==========
 
 Results
