@@ -106,7 +106,12 @@ dc mean at +50 %, no clamp       0.49561     not run     not run
 dc mean at +50 %, clamp          0.49609     not run     not run
 full_scale mean, no clamp        not run     not run     0.85059
 full_scale mean, clamp           not run     not run     0.85059
+startup_high (us), no clamp      7.933       9.963       8.139
+startup_high (us), clamp         7.933       9.983       8.139
+wakeup mean, clamp               not run     0.000977    0
 ===============================  ==========  ==========  ==========
+
+The startup_high row at ss_cold is close to its limit with or without the clamp.
 
 Results
 -------
