@@ -139,6 +139,17 @@ CMFB2 sensing range
    The weakly inverted CMFB2 inputs let a 110 mV v2 difference move the common mode by
    11 mV; 430 kΩ of source degeneration per input brings that to 4 mV.
 
+Overload wind-up of the second integrator
+   With +400 mV for 32 clocks and range high, Gm2 charged C2 until v2 reached 1.25 V
+   differential (v2p 1.36 V, v2n 0.11 V at ss_cold), while v1 reached only 0.38 V. After
+   the release v2 took 25 clocks to come back through zero, the DAC meanwhile drove v1 to
+   -0.61 V, and the loop rang with a period of about 50 clocks into the averaging window
+   (``overload`` -0.0117 at ss_cold). An anti-parallel pair of diode-connected nfet_01v8
+   W=1 L=1 across v2p and v2n now stops v2 at 0.6 to 0.7 V. A first try at W=2 L=0.5
+   cost 0.31 dB of int2 gain at ff_hot; W=1 L=1 costs 0.07 dB and leaks about 6 pA within
+   the normal swing. A clamp on v1 was not used, because one with negligible leakage at
+   ff_hot would act only above 0.6 V at ss_cold, beyond the 0.38 V wind-up.
+
 Quantizer leakage
    In preset the quantizer leaked 199 nA at ff_hot through L=0.15 PMOS drivers. Every
    PMOS is now L ≥ 0.5 and the tail L=1 (0.2 nA in that run), and the worst decision delay
