@@ -196,9 +196,10 @@ and hand calculation.
        clock early. With bypass off and reltol 1e-4 every limit counted right, but ``dc``
        then took 12 minutes.
      - blocking
-     - The whole-circuit decks run the sequencer so that it gives one count at every step
-       limit, and every whole-circuit deck stays within 10 minutes at one corner. The
-       sequencer note gives the choice and what each option tried gave.
+     - The whole-circuit decks run the sequencer's kit cells with a tighter truncation-error
+       test (``trtol=1`` beside Gear and bypass), which gives one count at every step limit
+       tried, and every whole-circuit deck stays within 10 minutes at one corner. The
+       sequencer note gives the cause and what each option tried gave.
      - ``sequencer_count`` (the sequencer alone at every corner, step limits of 50, 20 and
        10 ns); ``wakeup`` (``valid_clocks``).
    * - U2
@@ -248,7 +249,9 @@ and hand calculation.
      - serious
      - +400 mV for 32 clocks from valid, then zero input. The mean of the 127 clocks that
        start 64 clocks after the release must be within ±0.01 (about 240 µs). Every
-       whole-circuit deck is timed at ss_cold with its final options.
+       whole-circuit deck is timed at ss_cold with its final options. The first run missed
+       at ss_cold (−0.0117), because v2 wound up to 1.25 V differential; a diode clamp across
+       v2p and v2n in ``integrator2`` bounds it (design notes).
      - ``overload`` at every corner.
    * - U7
      - The count check left out the failing step limit and the whole circuit. ``wakeup``
@@ -274,4 +277,5 @@ and hand calculation.
      - ``quantizer`` (``q_delay_ns`` at most 30 ns at every corner).
 
 Results: see the results table in the README. The crossings table of ``make crossings``
-is not part of CI, and the crossings stay on the pending list until it is recorded.
+is not part of CI. It is committed with the date and commit of its run, and the cases it
+shows missed are listed as open.
