@@ -83,6 +83,28 @@ def row_names(config):
     return names
 
 
+def run_errors(out):
+    """Bench lines of a finished run that report a simulator error."""
+    errors = [line.strip() for line in out.with_suffix(".log").read_text().splitlines()
+              if ": ngspice:" in line or ": error" in line.lower()]
+    if not (out / "spec" / "values.csv").is_file():
+        errors.append(f"{out.name}: signoff sim wrote no table")
+    return errors
+
+
+def bench_figures(out, bench):
+    """Figures that signoff sim printed for one bench, by place: {place: {name: value}}."""
+    figures = {}
+    for line in out.with_suffix(".log").read_text().splitlines():
+        head, colon, rest = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) < 2 or words[0] != bench or "ngspice" in rest:
+            continue
+        pairs = [item.split("=", 1) for item in rest.split(", ") if "=" in item]
+        figures[" ".join(words[1:])] = {name: value for name, value in pairs}
+    return figures
+
+
 def simulate(config, benches, out, jobs, extra):
     """One signoff sim; returns the benches that did not run, with signoff's reason.
 
@@ -92,12 +114,8 @@ def simulate(config, benches, out, jobs, extra):
     command = ["signoff", "sim", str(config), *benches, "--out", str(out), "-j", str(jobs), *extra]
     log(" ".join(command))
     with open(out.with_suffix(".log"), "w") as handle:
-        code = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
-    errors = [line.strip() for line in out.with_suffix(".log").read_text().splitlines()
-              if ": ngspice:" in line or ": error" in line.lower()]
-    if not (out / "spec" / "values.csv").is_file():
-        errors.append(f"signoff sim exited with {code} and wrote no table")
-    return errors
+        subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    return run_errors(out)
 
 
 def read_values(out, names):
@@ -166,6 +184,8 @@ def main():
     parser.add_argument("--build", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--report-only", action="store_true",
+                        help="rewrite the table from the run folders of the last run, simulating nothing")
     args = parser.parse_args()
     build = Path(args.build)
     build.mkdir(parents=True, exist_ok=True)
@@ -175,18 +195,20 @@ def main():
     # run the short benches at every crossing
     corners = ",".join(name for name, _, _ in CROSSINGS)
     short = build / "short"
-    failures += simulate(config, SHORT_BENCHES, short, args.jobs, ["--corner", corners, "--samples", "0"])
+    run = (lambda benches, out, extra: run_errors(out)) if args.report_only else \
+        (lambda benches, out, extra: simulate(config, benches, out, args.jobs, extra))
+    failures += run(SHORT_BENCHES, short, ["--corner", corners, "--samples", "0"])
 
     # run dc at +250 mV, range low and high, at the resistor crossings
     full = build / "full_scale"
-    failures += simulate(config, ["dc"], full, args.jobs,
-                         ["--corner", ",".join(RESISTOR_CROSSINGS), "--at", "vid=0.25", "--at", "range_high=0,1"])
+    failures += run(["dc"], full,
+                    ["--corner", ",".join(RESISTOR_CROSSINGS), "--at", "vid=0.25", "--at", "range_high=0,1"])
 
     # draw mismatch: offset at the outer corners, both common-mode margins at tt
     offset = build / "offset"
-    failures += simulate(config, ["offset"], offset, args.jobs, ["--corner", "ss_cold,ff_hot", "--samples", "30"])
+    failures += run(["offset"], offset, ["--corner", "ss_cold,ff_hot", "--samples", "30"])
     margins = build / "margins"
-    failures += simulate(config, ["cmfb1", "cmfb2"], margins, args.jobs, ["--corner", "tt", "--samples", "10"])
+    failures += run(["cmfb1", "cmfb2"], margins, ["--corner", "tt", "--samples", "10"])
 
     # collect every run into one table
     crossing_names = [name for name, _, _ in CROSSINGS]
@@ -218,10 +240,18 @@ def main():
                       if row == "main_corners"}
         places = wanted or sorted({where for _, where in values})
         text += section(title, values, places)
-        missed = [f"{row} ({state}, worst at {where})" for row, (state, where) in status.items()
-                  if judged and ("missed" in state or "fail" in state)]
+        missed = [f"{row} ({state}" + (f", worst at {where})" if where else ")") for row, (state, where) in status.items()
+                  if judged and ("missed" in state or "fail" in state or "not measured" in state)]
         if missed:
             text += ["Rows not met in this run: " + "; ".join(missed) + ".", ""]
+        if out == short:
+            # print the loop figures too, because a row with one run missing has no values
+            loop = bench_figures(short, "loop_ac")
+            loop_names = ["int1_gain_db", "int1_gain_db_high", "int2_gain_db", "c1_pf", "gm2_us", "r2c2_us"]
+            body = [[name] + [loop.get(place, {}).get(name, "not measured") for place in crossing_names]
+                    for name in loop_names]
+            text += ["``loop_ac`` as printed at each crossing:", ""]
+            text += rst_table(["figure", *crossing_names], body) + [""]
     if failures:
         text += ["Runs that did not complete", "--------------------------", ""]
         text += [f"- ``{failure}``" for failure in failures] + [""]
