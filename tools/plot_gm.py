@@ -40,7 +40,7 @@ def main():
     axes.axhline(-1.5, color="grey", linestyle=":")
     axes.set_xlabel("differential input v_id (mV)")
     axes.set_ylabel("gm / gm0 − 1 (%)")
-    axes.set_title("First transconductor gm, schematic")
+    axes.set_title("First transconductor gm, integrator1 extracted")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -71,8 +71,15 @@ listed with their reasons in `signoff/pending`.
 ![First transconductor gm over full scale](doc/gm1_flatness.png)
 
 The plot shows the gm of the fitted two-cell TCC sum against its zero-input value over the
-full ±250 mV, at the three sign-off corners. It is written by `tools/plot_gm.py` from the
-`gm1` sweeps of the same run as the table.
+full ±250 mV, at the three sign-off corners, with integrator1 extracted. It is written by
+`tools/plot_gm.py` from the `gm1` sweeps of the same run as the table.
+
+![Layout of integrator1](doc/integrator1_layout.png)
+
+integrator1 as drawn by `layout/integrator1.tcl` (`make layout-plot` writes the picture from
+the GDS). From the top down it holds the tail row, the two degeneration resistors, the TCC
+pair and cascode rows, the loads with the feed-forward diode, CMFB1 and its two MIM
+capacitors.
 
 ## Getting started
 
@@ -157,8 +164,8 @@ calibrate the gain again afterwards, because it divides by 1.25.
 | `layout/` | the Magic script that draws integrator1 |
 | `spice/decant.spice` | the top level |
 | `rtl/` | the wake-up sequencer and its synthesis script |
-| `benches/` | one ngspice deck per bench |
-| `tools/` | the TCC fitting tool, the stream and gm measurements, netlist and table writers |
+| `benches/` | one ngspice deck per bench, and the fixtures they share |
+| `tools/` | the TCC fitting tool, the stream and gm measurements, netlist, table, crossings and plot writers |
 | `tests/` | tests of the tools; `tests/faults/` holds the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and the first-cut note of each block |
+| `signoff/` | the sign-off configurations of the modulator and of the drawn integrator1, the locked limits and the pending list |
+| `doc/` | design review, design notes, the note of each block, the crossings table and the plots |
