@@ -44,12 +44,18 @@ include layout/layout.mk
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# tool tests, then sign-off of every configuration
+# tool tests, then sign-off of every configuration, side by side
 check: all test
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check
+	@pids=""; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
