@@ -74,6 +74,21 @@ def read_run(run_dir):
     return status, figures, netlists
 
 
+def extracted_cells(run_dir, bench):
+    """Cells that a bench simulated from their extracted layout.
+
+    signoff writes each cell's netlist into the run's netlists folder, with a .schematic
+    suffix where no layout was extracted; a bench's own run folders hold the cells it used.
+    """
+    netlists = Path(run_dir) / "netlists"
+    drawn = {path.stem for path in netlists.glob("*.spice") if not path.stem.endswith(".schematic")}
+    for cells in sorted((Path(run_dir) / "spec" / bench).glob("*/cells.spice")):
+        used = {line.split()[1] for line in cells.read_text().splitlines()
+                if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+        return sorted(drawn & used)
+    return []
+
+
 def read_pending(path="signoff/pending"):
     rows = {}
     for line in Path(path).read_text().splitlines():
@@ -102,7 +117,12 @@ def results_lines(runs):
         prefix = "" if Path(config).stem == "decant" else f"{Path(config).stem}: "
         for row, state in zip(rows, status):
             cells = [figures.get((row["name"], corner), "") for corner in CORNERS]
-            netlist = ", ".join(sorted(netlists.get(row["name"], set()) - {""}))
+            if row["name"] not in netlists:
+                netlist = ""
+            elif Path(config).stem != "decant" or extracted_cells(run_dir, row["figure"].split(".")[0]):
+                netlist = "integrator1 extracted"
+            else:
+                netlist = "schematics"
             lines.append(f"| {prefix}{row['name']} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {row.get('unit', '')} | {netlist} | {state} |")
     return lines
@@ -218,8 +238,9 @@ def main():
     readme = Path(args.readme)
     stamp = datetime.date.today().isoformat()
     intro = (f"From `{args.command}` on {stamp}, at commit {commit()}. The netlist column says "
-             "whether a figure comes from the schematics (with estimated wire loads) or with the "
-             "drawn first integrator extracted.")
+             "whether a bench simulated the drawn first integrator extracted (the other cells as "
+             "schematics with estimated wire loads) or schematics only. signoff's status says "
+             "'on the schematic' whenever any cell of a bench is a schematic.")
     text = replace(readme.read_text(), RESULTS, [intro, ""] + results)
     text = replace(text, STATUS, status)
     text = replace(text, TIMES, time_lines(runs))
