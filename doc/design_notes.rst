@@ -259,3 +259,13 @@ Mismatch draws moved by the fixture
 String comparison in the control language
    ``if $level = high`` compares vectors, not strings, in ngspice's control language. The
    benches use numeric levels.
+
+CI over its time
+   The first run of ``.ci/run`` with integrator1 extracted took about 40 minutes. The
+   extracted cell holds every finger as its own device (346 devices against 55), so each
+   ``gm1`` sweep took three to four times as long, and the thirty mismatch samples, each
+   sweeping range low and high, came to about two hours of CPU. signoff also started the
+   long whole-circuit rows last, because it follows the order of the rows. The mismatch
+   row now has its own range-low deck at 2 mV steps (two samples read 0.2034 and 0.1087 %
+   against 0.2121 and 0.1093 % at 1 mV), the ``full_scale`` and ``overload`` rows come first
+   among the project rows, and the two configurations run side by side.
