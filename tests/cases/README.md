@@ -9,6 +9,12 @@ To regenerate every file, run this from the repository root:
 cd tests/cases && ngspice -b stream_short.sp
 ```
 
+The flow report cases are written by `make_seq_cases.py` (standard library only):
+
+```
+python3 tests/cases/make_seq_cases.py
+```
+
 The deck needs no models and writes `stream_ngspice_short.txt` into the folder it runs in. `tests/test_cases.py` runs `make_cases.py` into a temporary folder and compares every synthetic file with the committed one to within one unit in the last printed digit.
 
 ## Files
@@ -32,6 +38,17 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 | `tcc_aux_basis.txt` | Auxiliary cell with gm = 0.5 µS and I_lim = 0.125 µA | `make_cases.py` |
 | `tcc_aux_basis_hot.txt` | Auxiliary cell at the hot corner, I_lim = 0.135 µA | `make_cases.py` |
 | `stream_ngspice_short.txt` | ngspice wrdata record of 10 µs of ideal `clk`, `dout` and `valid` sources, with only five clocks after `valid` rises | `stream_short.sp` with ngspice-45 |
+
+The files for `tools/seq_flow.py` stand in for the OpenROAD flow's reports of the sequencer. They follow the layout of a run of `flow/seq_flow.sh` (the router's DRC entries come from a run stopped after its first iteration), and `tests/test_seq_flow.py` checks that the generator reproduces each of them exactly.
+
+| File | Contents | Written by |
+|---|---|---|
+| `seq_route_drc_three.rpt` | Detailed-route DRC report with three entries | `make_seq_cases.py` |
+| `seq_route_drc_garbled.rpt` | The same report with its last line cut and unindented | `make_seq_cases.py` |
+| `seq_route_metrics.json` | Router metrics that count the three violations | `make_seq_cases.py` |
+| `seq_final_metrics.json` | Final-report metrics with a setup slack of 9.88 ns and a hold slack of 0.21 ns | `make_seq_cases.py` |
+| `seq_final.sdc` | Final SDC with the 5 % early and late derates | `make_seq_cases.py` |
+| `seq_report_log.rpt` | Final-report log lines that read the slow and fast Liberty | `make_seq_cases.py` |
 
 The main and auxiliary basis curves are analytic stand-ins, not sweeps of the integrator1 cells. The stream record does not come from the sequencer either. It holds pulse sources only, because its test needs a file in the exact layout that ngspice writes and nothing more.
 
