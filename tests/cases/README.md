@@ -1,18 +1,13 @@
 # Test cases
 
-The files in this folder are the inputs of the tool tests. All of them are generated, so you should not edit them by hand. The synthetic sweeps are written by `make_cases.py` (numpy only), and the one simulator record is written by the ngspice deck `stream_short.sp`. When a case has to change, change its generator, rerun it and commit the generator together with the files it wrote.
+The files in this folder are the inputs of the tool tests. All of them are generated, so you should not edit them by hand. The synthetic sweeps are written by `make_cases.py` (numpy only), the flow report cases by `make_seq_cases.py` (standard library only), and the one simulator record is written by the ngspice deck `stream_short.sp`. When a case has to change, change its generator, rerun it and commit the generator together with the files it wrote.
 
 To regenerate every file, run this from the repository root:
 
 ```
 .venv/bin/python tests/cases/make_cases.py
-cd tests/cases && ngspice -b stream_short.sp
-```
-
-The flow report cases are written by `make_seq_cases.py` (standard library only):
-
-```
 python3 tests/cases/make_seq_cases.py
+cd tests/cases && ngspice -b stream_short.sp
 ```
 
 The deck needs no models and writes `stream_ngspice_short.txt` into the folder it runs in. `tests/test_cases.py` runs `make_cases.py` into a temporary folder and compares every synthetic file with the committed one to within one unit in the last printed digit.
