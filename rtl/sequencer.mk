@@ -23,3 +23,15 @@ $(SEQUENCER_DIR)/sequencer.spice: $(SEQUENCER_DIR)/sequencer.json tools/netlist_
 	@echo "netlist sequencer"
 	@python3 tools/netlist_cells.py $< --top sequencer --ports "$(SEQUENCER_PORTS)" \
 	  --supply vccd --ground vss --kit $(SEQUENCER_KIT_SPICE) -o $@
+
+# sequencer benches outside sign-off, each in its own folder under build/seq
+.PHONY: seq-bench seq-reset seq-flow
+seq-bench:
+	python3 tools/seq_sim.py bench --work build/seq/bench
+
+seq-reset: $(SEQUENCER_DIR)/sequencer.spice
+	python3 tools/seq_sim.py reset --work build/seq/reset
+
+seq-flow:
+	@mkdir -p build/seq/flow
+	SIGNOFF_DIR=$(CURDIR)/build/seq/flow bash flow/seq_flow.sh
