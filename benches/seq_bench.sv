@@ -369,7 +369,7 @@ module seq_bench;
     // sinc2 mean of the stream over the TAPS falling edges from valid
     task automatic zero_input_mean(input bit high);
         real mean, weight;
-        integer unknown;
+        integer unknown, ones;
         range_high = high;
         vin = 0.0;
         wait_clear(PERIOD / 3);
@@ -380,14 +380,16 @@ module seq_bench;
         if (valid === 1'b1) begin
             mean = 0.0;
             unknown = 0;
+            ones = 0;
             for (int k = 0; k < TAPS; k++) begin
                 @(negedge clk);
                 weight = (k < BOXCAR ? k + 1 : TAPS - k) / real'(BOXCAR * BOXCAR);
+                if (dout === 1'b1) ones++;
                 if (dout === 1'b1) mean = mean + weight;
                 else if (dout === 1'b0) mean = mean - weight;
                 else unknown++;
             end
-            $display("  range_high %0d: sinc2 mean %0.6f over %0d clocks from valid", high, mean, TAPS);
+            $display("  range_high %0d: sinc2 mean %0.6f over %0d clocks from valid, %0d ones", high, mean, TAPS, ones);
             check(unknown == 0, $sformatf("range_high %0d: dout unknown at %0d of %0d samples", high, unknown, TAPS));
             check(mean >= -MEAN_LIMIT && mean <= MEAN_LIMIT,
                   $sformatf("range_high %0d: zero-input mean %0.6f outside +-%0.2f", high, mean, MEAN_LIMIT));
