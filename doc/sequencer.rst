@@ -132,6 +132,135 @@ Two benches hold the count. ``sequencer_count`` simulates the synthesised sequen
 
 Their rows in ``signoff/decant.toml`` require exactly the RTL's count. ``tests/test_sequencer_count.py`` simulates ``rtl/sequencer.sv`` in Icarus with the kit's Verilog models, at the ``en`` time that each deck sets, and fails if a row allows anything else. Run it with ``.venv/bin/python -m pytest tests/test_sequencer_count.py``.
 
+Logic verification
+------------------
+
+Three command benches in ``signoff/decant.toml`` hold the logic. None of them depends on an analog corner, so each runs once and its rows are judged at tt.
+
+============= ============================================ ============================================ ================================
+bench         runs                                         prints                                       rows
+============= ============================================ ============================================ ================================
+``seq_bench`` the RTL around the real-number model, Icarus ``failures``                                 ``logic_bench``
+``seq_reset`` the synthesised netlist, Icarus              ``samples``, ``unknown_outputs``             ``logic_reset``
+``seq_flow``  the stock OpenROAD flow on sky130hd          ``route_violations``, ``setup_slack_ns``,    ``flow_routing``, ``flow_setup``,
+                                                           ``hold_slack_ns``                            ``flow_hold``
+============= ============================================ ============================================ ================================
+
+Each can also be run on its own with ``make seq-bench``, ``make seq-reset`` or ``make seq-flow``, which work under ``build/seq/``. The two Icarus benches are run by ``tools/seq_sim.py``, which exits non-zero when a tool, a source file or a printed figure is missing, when ``iverilog`` or ``vvp`` fails, or when the simulation prints an error line.
+
+Self-checking bench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/seq_bench.sv`` connects ``rtl/sequencer.sv`` to ``model/decant_model.sv`` as ``spice/decant.spice`` connects the transistors: the sequencer drives the model's ``bias_en``, ``rst`` and ``cmp_clk``, and the model returns ``dout``. The runner first writes an ideal parameter set with ``tools/model_params.py ideal`` and passes it to the model as ``+params=``. The kit cells in the RTL are simulated with the kit's functional models (``-DFUNCTIONAL -DUNIT_DELAY=#1``), so every cell adds 1 ns.
+
+The bench keeps its own reference. It counts the rising edges of ``clk`` since ``en`` last rose, and expects each output from the RTL's structure: two synchroniser flops, then a count that releases ``rst`` at 8 and raises ``valid`` at 16, and a clock gate whose latch opens while ``clk`` is low, so that the first ``cmp_clk`` pulse comes one clock after ``rst`` falls. Edge 1 is the first rising edge after ``en``.
+
+=========================== ============ ===========================
+event                       edge         clocks after ``en``
+=========================== ============ ===========================
+``bias_en``, ``boost`` rise 2            1 to 2
+``boost`` falls             4            3 to 4
+``rst`` falls               10           9 to 10
+first ``cmp_clk`` edge      11           10 to 11
+``valid`` rises             18           17 to 18
+=========================== ============ ===========================
+
+Four kinds of check run through every group, and each failure is printed with its time:
+
+* 3 ns after every change of ``clk`` or ``en`` (longer than the one-unit chain of any output), all five outputs must equal the reference.
+* An output may move only within those 3 ns of a change of ``clk`` or ``en``.
+* When ``en`` falls, every event of that wake-up must have come at its edge and within its window, and no event whose edge was not reached may have come at all.
+* One unit delay (1 ns) after ``en`` falls, ``bias_en``, ``boost``, ``cmp_clk`` and ``valid`` must be low and ``rst`` high.
+
+The groups are run in this order.
+
+============================== ==================================================================================
+group                          stimulus
+============================== ==================================================================================
+power-down at start            ``en`` low for 2.3 clocks with the clock running
+wake-up order and counts       ``en`` rising 0.5, 6.4, 23.4, 117, 300, 486, 491, 700, 846.5 and 975 ns after a rising
+                               edge, held to 20 clocks and then dropped
+en falling at random times     200 wake-ups from a fixed seed (1024), ``en`` high for 0 to 30 clocks (77 of them
+                               past ``valid``) and low for 2 ns to 3 clocks between them
+en high for less than a clock  40 pulses of 2 to 970 ns, after which a full wake-up must count from the start
+en low for less than a clock   30 drops of 2 to 970 ns at random points of a wake-up, each rise starting it again
+clock stopped                  ``clk`` stopped high and stopped low after 1, 3, 9, 11, 14 and 20 clocks, ``en``
+                               dropped 5 µs later, outputs checked 5 µs after that and again with the clock
+                               restarted, and ``en`` raised while the clock is stopped high and low
+zero-input mean after valid    ``vin`` = 0 with range low and high: the sinc² mean of ``dout`` at the 127 falling
+                               edges of ``clk`` from ``valid`` (weights as ``tools/stream.py``) must lie within ±0.01
+============================== ==================================================================================
+
+Every change of ``en`` is placed at least 2 ns from any edge of ``clk``, so the bench never races ``en`` against an edge, and every ``en`` pulse is longer than one unit delay. The runner fails when a group reports no checks.
+
+Reset test
+~~~~~~~~~~
+
+``benches/seq_reset.sv`` simulates ``build/sequencer/sequencer.v``, the netlist that ``make sequencer`` writes, with the kit's timing models, whose flops carry their power pins and notifiers. It is compiled without ``-gspecify``, because Icarus cannot elaborate the kit library with specify blocks enabled (the ``lpflow_bleeder_1`` model names ``VPWR``, which it does not have as a port), and every path delay in those blocks is zero. Icarus does not run timing checks in either case.
+
+Three copies of the netlist power up with their inputs and every flop unknown for 10 ns. ``en`` is then driven low with ``clk`` low in the first, high in the second and running in the third, which is what leaves the clock gate's latch unknown for a while in the second and third. Each copy then holds ``en`` low with the clock low, high, running, stopped high and stopped low, wakes up once (``valid`` must rise, or the run fails), and drops ``en`` with the clock running and with it stopped high. The outputs are sampled every 25 ns while the clock is held and four times a clock while it runs, and every X or Z on an output counts. A scratch copy of the netlist with the ``cmp_clk`` AND's second input tied high gave 43 unknown outputs, all on ``cmp_clk`` while ``clk`` was high before its first falling edge.
+
+Flow
+~~~~
+
+``flow/seq_flow.sh`` runs ``make -f $FLOW_HOME/Makefile ... finish`` with ``flow/config.mk`` and ``flow/constraint.sdc``, and keeps every file of the flow under ``$SIGNOFF_DIR/orfs`` (``WORK_HOME``). It echoes each stage as it starts, and ``tools/seq_flow.py`` then reads the figures.
+
+================== ==================================================================================
+setting            value
+================== ==================================================================================
+design             ``rtl/sequencer.sv`` through the flow's own Yosys run with the slang front end
+corners            slow ``ss_n40C_1v60`` and fast ``ff_n40C_1v95``, from the kit's Liberty folder
+floorplan          die 70 × 70 µm, core 50 × 50 µm, placement density 0.5
+margins            ``HOLD_SLACK_MARGIN`` and ``SETUP_SLACK_MARGIN`` 0.1 ns
+port buffers       none (``DONT_BUFFER_PORTS``), because the RTL already buffers every output
+threads            ``NUM_CORES`` 2
+================== ==================================================================================
+
+The cold views bound the −20 °C end of the range. The slow one is at the lowest supply, and the fast one is the fastest view the kit has, which is what hold needs.
+
+=================================== ============================================================================
+constraint                          reason
+=================================== ============================================================================
+clock ``clk``, 976.5625 ns          1.024 MHz
+``set_timing_derate`` 0.95 and 1.05 5 % on cells and nets, early and late
+driving cell ``buf_2`` on inputs    as the ``sequencer_count`` bench drives ``clk`` and ``en``
+``set_load`` 0.1 pF on outputs      the upper end of the loads in the simulations above
+generated clock ``cmp_clk``         ``clk`` forwarded through the clock gate and the AND. Nothing inside captures
+                                    it, so it has no output delay and its port is the one unconstrained endpoint.
+                                    Its delay from ``clk`` is not timed here. The whole-circuit benches simulate
+                                    it at transistor level.
+max 195.3 ns, min 0 to outputs      ``bias_en``, ``rst`` and ``boost`` drive analog blocks with no clock, and the
+                                    power manager samples ``valid`` with ``clk``, so each of these outputs gets a
+                                    bound of 0.2 T from the clock in place of an output delay
+max 10 ns from ``en``, no hold      ``en`` is asynchronous. Two flops synchronise it, and every other flop leaves
+                                    reset with its D input equal to its reset value, because each waits for
+                                    ``sync_second``, so a late release there changes nothing. The bound
+                                    (``-ignore_clock_latency``) keeps the reset net short, and it covers ``en``
+                                    falling through the reset arcs to the outputs.
+=================================== ============================================================================
+
+``tools/seq_flow.py`` takes the route violations from the router's metrics (``5_2_route.json``) and checks that its DRC report (``5_route_drc.rpt``) lists as many entries. It takes the worst setup and hold slack over both corners from the final report's metrics (``6_report.json``), after checking that the final report read both Liberty files (``6_report.log``) and that the final SDC still holds both derates. A missing file, a missing or non-numeric metric, a DRC report line that is not part of an entry and a count that disagrees each stop it with an error. Its tests are in ``tests/test_seq_flow.py``.
+
+Results
+~~~~~~~
+
+The figures below were printed by ``signoff sim signoff/decant.toml BENCH --out build/runs/BENCH`` at commit a3d2258.
+
+============== ===================================================== ========================
+bench          figures                                               wall time
+============== ===================================================== ========================
+``seq_reset``  ``samples`` 1458, ``unknown_outputs`` 0               1 s
+``seq_flow``   ``route_violations`` 0, ``setup_slack_ns`` 9.88,      80 s (two threads)
+               ``hold_slack_ns`` 0.215
+============== ===================================================== ========================
+
+The setup figure is the bound on ``en``, which its path to the ``rst_q`` flop meets with 9.9 ns to spare at the slow corner. The worst register-to-register setup slack is 973 ns. The hold figure is the path from ``sync_first`` to ``sync_second`` at the fast corner. ``seq_bench`` needs the real-number model and has not yet been run at a commit of this branch.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/sequencer_valid_at_15.patch`` makes the valid buffer take ``count >= 15`` in place of ``count[4]``, so ``valid`` rises at edge 17. Its ``[[fault]]`` entry requires ``logic_bench`` to fail.
+
 Stream tool
 -----------
 
@@ -159,5 +288,4 @@ Run its tests with ``.venv/bin/python -m pytest tests/test_stream.py``.
 Open items
 ----------
 
-* The sequencer's self-checking bench, reset test and flow (``seq_bench``, ``seq_reset``, ``seq_flow``) follow in release 3.
 * The kit cells' SPICE has no junction areas, so their drain capacitance is underestimated until the layout is extracted. This is also what makes the count sensitive to the transient options (see above).
