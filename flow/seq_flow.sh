@@ -4,6 +4,7 @@ set -euo pipefail
 
 root="$(pwd)"
 flow_home="${FLOW_HOME:-/opt/orfs/flow}"
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 work="${SIGNOFF_DIR:?SIGNOFF_DIR is unset}/orfs"
 
 # check the tools and the flow
