@@ -22,18 +22,24 @@ NOT_DRAWN = "not drawn; the specification draws the first integrator only"
 
 
 def fail(message):
-    print(f"results_table: error: {message}", file=sys.stderr)
+    print(f"{Path(sys.argv[0]).stem}: error: {message}", file=sys.stderr)
     sys.exit(1)
 
 
 def load(config):
     """A configuration and its includes, merged."""
-    data = tomllib.loads(Path(config).read_text())
-    merged = {"spec": [], "cell": [], "library": {}}
+    if not Path(config).is_file():
+        fail(f"no configuration {config}")
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{config}: {error}")
+    merged = {"spec": [], "cell": [], "bench": [], "library": {}}
     if "include" in data:
         merged = load(data["include"])
     merged["spec"] += data.get("spec", [])
     merged["cell"] += data.get("cell", [])
+    merged["bench"] += data.get("bench", [])
     merged["library"].update(data.get("library", {}))
     merged["kind"] = data.get("kind", merged.get("kind"))
     return merged
@@ -60,15 +66,23 @@ def read_run(run_dir):
     status = [line.split("|")[-2].strip() for line in lines]
     figures, netlists, samples = {}, {}, {}
     with values.open() as handle:
-        for record in csv.DictReader(handle):
-            where = record["where"]
-            corner = where.split(",")[0].split()[0].strip()
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            fail(f"{values}: no column {', '.join(sorted(missing))} in its header")
+        for record in reader:
+            try:
+                where = record["where"]
+                corner = where.split(",")[0].split()[0].strip()
+                value = float(record["value"])
+            except (AttributeError, IndexError, TypeError, ValueError):
+                fail(f"{values}:{reader.line_num}: unreadable record {record}")
             netlists.setdefault(record["row"], set()).add(record.get("netlist", ""))
             if " sample " in where:
-                samples.setdefault((record["row"], corner), []).append(float(record["value"]))
+                samples.setdefault((record["row"], corner), []).append(value)
                 continue
             note = " (σ of 30)" if "sigma" in where else ""
-            figures[record["row"], corner] = f"{float(record['value']):.4g}{note}"
+            figures[record["row"], corner] = f"{value:.4g}{note}"
     for (row, corner), spread in samples.items():
         figures[row, corner] = f"{min(spread):.4g} to {max(spread):.4g} ({len(spread)} samples)"
     return status, figures, netlists
@@ -98,12 +112,18 @@ def read_pending(path="signoff/pending"):
     return rows
 
 
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+def commit(folder="."):
+    """The commit checked out in the repository that holds folder."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True,
                               text=True, check=True).stdout.strip()
+
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
     except (OSError, subprocess.CalledProcessError):
         return "an uncommitted tree"
+    return f"{head} with uncommitted changes" if changed else head
 
 
 def results_lines(runs):
@@ -237,7 +257,7 @@ def main():
     # replace both sections of the README
     readme = Path(args.readme)
     stamp = datetime.date.today().isoformat()
-    intro = (f"From `{args.command}` on {stamp}, at commit {commit()}. The netlist column says "
+    intro = (f"From `{args.command}` on {stamp}, at commit {commit(runs[0][1])}. The netlist column says "
              "whether a bench simulated the drawn first integrator extracted (the other cells as "
              "schematics with estimated wire loads) or schematics only. signoff's status says "
              "'on the schematic' whenever any cell of a bench is a schematic.")
