@@ -15,6 +15,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+def gm_curve(sweep, centres):
+    """gm at each centre and at zero input, from one gm1 sweep."""
+    voltage, current = gm_flatness.read_sweep(str(sweep))
+
+    # gm is twice the slope of the short current (the short carries half of i_od)
+    gm = np.array([2 * gm_flatness.local_slope(voltage, current, c) for c in centres])
+    return gm, 2 * gm_flatness.local_slope(voltage, current, 0.0)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_dir", help="signoff run folder, such as build/signoff/decant")
@@ -28,11 +37,7 @@ def main():
         # read this corner's sweep of the gm1 bench
         sweep = Path(args.run_dir) / "spec" / "gm1" / corner / "gm1_sweep.txt"
         print(f"plot_gm: reading {sweep}", file=sys.stderr)
-        voltage, current = gm_flatness.read_sweep(str(sweep))
-
-        # gm is twice the slope of the short current (the short carries half of i_od)
-        gm = np.array([2 * gm_flatness.local_slope(voltage, current, c) for c in centres])
-        gm0 = 2 * gm_flatness.local_slope(voltage, current, 0.0)
+        gm, gm0 = gm_curve(sweep, centres)
         axes.plot(1000 * centres, 100 * (gm / gm0 - 1),
                   label=f"{corner} (gm0 {1e6 * gm0:.2f} µS)")
 
