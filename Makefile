@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -72,6 +72,14 @@ tcc-fit: venv
 CROSSINGS_JOBS ?= $(shell nproc)
 crossings: all
 	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
+
+# datasheet table and plots from a finished signoff run (outside CI)
+RUN ?= build/signoff
+SWEEP ?= $(RUN)/../sndr_sweep/sndr_sweep.csv
+RUN_COMMAND ?= make check
+datasheet: venv
+	$(PYTHON) tools/datasheet.py $(RUN)/decant $(RUN)/integrator1 --sweep $(SWEEP) \
+	  --command "$(RUN_COMMAND)" $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+.subckt integrator1 a b
+.ends

@@ -6,6 +6,7 @@ To regenerate every file, run this from the repository root:
 
 ```
 .venv/bin/python tests/cases/make_cases.py
+.venv/bin/python tests/cases/make_datasheet_run.py
 cd tests/cases && ngspice -b stream_short.sp
 ```
 
@@ -36,3 +37,20 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 The main and auxiliary basis curves are analytic stand-ins, not sweeps of the integrator1 cells. The stream record does not come from the sequencer either. It holds pulse sources only, because its test needs a file in the exact layout that ngspice writes and nothing more.
 
 Two names used by the tests are absent on purpose. `gm_missing.txt` and `tcc_missing_sweep.txt` must not exist, because the tests check that the tools fail on a missing file.
+
+## Synthetic run for the datasheet
+
+`datasheet_run/` is a synthetic signoff run, written by `make_datasheet_run.py` (numpy only) for `tests/test_datasheet.py`. Nothing in it was simulated. It holds the folders `decant` and `integrator1` in the layout that `signoff run` writes, with their own small configurations and limits files (not the DECANT specification), an open list and the CSV of an SNDR sweep. The generator empties the folder before it writes, and the test checks that it reproduces every committed file exactly.
+
+| File | Contents |
+|---|---|
+| `decant.toml`, `synthetic_limits.toml` | five rows of the modulator's kind, one each on a deck bench with integrator1 extracted, a deck bench on schematics, a command bench with cells (model), a command bench without cells (logic) and a bench that does not exist, plus one project row |
+| `integrator1.toml`, `synthetic_drawn_limits.toml` | one row of the drawn cell |
+| `pending` | reasons for the three rows that are not met, and one open item |
+| `sndr_sweep.csv` | SNDR rising 10 dB per 10 dB of level, from −80 to 0 dBFS |
+| `decant/report.json`, `integrator1/report.json` | the run's name and a flag that marks it synthetic |
+| `*/spec/table.md`, `*/spec/values.csv` | the rows' statuses and figures |
+| `*/netlists/`, `*/spec/*/*/cells.spice` | empty subcircuits that tell which cells were extracted |
+| `*/spec/gm1/*/gm1_sweep.txt` | a transconductor of 5.8, 5.35 and 6.27 µS whose gm droops 0.2 % at ±250 mV |
+| `decant/spec/wakeup/tt/stream.txt`, `wakeup_wave.txt` | ideal wake-up waveforms in wrdata layout: en at 5 µs, rst falling at clock 10 and valid rising at clock 18 |
+| `decant/spec/sndr/tt/spectrum.txt` | a noise floor rising 40 dB per decade with a −6 dBFS tone near 1 kHz |
