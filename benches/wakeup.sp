@@ -4,6 +4,7 @@ DECANT wakeup: enable to data-valid and the first zero-input mean
 
 .control
 save v(clk) v(dout) v(valid) v(en)
+save v(xdut.bias_en) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 2n 155u 0 50n
 meas tran t_en WHEN v(en)=0.9 RISE=1
 meas tran t_valid WHEN v(valid)=0.9 RISE=1
@@ -17,5 +18,10 @@ echo "valid_clocks = $&valid_clocks"
 set wr_singlescale
 set wr_vecnames
 wrdata stream.txt v(clk) v(dout) v(valid)
+
+* write the wake-up waveform for the datasheet
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+wrdata wakeup_wave.txt v(en) v(xdut.bias_en) v(xdut.rst) v1 v2
 .endc
 .end
