@@ -108,7 +108,6 @@ class Run:
         return "logic"
 
 
-
 def rows_by_kind(runs):
     """Each row of every run, split into the specification's and the project's."""
     locked, project = [], []
@@ -120,6 +119,10 @@ def rows_by_kind(runs):
     return locked, project
 
 
+def cell_line(text):
+    return f"     - {text}" if text else "     -"
+
+
 def table_lines(entries):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - row", "     - condition", "     - limit"]
@@ -128,13 +131,34 @@ def table_lines(entries):
     for run, prefix, row, state in entries:
         cells = [run.figures.get((row["name"], corner), "") for corner in CORNERS]
         lines.append(f"   * - ``{prefix}{row['name']}``")
-        lines.append(f"     - {row.get('about', '')}")
-        lines.append(f"     - {results_table.limit_text(row)}")
-        lines += [f"     - {cell}" for cell in cells]
-        lines.append(f"     - {row.get('unit', '')}")
-        lines.append(f"     - {run.source(row)}")
-        lines.append(f"     - {state}")
+        lines.append(cell_line(row.get("about", "")))
+        lines.append(cell_line(results_table.limit_text(row)))
+        lines += [cell_line(cell) for cell in cells]
+        lines.append(cell_line(row.get("unit", "")))
+        lines.append(cell_line(run.source(row)))
+        lines.append(cell_line(state))
     return lines
+
+
+def state_word(run, row, state):
+    """unmet (with its corners), not built or signoff's own words."""
+    if run.source(row) == "not built":
+        return "not built"
+    if not state.startswith("missed"):
+        return state
+    outside = []
+    for corner in CORNERS:
+        figure = run.figures.get((row["name"], corner), "").split(" ")[0]
+        try:
+            value = float(figure)
+        except ValueError:
+            continue
+        if value < row.get("min", -math.inf) or value > row.get("max", math.inf):
+            outside.append(corner)
+    if not outside:
+        return "unmet"
+    return "unmet at " + (outside[0] if len(outside) == 1
+                          else f"{', '.join(outside[:-1])} and {outside[-1]}")
 
 
 def open_lines(runs, pending):
@@ -152,8 +176,8 @@ def open_lines(runs, pending):
                 reason = pending[key]
             else:
                 reason = "not on the pending list"
-            kind = "not built" if run.source(row) == "not built" else state
-            lines.append(f"- ``{row['name']}`` ({kind}): {reason}.")
+            kind = state_word(run, row, state)
+            lines.append(f"- ``{row['name']}`` ({kind}): {reason.rstrip('.')}.")
     others = [(key, reason) for key, reason in pending.items()
               if key not in keys and ":spec:" not in key]
     if lines:
@@ -161,7 +185,7 @@ def open_lines(runs, pending):
                  "open list gives:", ""] + lines
     if others:
         lines += ["", "Open items of the project that are not rows of the table:", ""]
-        lines += [f"- ``{key}``: {reason}." for key, reason in others]
+        lines += [f"- ``{key}``: {reason.rstrip('.')}." for key, reason in others]
     return lines
 
 
@@ -179,17 +203,21 @@ def characteristics(runs, pending):
 
 def run_text(runs, command):
     folders = " and ".join(f"``{repository_path(run.folder)}``" for run in runs)
-    commits = sorted({run.commit for run in runs})
-    dates = sorted({run.date for run in runs})
+    commits = " and ".join(sorted({commit_words(run.commit) for run in runs}))
+    dates = " and ".join(sorted({run.date for run in runs}))
     return [f"Every figure in the tables and plots of this datasheet comes from ``{command}`` "
-            f"at commit {' and '.join(commits)}, which wrote {folders} on "
-            f"{' and '.join(dates)}, unless its caption names another run. "
+            f"at {commits}, which wrote {folders} on {dates}, unless its caption names "
+            "another run. "
             "``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those "
             "folders."]
 
 
+def commit_words(commit):
+    return commit if commit.startswith("an ") else f"commit {commit}"
+
+
 def figure_title(axes, title, run):
-    axes.set_title(f"{title}\nrun at commit {run.commit}", fontsize=10)
+    axes.set_title(f"{title}\nrun at {commit_words(run.commit)}", fontsize=10)
 
 
 def save(figures):
@@ -293,12 +321,13 @@ def plot_sweep(run, sweep):
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
     axes.plot(points[:, 0], points[:, 1], marker="o", markersize=3, label="model, tt")
     if limit is not None:
-        axes.axhline(limit, color="grey", linestyle=":", label=f"sndr limit at −6 dBFS, {limit:g} dB")
+        axes.axhline(limit, color="grey", linestyle=":",
+                     label=f"sndr limit at −6 dBFS, {limit:g} dB")
         axes.axvline(-6, color="grey", linewidth=0.6)
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 4 kHz (dB)")
-    axes.set_title(f"Model SNDR against input level, range low\nmake sndr-sweep at commit {commit}",
-                   fontsize=10)
+    axes.set_title("Model SNDR against input level, range low\n"
+                   f"make sndr-sweep at {commit_words(commit)}", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     return figure, (commit, points)
@@ -397,23 +426,25 @@ def repository_path(folder):
 def plot_lines(run, command, made, without, layout):
     """The plots section, each figure with the run that made it."""
     lines = []
-    where = f"``{command}`` at commit {run.commit}"
+    where = f"``{command}`` at {commit_words(run.commit)}"
     if "gm1" in made:
         lines += [".. figure:: gm1_corners.png", "   :width: 90%", "",
                   f"   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, "
                   f"{made['gm1']}, from the ``gm1`` bench of {where}. gm is twice the slope of "
                   "the short current over a 20 mV window.", ""]
     if "spectrum" in made:
-        sndr = f" The run gives an SNDR of {made['spectrum']} dB in 4 kHz." if made["spectrum"] else ""
+        sndr = made["spectrum"]
+        sndr = f" The run gives an SNDR of {sndr} dB in 4 kHz." if sndr else ""
         lines += [".. figure:: model_spectrum.png", "   :width: 90%", "",
-                  "   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, "
+                  "   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at "
+                  "tt, "
                   f"range low, from the ``sndr`` bench of {where}. The shaded band is the "
                   f"4 kHz signal band.{sndr}", ""]
     if "sweep" in made:
         commit, points = made["sweep"]
         lines += [".. figure:: sndr_level.png", "   :width: 90%", "",
                   f"   The model's SNDR in 4 kHz against input level at tt, range low, from "
-                  f"``make sndr-sweep`` at commit {commit} ({len(points)} levels from "
+                  f"``make sndr-sweep`` at {commit_words(commit)} ({len(points)} levels from "
                   f"{points[0, 0]:g} to {points[-1, 0]:g} dBFS).", ""]
     if "wakeup" in made:
         lines += [".. figure:: wakeup.png", "   :width: 90%", "",
