@@ -1,0 +1,701 @@
+DECANT datasheet
+================
+
+DECANT is a second-order continuous-time delta-sigma modulator for on-die telemetry on
+SKY130 (sky130A, 1.8 V devices). It converts a differential voltage of ±250 mV full scale,
+which reaches it at 0.6 V common mode through 10 kΩ per side, into a 1-bit stream at
+1.024 MHz. It is specified for an SNDR of at least 66 dB (about 11 bits) over a 4 kHz
+band once your processor has decimated the stream. It draws less than 20 µA while it
+converts and only leakage while it is powered down, and it signals valid data within
+20 µs of being enabled.
+
+The first integrator is a gm-C stage whose transconductor is a tanh cascode cell (TCC) sum.
+Two degenerated PMOS cells, one of them crossed, are scaled so that the summed gm stays flat
+over the full input range. A second gm-C integrator with a series resistor for the loop
+zero drives a StrongARM quantiser, whose decision steers a 1-bit current DAC into the first
+integrator. A bias cell derives every
+current from one 1 µA reference, and a small synthesised sequencer brings the analog blocks
+up in order when you raise ``en``.
+
+Normal operation
+----------------
+
+You supply ``vdda`` and ``vccd``, drive 1 µA into ``iref`` and run ``clk`` at 1.024 MHz.
+While ``en`` is high the IP converts. Each clock gives one bit on ``dout``, 1 for a positive
+input. ``dout`` changes within 50 ns of the rising edge of ``clk``, so sample it on the
+falling edge. The stream's mean, taken as ±1, is the input over full scale times the
+modulator's gain. The benches measure it with a sinc² filter over 127 clocks (two 64-clock
+boxcars convolved), which is also a suitable first decimation stage.
+
+The untrimmed gain is close to 1 at the typical corner and follows the first
+transconductor, so it changes with the resistor corner and falls by about 0.1 % per °C.
+Your processor must calibrate it against the chip reference, as described under
+`Gain calibration`_.
+
+Ports
+-----
+
+============ ========= ======= =============================================================
+port         direction domain  function
+============ ========= ======= =============================================================
+``vdda``     supply            analog supply, 1.62 to 1.98 V
+``vccd``     supply            logic supply, 1.62 to 1.98 V
+``vss``      ground            common ground
+``inp``      input     vdda    positive input, 0.6 V common mode through 10 kΩ
+``inn``      input     vdda    negative input, 0.6 V common mode through 10 kΩ
+``iref``     input     vdda    1.0 µA reference current, sunk by the IP; the pin sits at
+                               0.78 to 0.95 V over the corners
+``clk``      input     vccd    1.024 MHz conversion clock
+``en``       input     vccd    high converts, low powers down; asynchronous
+``range``    input     vccd    static; high raises the DAC level, and so full scale, by 25 %
+``dout``     output    vccd    the stream, 1 = positive input; low while ``en`` is low
+``valid``    output    vccd    high once the stream can be used; low while ``en`` is low
+============ ========= ======= =============================================================
+
+Modes and timing
+----------------
+
+Power-down
+~~~~~~~~~~
+
+While ``en`` is low the bias cell opens its reference switches and clamps every bias line,
+so the analog blocks carry no current and the common-mode references sit at 0 V. The
+integrators are held shorted, the quantiser is preset to 0, ``dout`` and ``valid`` are low
+and the comparator clock is stopped. The analog current in this state is the
+``powerdown_current`` row. ``en`` acts asynchronously: when it falls, the sequencer's
+outputs return to their power-down levels within 2 ns, whether ``clk`` is running, high or
+stopped.
+
+Wake-up
+~~~~~~~
+
+When ``en`` rises, the sequencer synchronises it to ``clk`` in two flip-flops and then steps
+through a fixed count. Clocks are counted from the first rising edge of ``clk`` after ``en``
+rises, which is clock 1.
+
+================================================ ==========
+event                                            clock
+================================================ ==========
+``bias_en`` rises and the bias lines are boosted 1 to 2
+boost ends                                       3 to 4
+the integrators are released (``rst`` falls)     9 to 10
+the quantiser starts to decide                   10 to 11
+``valid`` rises                                  17 to 18
+================================================ ==========
+
+The spread of one clock comes from the synchroniser and depends on where ``en`` rises in the
+clock period. ``valid`` therefore rises at most 18 clocks (17.6 µs) after ``en``. At zero
+input the sinc² mean of the 127 clocks that start at ``valid`` is already within ±0.01
+(rows ``wakeup_time``, ``wakeup_mean`` and ``wakeup_clocks``). ``valid`` stays high until
+``en`` falls.
+
+Range
+~~~~~
+
+``range`` sets the DAC level. Low keeps the nominal level, at which full scale is ±250 mV
+for a gain of 1. High raises the DAC current by 25 %, which divides the gain by 1.25 and
+keeps +250 mV inside full scale at every corner, at the cost of about 2 dB of signal range.
+The same pin switches a matching correction into the first integrator's common-mode
+feed-forward, so the integrator's operating point does not move. Every row of the
+specification is taken with range low, and the project adds rows with range high (names
+ending ``_high``, and ``full_scale`` and ``overload``).
+
+Integration rules
+-----------------
+
+Supplies and enable
+~~~~~~~~~~~~~~~~~~~
+
+Hold ``en`` low while ``vdda`` and ``vccd`` ramp. The sequencer's flip-flops have no
+power-on reset of their own, and only a low ``en`` puts them in a known state. Both
+supplies may be anywhere from 1.62 to 1.98 V. ``clk`` may stop while ``en`` is low.
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+Drive 1.0 µA into ``iref``, which the IP sinks. The pin sits at 0.78 to 0.95 V over the
+corners, so your source must keep its current down to that voltage. The benches feed it
+from a PMOS mirror on a supply equal to ``vdda``. Every bias current, and so the DAC
+level, follows this current, while the first transconductor follows the on-chip poly
+resistors.
+
+Input network
+~~~~~~~~~~~~~
+
+Each input arrives through 10 kΩ at 0.6 V common mode. The 10 kΩ is part of the design, so
+keep it in series with each pin. Full scale is ±250 mV differential with range low and a
+gain of 1. After an overload of +400 mV, the sinc² mean of the 127 clocks that start
+64 clocks after the input is released is within ±0.01 of zero (row ``overload``, range
+high).
+
+Choosing range
+~~~~~~~~~~~~~~
+
+The gain rises as the die cools, and with range low it can exceed 1 at low resistance and
+low temperature, where inputs near +250 mV clip. Decide range once, from the calibrated
+gain g measured at die temperature T (°C), referred to −20 °C. Set range high when
+
+.. math::
+
+   g \cdot (1 + 0.001 \cdot (T + 20)) > 0.97
+
+which is a gain above 0.97 at −20 °C or above 0.87 at 100 °C. Change ``range`` only while
+``en`` is low.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+Calibrate the gain against the chip reference after power-up, and again after every change
+of ``range``, because range high divides the gain by 1.25. The gain also drifts by about
+0.1 % per °C, so recalibrate when the die temperature has moved by more than your error
+budget allows.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and every row that the project adds, with
+its limit and its figure at each sign-off corner. The corners are tt (typical devices,
+1.8 V, 27 °C), ss_cold (slow devices, 1.62 V, −20 °C, resistors and capacitors high) and
+ff_hot (fast devices, 1.98 V, 100 °C, resistors and capacitors low). A blank corner means
+that the row is taken at fewer corners or was not measured. Rows of 30 samples draw device
+mismatch with fixed seeds at tt.
+
+The source column says what was simulated. It is read from the sign-off configuration and
+from the netlists of the run, not written per row:
+
+- extracted integrator1: a transistor-level bench with integrator1 from its extracted
+  layout (capacitance only) and the other cells as schematics with estimated wire loads,
+- schematic: a transistor-level bench on schematics only,
+- model: the real-number model, with parameters from the block benches of the same corner
+  (``model_agreement`` compares it with a transistor run of the ``dc`` deck),
+- logic: a logic simulation or the sequencer's place-and-route flow,
+- not built: the bench does not exist yet.
+
+The status column is that of the sign-off. It says "on the schematic" whenever any cell of
+the bench is a schematic.
+
+.. characteristics: generated by tools/datasheet.py; do not edit by hand
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - condition
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+     - source
+     - status
+   * - ``active_current``
+     - supply current while converting: analog supply, logic supply and reference input together (transistors)
+     - ≤ 20
+     - 14.38
+     -
+     -
+     - uA
+     - extracted integrator1
+     - met on the schematic
+   * - ``powerdown_current``
+     - power-down current of the analog blocks: analog supply and reference input, from a transient (transistors)
+     - ≤ 200
+     - 0.8011
+     - 0.6465
+     - 1.62
+     - nA
+     - extracted integrator1
+     - met on the schematic
+   * - ``wakeup_time``
+     - enable rising to data-valid rising (transistors)
+     - ≤ 20
+     - 17.46
+     - 17.46
+     - 17.46
+     - us
+     - extracted integrator1
+     - met on the schematic
+   * - ``wakeup_mean``
+     - zero-input sinc2 mean of the 127 clocks that start at data-valid (transistors)
+     - ≥ -0.01, ≤ 0.01
+     - 0
+     - 0.000977
+     - 0
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``startup``
+     - supply ramp or enable to bias currents and both common-mode loops settled (transistors)
+     - ≤ 10
+     - 6.523
+     - 9.263
+     - 7.818
+     - us
+     - extracted integrator1
+     - met on the schematic
+   * - ``main_typical``
+     - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
+     - ≥ 0.48, ≤ 0.52
+     - 0.4961
+     -
+     -
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``main_corners``
+     - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
+     - ≥ 0.4, ≤ 0.6
+     - 0.4961
+     - 0.4639
+     - 0.5317
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``gm_flatness``
+     - largest deviation of the first transconductor's gm from its zero-input value over +-250 mV differential (extracted)
+     - ≤ 1.5
+     - 0.0586
+     - 0.1898
+     - 0.2127
+     - %
+     - extracted integrator1
+     - met on the schematic
+   * - ``offset_sigma``
+     - input-referred offset of the first integrator with its DAC, untrimmed, DC mismatch bench (extracted)
+     - ≤ 3
+     - 2.136 (σ of 30)
+     -
+     -
+     - mV
+     - extracted integrator1
+     - met on the schematic
+   * - ``noise``
+     - input noise 100 Hz to 4 kHz, rms, estimated from .noise of the first integrator with its DAC and bias (extracted)
+     - ≤ 25
+     - 18.94
+     - 20.03
+     - 18
+     - uV
+     - extracted integrator1
+     - met on the schematic
+   * - ``noise_stretch``
+     - input noise 100 Hz to 4 kHz, stretch (extracted, estimate)
+     - ≤ 15
+     - 18.94
+     - 20.03
+     - 18
+     - uV
+     - extracted integrator1
+     - missed on the schematic (stretch)
+   * - ``cmfb1_margin``
+     - phase margin of the first integrator's common-mode loop (extracted)
+     - ≥ 55
+     - 67.98
+     - 69.52
+     - 67.9
+     - deg
+     - extracted integrator1
+     - met on the schematic
+   * - ``cmfb2_margin``
+     - phase margin of the second integrator's common-mode loop (schematic)
+     - ≥ 55
+     - 78.45
+     - 82.22
+     - 74.48
+     - deg
+     - extracted integrator1
+     - met on the schematic
+   * - ``sndr``
+     - SNDR in 4 kHz for a -6 dBFS 1 kHz tone (model with parameters from this corner's block benches)
+     - ≥ 66
+     -
+     -
+     -
+     - dB
+     - not built
+     - not measured
+   * - ``sndr_stretch``
+     - SNDR in 4 kHz, stretch (model)
+     - ≥ 72
+     -
+     -
+     -
+     - dB
+     - not built
+     - not measured (stretch)
+   * - ``model_agreement``
+     - model mean minus transistor mean at +50% DC input
+     - ≥ -0.01, ≤ 0.01
+     -
+     -
+     -
+     -
+     - not built
+     - not measured
+   * - ``logic_bench``
+     - failed checks of the sequencer's self-checking bench around the model
+     - ≤ 0
+     -
+     -
+     -
+     -
+     - not built
+     - not measured
+   * - ``logic_reset``
+     - outputs unknown after reset in the Icarus reset test
+     - ≤ 0
+     -
+     -
+     -
+     -
+     - not built
+     - not measured
+   * - ``flow_routing``
+     - detailed-route violations of the sequencer in the kit's stock OpenROAD flow
+     - ≤ 0
+     -
+     -
+     -
+     -
+     - not built
+     - not measured
+   * - ``flow_setup``
+     - worst setup slack at the slow and fast corners with a 5% derate
+     - ≥ 0
+     -
+     -
+     -
+     - ns
+     - not built
+     - not measured
+   * - ``flow_hold``
+     - worst hold slack at the slow and fast corners with a 5% derate
+     - ≥ 0
+     -
+     -
+     -
+     - ns
+     - not built
+     - not measured
+   * - ``integrator1: gm_flatness_drawn``
+     - largest deviation of the drawn first transconductor's gm from its zero-input value over +-250 mV differential, integrator1 extracted with the bias and DAC schematics (extracted)
+     - ≤ 1.5
+     - 0.0586
+     - 0.1898
+     - 0.2127
+     - %
+     - extracted integrator1
+     - met
+
+Rows added by the project
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - condition
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+     - source
+     - status
+   * - ``full_scale``
+     - sinc2 stream mean at +250 mV DC with range high, after 30 settling clocks, whole modulator (transistors)
+     - ≥ 0.55, ≤ 0.97
+     - 0.7925
+     - 0.7427
+     - 0.8506
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``overload``
+     - zero-input sinc2 mean of the 127 clocks that start 64 clocks after +400 mV is released, 32 clocks after valid, range high, whole modulator (transistors)
+     - ≥ -0.01, ≤ 0.01
+     - 0
+     - 0
+     - -0.000977
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``int1_dc_gain``
+     - first integrator DC gain, differential v1 over v_id, loaded by the DAC and the second integrator
+     - ≥ 50
+     - 51.94
+     - 52.73
+     - 43.91
+     - dB
+     - extracted integrator1
+     - missed on the schematic
+   * - ``int2_dc_gain``
+     - second integrator DC gain, differential v2 over v1, loaded by the quantizer
+     - ≥ 50
+     - 57.03
+     - 58.59
+     - 51.63
+     - dB
+     - extracted integrator1
+     - met on the schematic
+   * - ``gm_flatness_high``
+     - first transconductor gm flatness over +-250 mV with range high
+     - ≤ 1.5
+     - 0.0586
+     - 0.1902
+     - 0.2131
+     - %
+     - extracted integrator1
+     - met on the schematic
+   * - ``cmfb1_margin_high``
+     - CMFB1 phase margin with range high, worse DAC state
+     - ≥ 55
+     - 66.77
+     - 68.4
+     - 66.41
+     - deg
+     - extracted integrator1
+     - met on the schematic
+   * - ``int1_dc_gain_high``
+     - first integrator DC gain with range high
+     - ≥ 50
+     - 51.09
+     - 51.51
+     - 44.2
+     - dB
+     - extracted integrator1
+     - missed on the schematic
+   * - ``startup_high``
+     - bias and both common-mode loops settled after bias_en with range high
+     - ≤ 10
+     - 7.933
+     - 9.983
+     - 8.138
+     - us
+     - extracted integrator1
+     - met on the schematic
+   * - ``dac_noise``
+     - in-band rms noise of the DAC current, 100 Hz to 4 kHz, over the DAC current, range low
+     - ≤ 100
+     - 81
+     - 76.23
+     - 84.78
+     - ppm
+     - schematic
+     - met on the schematic
+   * - ``dac_noise_high``
+     - in-band rms noise of the DAC current over the DAC current, range high
+     - ≤ 100
+     - 80.3
+     - 75.59
+     - 83.94
+     - ppm
+     - schematic
+     - met on the schematic
+   * - ``window_tail``
+     - least TCC tail source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
+     - ≥ 0.29
+     - 0.6117
+     - 0.3065
+     - 0.9622
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``window_tail_high``
+     - least TCC tail source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
+     - ≥ 0.29
+     - 0.6117
+     - 0.3065
+     - 0.9622
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``window_pair``
+     - least TCC pair source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
+     - ≥ 0.13
+     - 0.1551
+     - 0.1368
+     - 0.1745
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``window_pair_high``
+     - least TCC pair source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
+     - ≥ 0.13
+     - 0.1548
+     - 0.1365
+     - 0.1739
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``window_cascode``
+     - least TCC cascode source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
+     - ≥ 0.13
+     - 0.3301
+     - 0.455
+     - 0.1642
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``window_cascode_high``
+     - least TCC cascode source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
+     - ≥ 0.13
+     - 0.3148
+     - 0.4404
+     - 0.1482
+     - V
+     - extracted integrator1
+     - met on the schematic
+   * - ``seq_rst_clocks_50``
+     - clocks from en rising to rst falling, sequencer alone at a 50 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 10, ≤ 10
+     - 10
+     - 10
+     - 10
+     -
+     - schematic
+     - met on the schematic
+   * - ``seq_valid_clocks_50``
+     - clocks from en rising to valid rising, sequencer alone at a 50 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 18, ≤ 18
+     - 18
+     - 18
+     - 18
+     -
+     - schematic
+     - met on the schematic
+   * - ``seq_rst_clocks_20``
+     - clocks from en rising to rst falling, sequencer alone at a 20 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 10, ≤ 10
+     - 10
+     - 10
+     - 10
+     -
+     - schematic
+     - met on the schematic
+   * - ``seq_valid_clocks_20``
+     - clocks from en rising to valid rising, sequencer alone at a 20 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 18, ≤ 18
+     - 18
+     - 18
+     - 18
+     -
+     - schematic
+     - met on the schematic
+   * - ``seq_rst_clocks_10``
+     - clocks from en rising to rst falling, sequencer alone at a 10 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 10, ≤ 10
+     - 10
+     - 10
+     - 10
+     -
+     - schematic
+     - met on the schematic
+   * - ``seq_valid_clocks_10``
+     - clocks from en rising to valid rising, sequencer alone at a 10 ns step limit, equal to the RTL's count (transistors)
+     - ≥ 18, ≤ 18
+     - 18
+     - 18
+     - 18
+     -
+     - schematic
+     - met on the schematic
+   * - ``wakeup_clocks``
+     - clocks from en rising to valid rising in the whole modulator, equal to the RTL's count for the wakeup deck's en phase (transistors)
+     - ≥ 18, ≤ 18
+     - 18
+     - 18
+     - 18
+     -
+     - extracted integrator1
+     - met on the schematic
+   * - ``quantizer_delay``
+     - cmp_clk rising to the later DAC switch gate crossing mid-supply, 1 mV beyond the trip point after a full-scale decision of the other sign (transistors)
+     - ≤ 30
+     - 5.017
+     - 11.42
+     - 3.132
+     - ns
+     - schematic
+     - met on the schematic
+   * - ``gm_flatness_mismatch``
+     - largest gm deviation over +-250 mV of each of 30 mismatch samples of the first transconductor
+     - ≤ 1.5
+     - 0.0678 to 0.4284 (30 samples)
+     -
+     -
+     - %
+     - extracted integrator1
+     - met on the schematic
+
+Open rows
+~~~~~~~~~
+
+Rows that this run does not meet, with the reasons that the project's open list gives:
+
+- ``noise_stretch`` (unmet at tt, ss_cold and ff_hot): a stretch row, which gates nothing.
+- ``sndr`` (not built): the real-number model and its sndr bench come in the third release; loop_ac already measures the time constants the model will take.
+- ``sndr_stretch`` (not built): a stretch row, which gates nothing.
+- ``model_agreement`` (not built): the real-number model and its model_dc bench come in the third release.
+- ``logic_bench`` (not built): the sequencer's self-checking bench comes in the third release.
+- ``logic_reset`` (not built): the sequencer's Icarus reset test comes in the third release.
+- ``flow_routing`` (not built): the sequencer's OpenROAD flow comes in the third release.
+- ``flow_setup`` (not built): the sequencer's OpenROAD flow comes in the third release.
+- ``flow_hold`` (not built): the sequencer's OpenROAD flow comes in the third release.
+- ``int1_dc_gain`` (unmet at ff_hot): first integrator DC gain meets 50 dB at tt (51.9) and ss_cold (52.7) but gives 43.9 dB at ff_hot with integrator1 extracted (loop_ac) after three recorded attempts (design notes): the TCC near full scale and the LVT cascodes out of saturation at the bottom of the v1 window limit it there; at the crossings it gives 45.1 dB at ff, 1.62 V, 100 C and 48.0 dB at ss, 1.62 V, 100 C (make crossings).
+- ``int1_dc_gain_high`` (unmet at ff_hot): first integrator DC gain with range high meets 50 dB at tt (51.1) and ss_cold (51.5) but gives 44.2 dB at ff_hot (loop_ac), for the same reason as int1_dc_gain.
+
+Open items of the project that are not rows of the table:
+
+- ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
+- ``crossing_window_cascode``: at ff devices, 1.62 V, 100 C with typical passives the v1 common mode is 0.432 V and the TCC cascodes keep 0.104 V (0.090 V with range high) against their 0.13 V window (make crossings).
+- ``crossing_loop_ac_high``: at tt devices with res and cap high at 100 C, loop_ac stops: with range high a static DAC needs more than 375 mV of input against Gm1 of 4.94 uS, past the TCC's range, so the loop figures of that crossing are not measured (make crossings).
+- ``model``: the real-number SystemVerilog model with parameters from the block benches, and its sndr and model_dc benches: third release.
+- ``sequencer_verification``: the sequencer's self-checking bench, reset test and OpenROAD flow script: third release.
+- ``datasheet``: the datasheet with its main curves: third release.
+- ``faults_later``: the second circuit fault (one that moves a model figure) and the logic fault come with the model and the sequencer's bench.
+
+.. end of characteristics
+
+Plots
+-----
+
+.. plots: generated by tools/datasheet.py; do not edit by hand
+
+.. figure:: gm1_corners.png
+   :width: 90%
+
+   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit a567926. gm is twice the slope of the short current over a 20 mV window.
+
+The model spectrum plot is not in this edition: the run has no ``spectrum.txt``.
+
+The SNDR against input level plot is not in this edition: the run has no ``sndr_sweep.csv``.
+
+The wake-up plot is not in this edition: the run has no ``wakeup_wave.txt``.
+
+.. figure:: integrator1_layout.png
+   :width: 60%
+
+   integrator1 as drawn by ``layout/integrator1.tcl``, written from its GDS by ``make layout-plot`` and committed at 91499b1.
+
+.. end of plots
+
+Source of the figures
+---------------------
+
+.. run: generated by tools/datasheet.py; do not edit by hand
+
+Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit a567926, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
+
+.. end of run
+
+To write the table and the plots again from another run, pass its folder to the make target.
+It expects the folders ``decant`` and ``integrator1`` that ``signoff run`` writes, and the
+CSV of ``make sndr-sweep`` from the same tree:
+
+.. code-block:: sh
+
+   make datasheet RUN=build/signoff
