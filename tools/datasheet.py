@@ -321,12 +321,11 @@ def plot_sweep(run, sweep):
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
     axes.plot(points[:, 0], points[:, 1], marker="o", markersize=3, label="model, tt")
     if limit is not None:
-        axes.axhline(limit, color="grey", linestyle=":",
-                     label=f"sndr limit at −6 dBFS, {limit:g} dB")
-        axes.axvline(-6, color="grey", linewidth=0.6)
+        axes.plot([-6], [limit], marker="^", color="grey", linestyle="none",
+                  label=f"sndr limit at −6 dBFS, {limit:g} dB")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 4 kHz (dB)")
-    axes.set_title("Model SNDR against input level, range low\n"
+    axes.set_title("Model SNDR against input level at tt\n"
                    f"make sndr-sweep at {commit_words(commit)}", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
@@ -443,7 +442,7 @@ def plot_lines(run, command, made, without, layout):
     if "sweep" in made:
         commit, points = made["sweep"]
         lines += [".. figure:: sndr_level.png", "   :width: 90%", "",
-                  f"   The model's SNDR in 4 kHz against input level at tt, range low, from "
+                  f"   The model's SNDR in 4 kHz against input level at tt, from "
                   f"``make sndr-sweep`` at {commit_words(commit)} ({len(points)} levels from "
                   f"{points[0, 0]:g} to {points[-1, 0]:g} dBFS).", ""]
     if "wakeup" in made:
