@@ -161,14 +161,15 @@ that the row is taken at fewer corners or was not measured. Rows of 30 samples d
 mismatch with fixed seeds at tt.
 
 The source column says what was simulated. It is read from the sign-off configuration and
-from the netlists of the run, not written per row:
+from the netlists of the run, not written per row.
 
 - extracted integrator1: a transistor-level bench with integrator1 from its extracted
-  layout (capacitance only) and the other cells as schematics with estimated wire loads,
-- schematic: a transistor-level bench on schematics only,
-- model: the real-number model, with parameters from the block benches of the same corner
-  (``model_agreement`` compares it with a transistor run of the ``dc`` deck),
-- logic: a logic simulation or the sequencer's place-and-route flow,
+  layout (capacitance only) and the other cells as schematics with estimated wire loads.
+- schematic: a transistor-level bench on schematics only.
+- model: the real-number model, with parameters from the block benches of the same corner.
+  "integrator1 extracted" after it means that those benches simulated integrator1 from its
+  layout. ``model_agreement`` compares the model with a transistor run of the ``dc`` deck.
+- logic: a logic simulation or the sequencer's place-and-route flow.
 - not built: the bench does not exist yet.
 
 The status column is that of the sign-off. It says "on the schematic" whenever any cell of

@@ -70,7 +70,7 @@ def test_writes_every_plot_and_section(sheet):
         width = int.from_bytes(path.read_bytes()[16:20], "big")
         assert 600 <= width <= 900, (name, width)
     text = (sheet / "doc" / "datasheet.rst").read_text()
-    for words in ("``active_current``", "extracted integrator1", "- model", "- logic",
+    for words in ("``active_current``", "extracted integrator1", "- model, integrator1", "- logic",
                   "- not built", "synthetic reason for model_agreement", "synthetic open item",
                   ".. figure:: wakeup.png", "make sndr-sweep", "SNDR of 70.5 dB"):
         assert words in text, words
@@ -85,7 +85,7 @@ def test_source_follows_the_configuration(sheet):
         fields = [line.strip()[2:] for line in block.splitlines()[1:9]]
         rows[block.split("``")[0]] = fields[6]
     assert rows["active_current"] == "extracted integrator1"
-    assert rows["sndr"] == "model"
+    assert rows["sndr"] == "model, integrator1 extracted"
     assert rows["logic_bench"] == "logic"
     assert rows["model_agreement"] == "not built"
     assert rows["wakeup_clocks"] == "schematic"
@@ -140,6 +140,14 @@ def test_garbled_sweep(sheet):
     sweep.write_text(sweep.read_text().replace("-40,36.00", "-40,x"))
     result = write(sheet)
     assert_fails(result, "sndr_sweep.csv")
+    assert_nothing_written(sheet)
+
+
+def test_sweep_with_an_unmeasured_level(sheet):
+    sweep = sheet / "run" / "sndr_sweep.csv"
+    sweep.write_text(sweep.read_text().replace("-40,36.00", "-40,nan"))
+    result = write(sheet)
+    assert_fails(result, "no SNDR at -40 dBFS")
     assert_nothing_written(sheet)
 
 

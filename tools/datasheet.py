@@ -103,8 +103,12 @@ class Run:
         if "deck" in bench:
             cells = self.extracted(bench_name)
             return f"extracted {', '.join(cells)}" if cells else "schematic"
-        if bench.get("cell"):
-            return "model"
+        listed = bench.get("cell")
+        if listed:
+            listed = [listed] if isinstance(listed, str) else listed
+            drawn = [cell for cell in listed
+                     if (self.folder / "netlists" / f"{cell}.spice").is_file()]
+            return f"model, {', '.join(drawn)} extracted" if drawn else "model"
         return "logic"
 
 
@@ -305,8 +309,11 @@ def read_sweep_csv(path):
             points.append((float(record["level_dbfs"]), float(record["sndr_db"])))
         except (TypeError, ValueError):
             fail(f"{path}: record {index} is unreadable: {record}")
-    if len(points) < 2 or not all(math.isfinite(value) for point in points for value in point):
-        fail(f"{path}: fewer than two finite points")
+    unmeasured = [level for level, sndr in points if not math.isfinite(sndr)]
+    if unmeasured:
+        fail(f"{path}: no SNDR at {', '.join(f'{level:g}' for level in unmeasured)} dBFS")
+    if len(points) < 2 or not all(math.isfinite(level) for level, _ in points):
+        fail(f"{path}: fewer than two levels")
     return np.array(sorted(points))
 
 
