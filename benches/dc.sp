@@ -4,7 +4,10 @@ DECANT dc: sinc2 mean at +50 % DC input
 
 .control
 save v(clk) v(dout) v(valid)
+* run en low for 1 us, then the wake-up and the +50 % input
+echo "phase: en rises at 1 us, input +125 mV, 175 us"
 tran 2n 175u 0 50n
+echo "phase: writing the stream"
 set wr_singlescale
 set wr_vecnames
 wrdata stream.txt v(clk) v(dout) v(valid)

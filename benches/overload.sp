@@ -5,7 +5,10 @@ DECANT overload: recovery from +400 mV to zero input with range high
 
 .control
 save v(clk) v(dout) v(valid) v(inp_src) v(inn_src)
+* run the wake-up, the overload and the recovery in one transient
+echo "phase: en rises, +400 mV until its release, then zero input, 238 us"
 tran 2n 238u 0 50n
+echo "phase: writing the stream and the input"
 let vin = v(inp_src) - v(inn_src)
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,10 @@ DECANT powerdown: analog current with en low and the clock running
 
 .control
 save i(vdda) i(viref)
+* hold en low and let the power-down state settle
+echo "phase: en low, 30 us"
 tran 5n 30u 0 20n
+echo "phase: averaging the analog supply and reference currents from 10 to 30 us"
 meas tran i_vdda AVG i(vdda) from=10u to=30u
 meas tran i_ref AVG i(viref) from=10u to=30u
 let ipd_na = (-i_vdda + i_ref) * 1e9

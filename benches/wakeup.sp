@@ -5,7 +5,10 @@ DECANT wakeup: enable to data-valid and the first zero-input mean
 .control
 save v(clk) v(dout) v(valid) v(en)
 save v(xdut.bias_en) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+* run en low for 5 us, then the wake-up at zero input
+echo "phase: en rises at 5 us, zero input, 155 us"
 tran 2n 155u 0 50n
+echo "phase: timing valid"
 meas tran t_en WHEN v(en)=0.9 RISE=1
 meas tran t_valid WHEN v(valid)=0.9 RISE=1
 let t_valid_us = (t_valid - t_en) * 1e6
