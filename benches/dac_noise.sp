@@ -36,6 +36,11 @@ foreach level 0 1
   op
   let dac_ua = -1e6 * i(vsink)
   echo "DAC current $&dac_ua uA"
+  if $level = 0
+    echo "dac_ua = $&dac_ua"
+  else
+    echo "dac_ua_high = $&dac_ua"
+  end
   set op_plot = $curplot
   if dac_ua < 1
     echo "the DAC current is under 1 uA, so the chain is not biased"
@@ -49,6 +54,17 @@ foreach level 0 1
     echo "dac_rel_ppm = $&rel_ppm"
   else
     echo "dac_rel_ppm_high = $&rel_ppm"
+  end
+
+  * write the current noise density for the model
+  * Each noise run makes a spectrum plot and then a totals plot, so the spectra of the two
+  * ranges are noise1 and noise3.
+  if $level = 0
+    setplot noise1
+    wrdata dac_density.txt onoise_spectrum
+  else
+    setplot noise3
+    wrdata dac_density_high.txt onoise_spectrum
   end
 end
 .endc

@@ -166,9 +166,30 @@ foreach level 0 1
     end
     let index = index + 1
   end
-  if pole1 < 0 or pole2 < 0 or unity1 < 0 or zero2 < 0
-    echo "a pole, the unity gain or the zero was not found"
+  if pole1 < 0 or unity1 < 0
+    echo "the first integrator's pole or unity gain was not found"
     quit 1
+  end
+
+  * tell an integrating second stage from a proportional one
+  * With C2 shorted, v2 is a flat copy of v1 up to the pole of the v2 nodes and its phase
+  * never climbs back through -45 degrees. Its figures are then printed as found, with
+  * r2c2_us at 0 and int2_pole_hz at 0 when no pole lies in the sweep.
+  let integrating = 1
+  if zero2 < 0
+    let integrating = 0
+    echo "no zero in v2/v1: the second stage is proportional, not integrating"
+    let zero2_index = start
+    let zero2 = f_start
+    if pole2 < 0
+      echo "no pole of v2/v1 in the sweep"
+      let pole2 = 0
+    end
+  else
+    if pole2 < 0
+      echo "the second integrator's pole was not found"
+      quit 1
+    end
   end
 
   * C1 from the integration constant
@@ -182,7 +203,10 @@ foreach level 0 1
   * so the transconductor's own phase lag does not move the zero.
   let gm2_zero = {$gm2_plot}.gm2[zero2_index]
   let z2 = 2 * a2[zero2_index] / gm2_zero
-  let r2c2 = -real(z2) / (2 * pi * zero2 * imag(z2))
+  let r2c2 = 0
+  if integrating > 0
+    let r2c2 = -real(z2) / (2 * pi * zero2 * imag(z2))
+  end
 
   let int1_gain_db = 20 * log10(a1_dc)
   let int1_pole_hz = pole1
@@ -204,6 +228,8 @@ foreach level 0 1
     echo "int2_pole_hz = $&int2_pole_hz"
     echo "gm2_us = $&gm2_us"
     echo "r2c2_us = $&r2c2_us"
+    echo "int2_integrating = $&integrating"
+    echo "gm1_us = $&gm1_us"
   else
     echo "int1_gain_db_high = $&int1_gain_db"
     echo "int1_pole_hz_high = $&int1_pole_hz"
@@ -212,6 +238,8 @@ foreach level 0 1
     echo "int2_pole_hz_high = $&int2_pole_hz"
     echo "gm2_us_high = $&gm2_us"
     echo "r2c2_us_high = $&r2c2_us"
+    echo "int2_integrating_high = $&integrating"
+    echo "gm1_us_high = $&gm1_us"
   end
 end
 .endc

@@ -51,5 +51,16 @@ let vn_static_uv = 1e6 * static_total
 let vn_uv = 1e6 * estimate
 echo "vn_static_uv = $&vn_static_uv"
 echo "vn_uv = $&vn_uv"
+
+* write the input-referred density behind vn_uv, for the model's noise
+* The DAC chain's in-band density is swapped for its white density point by point, as
+* in the estimate above, so the density integrates to vn_uv over the band.
+set gm_value = "$&gm"
+set dac_white_value = "$&dac_white"
+setplot noise1
+let vn_density = sqrt(inoise_spectrum^2 - (noise3.onoise_spectrum / $gm_value)^2
++ + ($dac_white_value / $gm_value)^2)
+wrdata noise1_density.txt vn_density
+echo "density written to noise1_density.txt"
 .endc
 .end
