@@ -124,6 +124,24 @@ def release_time(time, values):
     return float(steps[0])
 
 
+def read_bits(path):
+    """Read a plain bit file: one 0 or 1 per line, as the model writes it. Returns ±1."""
+    path = Path(path)
+    if not path.is_file():
+        raise StreamError(f"{path}: no such file")
+    bits = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        word = line.strip()
+        if not word:
+            continue
+        if word not in ("0", "1"):
+            raise StreamError(f"{path}:{number}: '{word[:20]}' is not a bit")
+        bits.append(1.0 if word == "1" else -1.0)
+    if not bits:
+        raise StreamError(f"{path}: file is empty")
+    return np.array(bits)
+
+
 def sinc2_window():
     """Two 64-clock boxcars convolved: 127 taps that sum to 1."""
     box = np.ones(BOXCAR)
@@ -159,6 +177,13 @@ def load_bits(path, clock, data, valid, release=None):
 
 
 def command_mean(args):
+    if args.bits:
+        if args.release:
+            raise StreamError("--release needs a simulator record, not a bit file")
+        bits = read_bits(args.file)
+        log(f"read {args.file}: {bits.size} bits after valid")
+        print(f"{args.name} = {sinc2_mean(bits, args.settle):.6f}")
+        return
     bits, edges, released = load_bits(args.file, args.clock, args.data, args.valid, args.release)
 
     # count the settling clocks from the release instead of from valid
@@ -187,8 +212,11 @@ def spectrum(bits, rate):
     return frequency, power
 
 
-def in_band_sndr(frequency, power, band):
-    """SNDR in dB over (0, band], with the largest tone as signal."""
+def in_band_sndr(frequency, power, band, tone=None):
+    """SNDR in dB over (0, band], with the largest tone as signal.
+
+    With tone (Hz), the largest in-band bin must be the tone's own bin.
+    """
     # The window spreads a tone over about four bins each side, and DC over the first four.
     spread = 4
     in_band = np.nonzero((frequency > 0) & (frequency <= band))[0]
@@ -196,6 +224,13 @@ def in_band_sndr(frequency, power, band):
     if in_band.size < 2 * spread + 2:
         raise StreamError("too few bins in band for an SNDR; record more clocks")
     peak = in_band[np.argmax(power[in_band])]
+    if tone is not None:
+        expected = int(round(tone / (frequency[1] - frequency[0])))
+        if abs(tone - frequency[expected]) > 1e-6 * (frequency[1] - frequency[0]) + 1e-9 * tone:
+            raise StreamError(f"the tone at {tone:g} Hz is not on a bin of this spectrum")
+        if peak != expected:
+            raise StreamError(f"the largest in-band tone is at {frequency[peak]:.3f} Hz, "
+                              f"not on the tone's bin at {tone:.3f} Hz")
     tone = (in_band >= peak - spread) & (in_band <= peak + spread)
     signal = power[in_band[tone]].sum()
     noise = power[in_band[~tone]].sum()
@@ -205,13 +240,20 @@ def in_band_sndr(frequency, power, band):
 
 
 def command_spectrum(args):
-    bits, edges, _ = load_bits(args.file, args.clock, args.data, args.valid)
+    if args.bits:
+        bits = read_bits(args.file)
+        log(f"read {args.file}: {bits.size} bits")
+        rate = args.rate
+    else:
+        bits, edges, _ = load_bits(args.file, args.clock, args.data, args.valid)
+        rate = 1 / np.median(np.diff(edges))
     bits = bits[args.settle:]
     if args.count:
+        if bits.size < args.count:
+            raise StreamError(f"{bits.size} samples after settling, fewer than the {args.count} asked for")
         bits = bits[:args.count]
     if bits.size < 256:
         raise StreamError(f"too few samples for a spectrum: {bits.size}, need at least 256")
-    rate = 1 / np.median(np.diff(edges))
     log(f"{bits.size} samples at {rate / 1e6:.4f} MHz")
     frequency, power = spectrum(bits, rate)
 
@@ -224,9 +266,9 @@ def command_spectrum(args):
 
     # report in-band SNDR, as a figure only when asked
     try:
-        sndr, tone = in_band_sndr(frequency, power, args.band)
+        sndr, tone = in_band_sndr(frequency, power, args.band, args.tone)
     except StreamError as error:
-        if args.name:
+        if args.name or args.tone:
             raise
         log(f"no SNDR: {error}")
         return
@@ -247,12 +289,16 @@ def main(argv=None):
         sub.add_argument("--clock", default="clk")
         sub.add_argument("--data", default="dout")
         sub.add_argument("--valid", default="valid")
+        sub.add_argument("--bits", action="store_true",
+                         help="file holds one 0 or 1 per line from valid on, as the model writes it")
     mean.add_argument("--name", required=True, help="figure name to print")
     mean.add_argument("--release", help="column holding one input step; --settle counts from it")
     spectral.add_argument("--count", type=int, default=0, help="samples used (default: all)")
     spectral.add_argument("--band", type=float, default=4000.0, help="signal band in Hz")
     spectral.add_argument("--output", help="write frequency and dBFS columns here")
     spectral.add_argument("--name", help="print the in-band SNDR in dB under this name")
+    spectral.add_argument("--tone", type=float, help="tone frequency in Hz; it must be the largest in-band bin")
+    spectral.add_argument("--rate", type=float, default=1.024e6, help="sample rate of a bit file in Hz")
     args = parser.parse_args(argv)
 
     if args.settle < 0:

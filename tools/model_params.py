@@ -1,0 +1,497 @@
+#!/usr/bin/env python3
+"""Real-number model parameters from the block benches"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CLOCK_PERIOD = 1 / 1.024e6
+BAND = (100.0, 4000.0)
+DAC_NOISE_BAND = 4000.0
+BENCHES = ["gm1", "loop_ac", "noise1", "dac_noise", "quantizer"]
+TABLE_STEP = 0.002
+TABLE_HALF_SPAN = 0.26
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
+
+
+class ParameterError(Exception):
+    pass
+
+
+def log(message):
+    print(f"model_params: {message}", file=sys.stderr, flush=True)
+
+
+# parameter file
+
+PARAMETER_NAMES = [
+    "clock_period_s", "c1_f", "i_dac_a", "i_dac_high_a", "gm_table", "gm_table_high",
+    "int1_leak_per_s", "int1_leak_high_per_s",
+    "int2_rate_per_s", "int2_rate_high_per_s", "int2_leak_per_s", "int2_leak_high_per_s",
+    "int2_zero_s", "int2_zero_high_s",
+    "quantizer_delay_s", "quantizer_offset_v",
+    "noise_white_v2_per_hz", "noise_flicker_v2",
+    "dac_noise_white_per_hz", "dac_noise_flicker", "dac_noise_white_high_per_hz",
+    "dac_noise_flicker_high", "dac_noise_band_hz",
+]
+TABLE_NAMES = ["gm_table", "gm_table_high"]
+
+
+def write_parameters(folder, values, tables, title):
+    """Write params.txt and its gm tables into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = [name for name in PARAMETER_NAMES if name not in values and name not in TABLE_NAMES]
+    if missing:
+        raise ParameterError(f"no value for {', '.join(missing)}")
+    lines = [f"# {title}"]
+    for name in PARAMETER_NAMES:
+        if name in TABLE_NAMES:
+            voltage, current = tables[name]
+            file_name = f"{name}.txt"
+            write_table(folder / file_name, voltage, current)
+            lines.append(f"{name} = {file_name}")
+        else:
+            value = float(values[name])
+            if not math.isfinite(value):
+                raise ParameterError(f"{name} is {value}")
+            lines.append(f"{name} = {value:.9e}")
+    (folder / "params.txt").write_text("\n".join(lines) + "\n")
+    log(f"wrote {folder / 'params.txt'}")
+
+
+def write_table(path, voltage, current):
+    with open(path, "w") as handle:
+        handle.write("# v_id_v i_od_a\n")
+        for v, i in zip(voltage, current):
+            handle.write(f"{v:.6f} {i:.9e}\n")
+
+
+def read_parameters(path):
+    """Read params.txt and its tables; every name must be there and every value a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise ParameterError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:60]}")
+        values[words[0]] = words[2]
+    if not values:
+        raise ParameterError(f"{path}: holds no parameters")
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: missing {', '.join(missing)}")
+    numbers, tables = {}, {}
+    for name in PARAMETER_NAMES:
+        if name in TABLE_NAMES:
+            tables[name] = read_table(path.parent / values[name])
+            continue
+        try:
+            numbers[name] = float(values[name])
+        except ValueError:
+            raise ParameterError(f"{path}: {name} = {values[name]} is not a number") from None
+        if not math.isfinite(numbers[name]):
+            raise ParameterError(f"{path}: {name} is {values[name]}")
+    return numbers, tables
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such table")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise ParameterError(f"{path}:{number}: expected 'v_id i_od'")
+        rows.append(row)
+    if len(rows) < 3:
+        raise ParameterError(f"{path}: {len(rows)} rows, too few for a table")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ParameterError(f"{path}: v_id does not rise")
+    return table[:, 0], table[:, 1]
+
+
+def input_for_level(tables, level, i_dac, name="gm_table"):
+    """Input voltage whose i_od is level times the DAC current, from the gm table."""
+    voltage, current = tables[name]
+    target = level * i_dac
+    if not current[0] < target < current[-1]:
+        raise ParameterError(f"{level:g} of the DAC current lies outside the gm table")
+    if np.any(np.diff(current) <= 0):
+        raise ParameterError("i_od does not rise with v_id, so the table has no inverse")
+    return float(np.interp(target, current, voltage))
+
+
+# ideal set
+
+def ideal_parameters():
+    i_dac = 1.5e-6
+    gm1 = i_dac / 0.25
+    voltage = np.round(np.arange(-0.4, 0.4 + 1e-9, TABLE_STEP), 9)
+    table = (voltage, gm1 * voltage)
+    values = {
+        "clock_period_s": CLOCK_PERIOD,
+        "c1_f": 20e-12,
+        "i_dac_a": i_dac,
+        "i_dac_high_a": 1.25 * i_dac,
+        "int1_leak_per_s": 0.0,
+        "int1_leak_high_per_s": 0.0,
+        "int2_rate_per_s": 1 / CLOCK_PERIOD,
+        "int2_rate_high_per_s": 1 / CLOCK_PERIOD,
+        "int2_leak_per_s": 0.0,
+        "int2_leak_high_per_s": 0.0,
+        "int2_zero_s": 1.5 * CLOCK_PERIOD,
+        "int2_zero_high_s": 1.5 * CLOCK_PERIOD,
+        "quantizer_delay_s": 0.0,
+        "quantizer_offset_v": 0.0,
+        "noise_white_v2_per_hz": 0.0,
+        "noise_flicker_v2": 0.0,
+        "dac_noise_white_per_hz": 0.0,
+        "dac_noise_flicker": 0.0,
+        "dac_noise_white_high_per_hz": 0.0,
+        "dac_noise_flicker_high": 0.0,
+        "dac_noise_band_hz": DAC_NOISE_BAND,
+    }
+    return values, {"gm_table": table, "gm_table_high": table}
+
+
+# bench decks run through the sign-off header and netlist
+
+def kit_cells_file():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = os.environ.get("PDK", "sky130A")
+    path = Path(root) / kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise ParameterError(f"{path}: the kit's standard-cell netlist is missing")
+    return path
+
+
+def expand_deck(path, seen=()):
+    """Lines of a deck with relative includes inlined and cell netlists dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such deck or include")
+    if path in seen:
+        raise ParameterError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc") and len(words) == 2:
+            target = words[1].strip("'\"")
+            if target.startswith("build/netlist/"):
+                continue
+            if not os.path.isabs(target):
+                lines.append(f"* {line.strip()}")
+                lines += expand_deck(ROOT / target, seen + (path,))
+                continue
+        lines.append(line)
+    return lines
+
+
+def write_deck(bench_deck, folder, header, netlist):
+    """Copy a bench deck into folder, behind the sign-off header and netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = expand_deck(ROOT / bench_deck)
+    title, body = lines[0], lines[1:]
+    uses_kit_cells = any(re.search(r"\bsky130_fd_sc_hd__\w+", line) for line in body
+                         if line[:1].lower() == "x")
+    deck = [title, f".include {header}", f".include {netlist}"]
+    if uses_kit_cells:
+        deck.append(f".include {kit_cells_file()}")
+    deck += body
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+                                       "set norefvalue\nset numdgt=10\n")
+    return folder / "run.sp"
+
+
+def run_deck(name, deck):
+    """Run one deck in its own folder; any error or a non-zero exit stops the extraction."""
+    folder = deck.parent
+    start = time.monotonic()
+    log(f"{name}: ngspice -b in {folder}")
+    with open(folder / "run.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if result.returncode != 0:
+        raise ParameterError(f"{name}: ngspice exited with {result.returncode} after {elapsed:.0f} s "
+                             f"(see {folder / 'run.log'}): {' | '.join(errors[-3:])}")
+    if errors:
+        raise ParameterError(f"{name}: ngspice reported '{errors[0]}' (see {folder / 'run.log'})")
+    log(f"{name}: done in {elapsed:.0f} s")
+    return figures_of(text), elapsed
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def figure(figures, bench, name):
+    if name not in figures:
+        raise ParameterError(f"{bench}: figure {name} is missing from its log")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise ParameterError(f"{bench}: figure {name} is {value}")
+    return value
+
+
+# readers of what the decks write
+
+def read_columns(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise ParameterError(f"{path}:{number}: expected {columns} finite columns")
+        rows.append(row)
+    if len(rows) < 3:
+        raise ParameterError(f"{path}: only {len(rows)} rows")
+    return np.array(rows)
+
+
+def gm_table(path, i_dac):
+    """i_od against v_id on a uniform grid, from a gm1 sweep of the short current.
+
+    The short carries (i_od - I_dac) / 2 with the DAC on v1p.
+    """
+    sweep = read_columns(path, 2)
+    sweep = sweep[np.argsort(sweep[:, 0], kind="stable")]
+    voltage, short = sweep[:, 0], sweep[:, 1]
+    if np.any(np.diff(voltage) <= 0):
+        raise ParameterError(f"{path}: repeated v_id values")
+    if voltage[0] > -0.25 or voltage[-1] < 0.25:
+        raise ParameterError(f"{path}: the sweep does not cover +-250 mV")
+    grid = np.round(np.arange(-TABLE_HALF_SPAN, TABLE_HALF_SPAN + 1e-9, TABLE_STEP), 9)
+    grid = grid[(grid >= voltage[0] - 1e-9) & (grid <= voltage[-1] + 1e-9)]
+    current = 2 * np.interp(grid, voltage, short) + i_dac
+    return grid, current
+
+
+def fit_density(path, band, scale, total_rms):
+    """White and 1/f parts (w + c / f) of a density file, scaled to total_rms over band.
+
+    The file holds frequency and rms density; scale divides the density first.
+    """
+    data = read_columns(path, 2)
+    frequency, density = data[:, 0], (data[:, 1] / scale) ** 2
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if np.count_nonzero(inside) < 5:
+        raise ParameterError(f"{path}: fewer than 5 points between {band[0]:g} and {band[1]:g} Hz")
+    frequency, density = frequency[inside], density[inside]
+
+    # fit in relative terms so that every point weighs alike
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / density[:, None]
+    white, flicker = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)[0]
+    if white < 0 or flicker < 0:
+        white, flicker = max(white, 0.0), max(flicker, 0.0)
+        if white == 0 and flicker == 0:
+            raise ParameterError(f"{path}: the density fits neither white nor 1/f noise")
+    fitted = white + flicker / frequency
+    worst = float(np.max(np.abs(10 * np.log10(fitted / density))))
+    power = white * (band[1] - band[0]) + flicker * math.log(band[1] / band[0])
+    factor = total_rms ** 2 / power
+    corner = flicker / white if white > 0 else math.inf
+    log(f"{Path(path).name}: white + 1/f within {worst:.2f} dB of the density, 1/f corner "
+        f"{corner:.0f} Hz, scaled by {factor:.4f} to {total_rms:.4g} rms")
+    return white * factor, flicker * factor
+
+
+def loop_parameters(figures, suffix):
+    """Leak, integration rate and zero of both integrators from the loop_ac figures."""
+    name = lambda base: base + suffix
+    gain1 = 10 ** (figure(figures, "loop_ac", name("int1_gain_db")) / 20)
+    pole1 = figure(figures, "loop_ac", name("int1_pole_hz"))
+    c1 = 1e-12 * figure(figures, "loop_ac", name("c1_pf"))
+    gm1 = 1e-6 * figure(figures, "loop_ac", name("gm1_us"))
+
+    # leak of v1 from the DC gain: A1 = Gm1 / (2 C1 a1)
+    leak1 = gm1 / (2 * c1 * gain1)
+    log(f"int1{suffix}: gain {gain1:.1f}, leak {leak1:.1f}/s from the gain, "
+        f"{2 * math.pi * pole1:.1f}/s from the pole")
+
+    gain2 = 10 ** (figure(figures, "loop_ac", name("int2_gain_db")) / 20)
+    integrating = figure(figures, "loop_ac", name("int2_integrating"))
+    pole2 = figure(figures, "loop_ac", name("int2_pole_hz"))
+    if integrating > 0:
+        zero2 = 1e-6 * figure(figures, "loop_ac", name("r2c2_us"))
+        leak2 = 2 * math.pi * pole2
+        log(f"int2{suffix}: integrating, gain {gain2:.1f}, pole {pole2:.2f} Hz, R2 C2 {1e6 * zero2:.4f} us")
+    else:
+        # a proportional stage: a flat gain up to its pole, or past the sweep when none was found
+        zero2 = 0.0
+        leak2 = 2 * math.pi * (pole2 if pole2 > 0 else 100e6)
+        log(f"int2{suffix}: proportional, gain {gain2:.4f}, "
+            + (f"pole {pole2:.4g} Hz" if pole2 > 0 else "no pole in the swept band"))
+    return {
+        "c1": c1,
+        "gm1": gm1,
+        "int1_leak": leak1,
+        "int2_rate": gain2 * leak2,
+        "int2_leak": leak2,
+        "int2_zero": zero2,
+    }
+
+
+def extract(out_dir, jobs=2):
+    out_dir = Path(out_dir).resolve()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ParameterError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run inside a signoff command bench)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ParameterError(f"{path}: no such file")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    log(f"extracting at corner {corner} into {out_dir}")
+
+    # run the decks, the long gm1 sweep first
+    decks = {name: write_deck(f"benches/{name}.sp", out_dir / name, header, netlist) for name in BENCHES}
+    results, times = {}, {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, name, deck) for name, deck in decks.items()}
+        failures = []
+        for name, future in futures.items():
+            try:
+                results[name], times[name] = future.result()
+            except ParameterError as error:
+                failures.append(str(error))
+        if failures:
+            raise ParameterError("; ".join(failures))
+    return parameters_from(out_dir, results, corner), times
+
+
+def parameters_from(out_dir, results, corner):
+    """The model's parameters from the figures and files of the five decks."""
+    loop = results["loop_ac"]
+    dac = results["dac_noise"]
+    i_dac = 1e-6 * figure(dac, "dac_noise", "dac_ua")
+    i_dac_high = 1e-6 * figure(dac, "dac_noise", "dac_ua_high")
+    low = loop_parameters(loop, "")
+    high = loop_parameters(loop, "_high")
+
+    # gm tables, checked against loop_ac's Gm1
+    tables = {
+        "gm_table": gm_table(out_dir / "gm1" / "gm1_sweep.txt", i_dac),
+        "gm_table_high": gm_table(out_dir / "gm1" / "gm1_sweep_high.txt", i_dac_high),
+    }
+    for (name, table), level in zip(tables.items(), (i_dac, i_dac_high)):
+        voltage, current = table
+        gm0 = float(np.interp(0.0, voltage, np.gradient(current, voltage)))
+        log(f"{name}: gm {1e6 * gm0:.4f} uS at zero input, i_od zero at "
+            f"{1e3 * input_for_level(tables, 0.0, 1.0, name):.3f} mV, untrimmed gain {gm0 * 0.25 / level:.4f}")
+
+    # noise: input density and DAC level density
+    vn = 1e-6 * figure(results["noise1"], "noise1", "vn_uv")
+    noise_white, noise_flicker = fit_density(out_dir / "noise1" / "noise1_density.txt", BAND, 1.0, vn)
+    dac_ppm = 1e-6 * figure(dac, "dac_noise", "dac_rel_ppm")
+    dac_ppm_high = 1e-6 * figure(dac, "dac_noise", "dac_rel_ppm_high")
+    dac_white, dac_flicker = fit_density(out_dir / "dac_noise" / "dac_density.txt", BAND, i_dac, dac_ppm)
+    dac_white_high, dac_flicker_high = fit_density(out_dir / "dac_noise" / "dac_density_high.txt", BAND,
+                                                   i_dac_high, dac_ppm_high)
+
+    quantizer = results["quantizer"]
+    values = {
+        "clock_period_s": CLOCK_PERIOD,
+        "c1_f": low["c1"],
+        "i_dac_a": i_dac,
+        "i_dac_high_a": i_dac_high,
+        "int1_leak_per_s": low["int1_leak"],
+        "int1_leak_high_per_s": high["int1_leak"],
+        "int2_rate_per_s": low["int2_rate"],
+        "int2_rate_high_per_s": high["int2_rate"],
+        "int2_leak_per_s": low["int2_leak"],
+        "int2_leak_high_per_s": high["int2_leak"],
+        "int2_zero_s": low["int2_zero"],
+        "int2_zero_high_s": high["int2_zero"],
+        "quantizer_delay_s": 1e-9 * figure(quantizer, "quantizer", "q_delay_ns"),
+        "quantizer_offset_v": 1e-3 * figure(quantizer, "quantizer", "vos_mv"),
+        "noise_white_v2_per_hz": noise_white,
+        "noise_flicker_v2": noise_flicker,
+        "dac_noise_white_per_hz": dac_white,
+        "dac_noise_flicker": dac_flicker,
+        "dac_noise_white_high_per_hz": dac_white_high,
+        "dac_noise_flicker_high": dac_flicker_high,
+        "dac_noise_band_hz": DAC_NOISE_BAND,
+    }
+    for name, value in values.items():
+        log(f"{name} = {value:.6g}")
+    write_parameters(out_dir, values, tables,
+                     f"DECANT model parameters at {corner}, extracted by tools/model_params.py")
+    return values, tables
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    ideal = commands.add_parser("ideal", help="write the ideal parameter set")
+    ideal.add_argument("folder")
+    extraction = commands.add_parser("extract", help="run the block decks and write their parameters")
+    extraction.add_argument("folder")
+    extraction.add_argument("--jobs", type=int, default=2, help="decks run side by side (at most 2)")
+    check = commands.add_parser("check", help="read a parameter file and its tables")
+    check.add_argument("params")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "ideal":
+            values, tables = ideal_parameters()
+            write_parameters(args.folder, values, tables, "DECANT model parameters, ideal set")
+        elif args.command == "extract":
+            if not 1 <= args.jobs <= 2:
+                parser.error("--jobs must be 1 or 2")
+            _, times = extract(args.folder, args.jobs)
+            for name, seconds in times.items():
+                log(f"{name} took {seconds:.0f} s")
+        else:
+            read_parameters(args.params)
+            log(f"{args.params}: complete")
+    except ParameterError as error:
+        print(f"model_params: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""SNDR, DC agreement and level sweeps of the real-number model"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+import stream  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model" / "decant_model.sv", ROOT / "model" / "decant_model_tb.sv"]
+RATE = 1.024e6
+RECORD = 65536
+SETTLE = 2048
+TONE_BIN = 65
+BAND = 4000.0
+HALF_SCALE = 0.5
+DC_INPUT = 0.125
+DC_SETTLE = 30
+SWEEP_LEVELS = [-60, -50, -40, -30, -20, -12, -9, -6, -3, -1, 0]
+
+
+class ModelError(Exception):
+    pass
+
+
+def log(message):
+    print(f"sndr: {message}", file=sys.stderr, flush=True)
+
+
+# build and run the model
+
+def build_model(folder, simulator):
+    """Compile the model and its testbench into folder; returns the command that runs it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    if simulator == "icarus":
+        image = folder / "decant_model.vvp"
+        command = ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES]
+        run_command = ["vvp", "-n", str(image)]
+    else:
+        build = folder / "verilator"
+        command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", "decant_model_tb", "--Mdir", str(build), "-o", "decant_model",
+                   "-j", "1"] + [str(path) for path in SOURCES]
+        run_command = [str(build / "decant_model")]
+    log(f"building the model with {simulator}")
+    with open(folder / f"build_{simulator}.log", "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        raise ModelError(f"{simulator} build failed (see {folder / f'build_{simulator}.log'})")
+    log(f"model built in {time.monotonic() - start:.1f} s")
+    return run_command
+
+
+def run_model(run_command, params, stream_path, clocks, amplitude=0.0, frequency=0.0, offset=0.0,
+              range_high=False, seed=None):
+    """Run the model testbench and return its ±1 samples from valid on."""
+    stream_path = Path(stream_path)
+    if stream_path.exists():
+        stream_path.unlink()
+    arguments = [f"+params={params}", f"+stream={stream_path}", f"+clocks={clocks}",
+                 f"+amplitude_v={amplitude:.9e}", f"+frequency_hz={frequency:.9e}",
+                 f"+offset_v={offset:.9e}", f"+range_high={1 if range_high else 0}"]
+    if seed is not None:
+        arguments.append(f"+seed={seed}")
+    start = time.monotonic()
+    result = subprocess.run(run_command + arguments, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        if line.startswith(("decant_model", "%Fatal", "FATAL", "ERROR")) or "error" in line.lower():
+            log(line.strip())
+    fatal = [line for line in (result.stdout + result.stderr).splitlines()
+             if "fatal" in line.lower() or "error" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise ModelError(f"the model stopped ({result.returncode}): {' | '.join(fatal[-3:])}")
+    try:
+        bits = stream.read_bits(stream_path)
+    except stream.StreamError as error:
+        raise ModelError(str(error)) from None
+    if bits.size != clocks:
+        raise ModelError(f"{stream_path}: {bits.size} samples, not {clocks}")
+    log(f"{stream_path.name}: {clocks} clocks in {time.monotonic() - start:.1f} s, mean {bits.mean():+.4f}")
+    return bits
+
+
+# measurements
+
+def tone_amplitude(tables, i_dac, level, table="gm_table"):
+    """Input amplitude whose ideal stream amplitude is level times the DAC level, through the gm curve."""
+    upper = model_params.input_for_level(tables, level, i_dac, table)
+    lower = model_params.input_for_level(tables, -level, i_dac, table)
+    return (upper - lower) / 2
+
+
+def measure_sndr(bits, tone, output=None):
+    """In-band SNDR of RECORD samples after SETTLE, with the tone on its own bin."""
+    if bits.size < SETTLE + RECORD:
+        raise ModelError(f"{bits.size} samples, need {SETTLE + RECORD}")
+    frequency, power = stream.spectrum(bits[SETTLE:SETTLE + RECORD], RATE)
+    if output:
+        decibels = 10 * np.log10(np.maximum(power, 1e-30))
+        np.savetxt(output, np.column_stack([frequency, decibels]), header="frequency_hz power_dbfs",
+                   fmt="%.6e")
+        log(f"wrote {output}")
+    try:
+        sndr, found = stream.in_band_sndr(frequency, power, BAND, tone)
+    except stream.StreamError as error:
+        raise ModelError(str(error)) from None
+    return sndr
+
+
+def tone_frequency():
+    return TONE_BIN * RATE / RECORD
+
+
+def run_tone(run_command, params, tables, folder, suffix, range_high, level, seed):
+    name = "gm_table_high" if range_high else "gm_table"
+    values = tables["values"]
+    i_dac = values["i_dac_high_a" if range_high else "i_dac_a"]
+    try:
+        amplitude = tone_amplitude(tables, i_dac, level, name)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
+    frequency = tone_frequency()
+    log(f"range {'high' if range_high else 'low'}: {20 * math.log10(level):.2f} dBFS is "
+        f"{1e3 * amplitude:.3f} mV at {frequency:.3f} Hz (bin {TONE_BIN})")
+    bits = run_model(run_command, params, folder / f"stream{suffix}.txt", SETTLE + RECORD,
+                     amplitude=amplitude, frequency=frequency, range_high=range_high, seed=seed)
+    return measure_sndr(bits, frequency, folder / f"spectrum{suffix}.txt")
+
+
+def load_parameters(params):
+    try:
+        values, tables = model_params.read_parameters(params)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
+    tables["values"] = values
+    return tables
+
+
+# commands
+
+def command_sndr(args):
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if not str(folder) or not folder.is_dir():
+        raise ModelError("give --out or run inside a signoff command bench (SIGNOFF_DIR)")
+    started = time.monotonic()
+
+    # build the model while the block decks run
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        build = pool.submit(build_model, folder / "model", args.simulator)
+        try:
+            _, times = model_params.extract(folder, jobs=2)
+        except model_params.ParameterError as error:
+            raise ModelError(str(error)) from None
+        run_command = build.result()
+    extracted = time.monotonic()
+    params = folder / "params.txt"
+    tables = load_parameters(params)
+
+    # range low, then range high
+    low = run_tone(run_command, params, tables, folder, "", False, HALF_SCALE, args.seed)
+    high = run_tone(run_command, params, tables, folder, "_high", True, HALF_SCALE, args.seed)
+    finished = time.monotonic()
+    for name, seconds in times.items():
+        log(f"time: {name} deck {seconds:.0f} s")
+    log(f"time: block decks and build {extracted - started:.0f} s, model runs {finished - extracted:.0f} s")
+    print(f"sndr_db = {low:.3f}")
+    print(f"sndr_db_high = {high:.3f}")
+
+
+def command_model_dc(args):
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if not str(folder) or not folder.is_dir():
+        raise ModelError("give --out or run inside a signoff command bench (SIGNOFF_DIR)")
+    started = time.monotonic()
+
+    # run the whole-circuit dc deck beside the block decks
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    try:
+        dc_deck = model_params.write_deck("benches/dc.sp", folder / "dc", header, netlist)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        build = pool.submit(build_model, folder / "model", args.simulator)
+        dc_run = pool.submit(model_params.run_deck, "dc", dc_deck)
+        try:
+            _, times = model_params.extract(folder, jobs=1)
+            _, times["dc"] = dc_run.result()
+        except model_params.ParameterError as error:
+            raise ModelError(str(error)) from None
+        run_command = build.result()
+    extracted = time.monotonic()
+
+    # transistor mean, exactly as the dc bench's post takes it
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "stream.py"), "mean",
+                             str(folder / "dc" / "stream.txt"), "--settle", str(DC_SETTLE),
+                             "--name", "mean_transistor"], capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise ModelError("the transistor stream could not be read")
+    label, _, value = result.stdout.strip().partition(" = ")
+    if label != "mean_transistor":
+        raise ModelError(f"unexpected output from stream.py: {result.stdout.strip()[:80]}")
+    transistor = float(value)
+
+    # model at the same input and window
+    params = folder / "params.txt"
+    load_parameters(params)
+    bits = run_model(run_command, params, folder / "stream_model.txt", DC_SETTLE + stream.TAPS,
+                     offset=DC_INPUT, seed=args.seed)
+    model = stream.sinc2_mean(bits, DC_SETTLE)
+    finished = time.monotonic()
+    for name, seconds in times.items():
+        log(f"time: {name} deck {seconds:.0f} s")
+    log(f"time: decks and build {extracted - started:.0f} s, model {finished - extracted:.1f} s")
+    print(f"mean_transistor = {transistor:.6f}")
+    print(f"mean_model = {model:.6f}")
+    print(f"mean_diff = {model - transistor:.6f}")
+
+
+def command_sweep(args):
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(args.params).resolve()
+    tables = load_parameters(params)
+    run_command = build_model(folder / "model", args.simulator)
+    rows, failed = [], 0
+    for level in SWEEP_LEVELS:
+        log(f"level {level} dBFS")
+        try:
+            sndr = run_tone(run_command, params, tables, folder, f"_{-level}dB", False, 10 ** (level / 20),
+                            args.seed)
+        except ModelError as error:
+            log(f"level {level} dBFS: no SNDR: {error}")
+            sndr, failed = math.nan, failed + 1
+        rows.append((level, sndr))
+    with open(folder / "sndr_sweep.csv", "w") as handle:
+        handle.write("level_dbfs,sndr_db\n")
+        for level, sndr in rows:
+            handle.write(f"{level},{sndr:.3f}\n")
+    log(f"wrote {folder / 'sndr_sweep.csv'}")
+    if failed:
+        raise ModelError(f"{failed} levels gave no SNDR")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    sndr = commands.add_parser("sndr", help="extract parameters, then SNDR at -6 dBFS with range low and high")
+    model_dc = commands.add_parser("model-dc", help="dc deck and model at +125 mV: sinc2 means and their difference")
+    sweep = commands.add_parser("sweep", help="SNDR over input level from a parameter file")
+    sweep.add_argument("--params", required=True)
+    for sub in (sndr, model_dc, sweep):
+        sub.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
+        sub.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator")
+        sub.add_argument("--seed", type=int, help="noise seed (default: the model's own)")
+    sweep.set_defaults(out="build/sndr_sweep")
+    args = parser.parse_args(argv)
+
+    try:
+        if shutil.which("verilator" if args.simulator == "verilator" else "iverilog") is None:
+            raise ModelError(f"{args.simulator} is not on PATH")
+        {"sndr": command_sndr, "model-dc": command_model_dc, "sweep": command_sweep}[args.command](args)
+    except ModelError as error:
+        print(f"sndr: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
