@@ -1,0 +1,211 @@
+"""Model parameter extraction tests"""
+
+import importlib.util
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+sys.path.insert(0, str(ROOT / "tools"))
+stream = load("stream", ROOT / "tools" / "stream.py")
+model_params = load("model_params", ROOT / "tools" / "model_params.py")
+sndr = load("sndr", ROOT / "tools" / "sndr.py")
+
+
+def figures(name):
+    return model_params.figures_of((CASES / name).read_text())
+
+
+# loop_ac figures
+def test_integrating_second_stage():
+    loop = model_params.loop_parameters(figures("loop_ac_integrating.log"), "")
+    assert loop["int2_zero"] == pytest.approx(1.43827e-6)
+    assert loop["int2_leak"] == pytest.approx(2 * math.pi * 75.4706)
+    assert loop["int2_rate"] == pytest.approx(10 ** (57.0256 / 20) * 2 * math.pi * 75.4706)
+    assert loop["c1"] == pytest.approx(19.5524e-12)
+
+    # the leak from the gain agrees with the pole within 2 %
+    assert loop["int1_leak"] == pytest.approx(2 * math.pi * 59.0372, rel=0.02)
+
+
+def test_range_high_figures_are_read_with_their_suffix():
+    low = model_params.loop_parameters(figures("loop_ac_integrating.log"), "")
+    high = model_params.loop_parameters(figures("loop_ac_integrating.log"), "_high")
+    assert high["int1_leak"] > 1.05 * low["int1_leak"]
+    assert high["gm1"] == pytest.approx(5.82155e-6)
+
+
+def test_proportional_second_stage_is_read():
+    loop = model_params.loop_parameters(figures("loop_ac_proportional.log"), "")
+    assert loop["int2_zero"] == 0
+    assert loop["int2_leak"] == pytest.approx(2 * math.pi * 6.44687e6)
+
+    # v2 settles to the flat gain of -5.96 dB
+    assert loop["int2_rate"] / loop["int2_leak"] == pytest.approx(10 ** (-5.96328 / 20))
+
+
+def test_proportional_stage_without_a_pole_uses_the_top_of_the_sweep():
+    found = figures("loop_ac_proportional.log")
+    found["int2_pole_hz"] = 0.0
+    loop = model_params.loop_parameters(found, "")
+    assert loop["int2_leak"] == pytest.approx(2 * math.pi * 100e6)
+
+
+@pytest.mark.parametrize("name", ["int1_gain_db", "c1_pf", "gm1_us", "int2_integrating", "r2c2_us"])
+def test_missing_figure_fails(name):
+    found = figures("loop_ac_integrating.log")
+    del found[name]
+    with pytest.raises(model_params.ParameterError, match=f"figure {name} is missing"):
+        model_params.loop_parameters(found, "")
+
+
+def test_log_without_figures_fails():
+    with pytest.raises(model_params.ParameterError, match="is missing"):
+        model_params.loop_parameters(model_params.figures_of("Error: no such vector\n"), "")
+
+
+# a proportional stage makes a first-order loop, which the model runs
+def loop_set(folder, case):
+    values, tables = model_params.ideal_parameters()
+    for suffix in ("", "_high"):
+        loop = model_params.loop_parameters(figures(case), suffix)
+        tail = "_high" if suffix else ""
+        values["c1_f"] = loop["c1"]
+        values[f"int1_leak{tail}_per_s"] = loop["int1_leak"]
+        values[f"int2_rate{tail}_per_s"] = loop["int2_rate"]
+        values[f"int2_leak{tail}_per_s"] = loop["int2_leak"]
+        values[f"int2_zero{tail}_s"] = loop["int2_zero"]
+    model_params.write_parameters(folder, values, tables, f"loop of {case} for a test")
+    return folder / "params.txt"
+
+
+@pytest.fixture(scope="module")
+def verilator(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    return sndr.build_model(tmp_path_factory.mktemp("verilator"), "verilator")
+
+
+def tone_sndr(command, params, folder):
+    tables = sndr.load_parameters(params)
+    amplitude = sndr.tone_amplitude(tables, tables["values"]["i_dac_a"], 0.5)
+    bits = sndr.run_model(command, params, folder / "tone.txt", sndr.SETTLE + sndr.RECORD,
+                          amplitude=amplitude, frequency=sndr.tone_frequency())
+    return sndr.measure_sndr(bits, sndr.tone_frequency())
+
+
+def test_proportional_stage_gives_a_first_order_loop(verilator, tmp_path):
+    second = tone_sndr(verilator, loop_set(tmp_path / "second", "loop_ac_integrating.log"), tmp_path)
+    first = tone_sndr(verilator, loop_set(tmp_path / "first", "loop_ac_proportional.log"), tmp_path)
+    print(f"second-order loop {second:.2f} dB, first-order loop {first:.2f} dB")
+
+    # a first-order loop at OSR 128 gives about 55 to 65 dB at -6 dBFS
+    assert 50 < first < 66
+    assert second > first + 15
+
+
+# density fit
+def test_density_fit_returns_known_parts(tmp_path):
+    frequency = np.logspace(2, math.log10(4000), 65)
+    white, flicker = 4e-14, 2e-11
+    path = tmp_path / "density.txt"
+    np.savetxt(path, np.column_stack([frequency, np.sqrt(white + flicker / frequency)]))
+    total = math.sqrt(white * 3900 + flicker * math.log(40))
+    fitted_white, fitted_flicker = model_params.fit_density(path, (100.0, 4000.0), 1.0, total)
+    assert fitted_white == pytest.approx(white, rel=1e-6)
+    assert fitted_flicker == pytest.approx(flicker, rel=1e-6)
+
+    # scaled to another total, both parts scale alike
+    scaled = model_params.fit_density(path, (100.0, 4000.0), 1.0, 2 * total)
+    assert scaled[0] == pytest.approx(4 * white, rel=1e-6)
+
+
+def test_garbled_density_fails(tmp_path):
+    path = tmp_path / "density.txt"
+    path.write_text("100 1e-7\n200 nan\n300 1e-7\n400 1e-7\n")
+    with pytest.raises(model_params.ParameterError, match="finite columns"):
+        model_params.fit_density(path, (100.0, 4000.0), 1.0, 1e-6)
+
+
+def test_missing_density_fails(tmp_path):
+    with pytest.raises(model_params.ParameterError, match="no such file"):
+        model_params.fit_density(tmp_path / "absent.txt", (100.0, 4000.0), 1.0, 1e-6)
+
+
+# gm table from a gm1 sweep
+def test_gm_table_adds_the_dac_current(tmp_path):
+    voltage = np.arange(-0.26, 0.2601, 0.002)
+    i_dac = 1.5e-6
+    path = tmp_path / "sweep.txt"
+    np.savetxt(path, np.column_stack([voltage, (6e-6 * voltage - i_dac) / 2]))
+    grid, current = model_params.gm_table(path, i_dac)
+    assert np.allclose(current, 6e-6 * grid, atol=1e-15)
+    assert model_params.input_for_level({"gm_table": (grid, current)}, 0.5, i_dac) == pytest.approx(0.125)
+
+
+def test_short_gm_sweep_fails(tmp_path):
+    voltage = np.arange(-0.2, 0.2001, 0.002)
+    path = tmp_path / "sweep.txt"
+    np.savetxt(path, np.column_stack([voltage, 3e-6 * voltage]))
+    with pytest.raises(model_params.ParameterError, match="does not cover"):
+        model_params.gm_table(path, 1.5e-6)
+
+
+# decks copied behind the sign-off header
+def test_deck_copy_drops_cell_netlists_and_inlines_includes(tmp_path):
+    deck = model_params.write_deck("benches/gm1.sp", tmp_path / "gm1", "/h/header.spice", "/h/cells.spice")
+    text = deck.read_text().splitlines()
+    assert text[0] == "First transconductor gm over full scale"
+    assert text[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert not any("build/netlist" in line and line.startswith(".include") for line in text)
+    assert any(line.startswith("xfirst ") for line in text)
+    assert (tmp_path / "gm1" / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_deck_with_kit_cells_includes_the_kit(tmp_path):
+    deck = model_params.write_deck("benches/quantizer.sp", tmp_path / "quantizer", "/h/h.spice", "/h/c.spice")
+    assert "sky130_fd_sc_hd.spice" in deck.read_text().splitlines()[3]
+
+
+def test_missing_include_fails(tmp_path):
+    bad = tmp_path / "bad.sp"
+    bad.write_text("title\n.include benches/absent.spice\n")
+    with pytest.raises(model_params.ParameterError, match="no such deck or include"):
+        model_params.write_deck(bad, tmp_path / "out", "/h/h.spice", "/h/c.spice")
+
+
+def test_extraction_outside_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(model_params.ParameterError, match="SIGNOFF_HEADER"):
+        model_params.extract(tmp_path)
+
+
+@pytest.mark.parametrize("body, words", [
+    ("x1 a 0 nosuchcell\nr1 a 0 1k\n.control\nop\n.endc\n", "exited with 1"),
+    ("r1 a 0 1k\n.control\nop\necho \"error: the trip point is below -60 mV\"\n.endc\n", "reported"),
+])
+def test_ngspice_error_stops_the_extraction(tmp_path, body, words):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path / "broken"
+    folder.mkdir()
+    deck = folder / "run.sp"
+    deck.write_text(f"broken deck\n{body}.end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(model_params.ParameterError, match=words):
+        model_params.run_deck("broken", deck)

@@ -1,0 +1,171 @@
+"""SNDR measurement tests"""
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOL = ROOT / "tools" / "stream.py"
+RATE = 1.024e6
+COUNT = 65536
+TONE_BIN = 65
+WIDE_BAND = 64000.0
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+stream = load("stream_tool", TOOL)
+
+
+def tone_in_noise(amplitude, sigma, seed=7, tone_bin=TONE_BIN):
+    index = np.arange(COUNT)
+    rng = np.random.default_rng(seed)
+    return amplitude * np.sin(2 * np.pi * tone_bin * index / COUNT + 0.3) + rng.normal(0, sigma, COUNT)
+
+
+def expected_snr(amplitude, sigma, band):
+    """SNR from the known powers over the bins that in_band_sndr counts as noise."""
+    bin_width = RATE / COUNT
+    in_band = int(band / bin_width)
+    noise_bins = in_band - 4 - 9
+    noise = sigma ** 2 * noise_bins / (COUNT / 2)
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
+def measured_snr(samples, band, tone=TONE_BIN * RATE / COUNT):
+    frequency, power = stream.spectrum(samples, RATE)
+    sndr, found = stream.in_band_sndr(frequency, power, band, tone)
+    return sndr, found
+
+
+# known tone in known white noise
+def test_snr_of_a_tone_in_white_noise():
+    amplitude, sigma = 0.5, 0.01
+    sndr, found = measured_snr(tone_in_noise(amplitude, sigma), WIDE_BAND)
+    assert found == pytest.approx(TONE_BIN * RATE / COUNT)
+    assert sndr == pytest.approx(expected_snr(amplitude, sigma, WIDE_BAND), abs=0.5)
+
+
+def test_snr_over_the_signal_band():
+    # 4 kHz holds only 243 noise bins, so the figure scatters by about 0.4 dB
+    amplitude, sigma = 0.5, 0.003
+    results = [measured_snr(tone_in_noise(amplitude, sigma, seed), 4000.0)[0] for seed in range(8)]
+    assert np.mean(results) == pytest.approx(expected_snr(amplitude, sigma, 4000.0), abs=0.5)
+
+
+def test_twice_the_amplitude_is_6_db():
+    sigma = 0.01
+    half, _ = measured_snr(tone_in_noise(0.25, sigma), WIDE_BAND)
+    full, _ = measured_snr(tone_in_noise(0.5, sigma), WIDE_BAND)
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.3)
+
+    # a tone of the wrong amplitude is caught against its known answer
+    assert abs(half - expected_snr(0.5, sigma, WIDE_BAND)) > 5
+
+
+def test_twice_the_noise_is_6_db():
+    low, _ = measured_snr(tone_in_noise(0.5, 0.005), WIDE_BAND)
+    high, _ = measured_snr(tone_in_noise(0.5, 0.01), WIDE_BAND)
+    assert low - high == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def test_tone_off_its_bin_fails():
+    samples = tone_in_noise(0.5, 0.001, tone_bin=TONE_BIN + 2)
+    with pytest.raises(stream.StreamError, match="not on the tone's bin"):
+        measured_snr(samples, 4000.0)
+
+
+def test_tone_between_bins_fails():
+    samples = tone_in_noise(0.5, 0.001)
+    with pytest.raises(stream.StreamError, match="not on a bin"):
+        measured_snr(samples, 4000.0, tone=(TONE_BIN + 0.5) * RATE / COUNT)
+
+
+def test_ideal_second_order_loop_reaches_its_sqnr():
+    # an error-feedback loop with NTF (1 - 1/z)^2 at OSR 128 and -6 dBFS gives about 84 dB
+    index = np.arange(COUNT)
+    tone = 0.5 * np.sin(2 * np.pi * TONE_BIN * index / COUNT)
+    bits = np.empty(COUNT)
+    last, before = 0.0, 0.0
+    for n, value in enumerate(tone):
+        wanted = value - 2 * last + before
+        bits[n] = 1.0 if wanted >= 0 else -1.0
+        before, last = last, bits[n] - wanted
+    sndr, _ = measured_snr(bits, 4000.0)
+    assert 80 < sndr < 90
+
+
+# bit files
+def run(*args):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True,
+                          timeout=60)
+
+
+def write_bits(path, bits):
+    path.write_text("".join(f"{1 if bit > 0 else 0}\n" for bit in bits))
+    return path
+
+
+def test_bit_file_is_read_as_plus_minus_one(tmp_path):
+    path = write_bits(tmp_path / "bits.txt", [1, -1, 1, 1])
+    assert list(stream.read_bits(path)) == [1.0, -1.0, 1.0, 1.0]
+
+
+def test_bit_file_spectrum_gives_the_sndr(tmp_path):
+    samples = tone_in_noise(0.5, 0.3)
+    bits = np.where(samples >= 0, 1.0, -1.0)
+    path = write_bits(tmp_path / "bits.txt", bits)
+    output = tmp_path / "spectrum.txt"
+    result = run("spectrum", path, "--bits", "--tone", TONE_BIN * RATE / COUNT, "--name", "sndr_db",
+                 "--output", output)
+    assert result.returncode == 0, result.stderr
+    label, value = result.stdout.strip().split(" = ")
+    assert label == "sndr_db"
+    assert float(value) == pytest.approx(measured_snr(bits, 4000.0)[0], abs=1e-3)
+    assert output.read_text().startswith("# frequency_hz power_dbfs")
+
+
+def test_bit_file_mean(tmp_path):
+    path = write_bits(tmp_path / "bits.txt", [-1] * 30 + [1, 1, 1, -1] * 40)
+    result = run("mean", path, "--bits", "--settle", 30, "--name", "mean_model")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "mean_model = 0.500000\n"
+
+
+def test_missing_bit_file_fails(tmp_path):
+    result = run("spectrum", tmp_path / "absent.txt", "--bits", "--name", "sndr_db")
+    assert result.returncode != 0 and "no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_empty_bit_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("\n")
+    result = run("spectrum", path, "--bits", "--name", "sndr_db")
+    assert result.returncode != 0 and "empty" in result.stderr
+
+
+def test_garbled_bit_file_fails(tmp_path):
+    path = write_bits(tmp_path / "garbled.txt", [1, -1] * 200)
+    lines = path.read_text().splitlines()
+    lines[100] = "1x"
+    path.write_text("\n".join(lines) + "\n")
+    result = run("spectrum", path, "--bits", "--name", "sndr_db")
+    assert result.returncode != 0 and "is not a bit" in result.stderr
+    assert result.stdout == ""
+
+
+def test_short_bit_file_fails_for_the_count(tmp_path):
+    path = write_bits(tmp_path / "short.txt", [1, -1] * 300)
+    result = run("spectrum", path, "--bits", "--count", 1024, "--name", "sndr_db")
+    assert result.returncode != 0 and "fewer than" in result.stderr

@@ -33,6 +33,9 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 | `tcc_aux_basis_hot.txt` | Auxiliary cell at the hot corner, I_lim = 0.135 µA | `make_cases.py` |
 | `stream_ngspice_short.txt` | ngspice wrdata record of 10 µs of ideal `clk`, `dout` and `valid` sources, with only five clocks after `valid` rises | `stream_short.sp` with ngspice-45 |
 
-The main and auxiliary basis curves are analytic stand-ins, not sweeps of the integrator1 cells. The stream record does not come from the sequencer either. It holds pulse sources only, because its test needs a file in the exact layout that ngspice writes and nothing more.
+| `loop_ac_integrating.log` | Figure and message lines of a `loop_ac` log at tt from the clean cells | `benches/loop_ac.sp` through `signoff sim` at commit 9bf8694 plus the deck's proportional-stage change |
+| `loop_ac_proportional.log` | The same lines with the `integrator2_c2_short` fault applied, where v2 is a flat copy of v1 | the same, in a copy with `tests/faults/integrator2_c2_short.patch` |
+
+The main and auxiliary basis curves are analytic stand-ins, not sweeps of the integrator1 cells. The stream record does not come from the sequencer either. It holds pulse sources only, because its test needs a file in the exact layout that ngspice writes and nothing more. The two `loop_ac` logs keep only the lines that `tools/model_params.py` reads and the messages around them, cut from the run logs with `grep -E "^[a-z0-9_]+ = |^no zero|^range high|^servo|^gains read|^R2 "`.
 
 Two names used by the tests are absent on purpose. `gm_missing.txt` and `tcc_missing_sweep.txt` must not exist, because the tests check that the tools fail on a missing file.
