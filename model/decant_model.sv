@@ -223,7 +223,7 @@ module decant_model (
     // 10 Hz, which gives a 1/f density within about 0.5 dB between 30 Hz and 30 kHz.
     task automatic set_up_noise();
         integer pole;
-        real corner, spacing_log, omega, k, norm;
+        real corner, spacing_log, k, norm;
         spacing_log = $ln(10.0) / 2.0;
         for (pole = 0; pole < FLICKER_POLES; pole++) begin
             corner = 10.0 * 10.0 ** (pole / 2.0);
@@ -297,7 +297,7 @@ module decant_model (
         now = $realtime / SECOND;
         h = now - t_state;
         t_state = now;
-        if (!bias_en || rst) begin
+        if (bias_en !== 1'b1 || rst !== 1'b0) begin
             v1 = 0;
             x2 = 0;
             v2 = 0;
@@ -388,17 +388,17 @@ module decant_model (
         dac_state = 0;
         decision = 0;
         dout = 0;
-        range_index = 0;
+        range_index = (range_high === 1'b1) ? 1 : 0;
         tick_count = 0;
         t_state = $realtime / SECOND;
-    end
 
-    // fixed step and noise
-    always begin
-        #(step * SECOND);
-        advance();
-        draw_noise(tick_count % 32 == 0);
-        tick_count++;
+        // fixed step, with new noise for each
+        forever begin
+            #(step * SECOND);
+            advance();
+            draw_noise(tick_count % 32 == 0);
+            tick_count++;
+        end
     end
 
     // input and range changes, placed at their own time
