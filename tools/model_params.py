@@ -29,7 +29,8 @@ class ParameterError(Exception):
 
 
 def log(message):
-    print(f"model_params: {message}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"model_params: {message}\n")
+    sys.stderr.flush()
 
 
 # parameter file

@@ -35,7 +35,8 @@ class ModelError(Exception):
 
 
 def log(message):
-    print(f"sndr: {message}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"sndr: {message}\n")
+    sys.stderr.flush()
 
 
 # build and run the model
