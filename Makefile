@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings sndr-sweep clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -72,6 +72,11 @@ tcc-fit: venv
 CROSSINGS_JOBS ?= $(shell nproc)
 crossings: all
 	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
+
+# model SNDR over input level at tt, parameters from the sndr bench's block decks (outside CI)
+sndr-sweep: all
+	signoff sim signoff/decant.toml sndr --corner tt --out build/sndr_sweep/signoff
+	$(PYTHON) tools/sndr.py sweep --params build/sndr_sweep/signoff/spec/sndr/tt/params.txt --out build/sndr_sweep
 
 clean:
 	rm -rf build
