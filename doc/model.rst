@@ -1,0 +1,184 @@
+Real-number model
+=================
+
+``model/decant_model.sv`` is a real-number SystemVerilog model of the whole modulator. It
+integrates the loop in continuous time with the gm curve, time constants, delays and noise
+that the block decks measure at the same corner, so that a spectrum of 65,536 clocks takes
+seconds where the transistors would take days. It is not synthesisable. It runs in Icarus
+(``iverilog -g2012``) and in Verilator, and the ``sndr`` and ``model_dc`` benches run it in
+Verilator because Icarus takes about 40 times longer.
+
+Ports
+-----
+
+============ ========= ==================================================================
+port         direction function
+============ ========= ==================================================================
+vin          input     differential input in volts (inp - inn), a ``real``
+bias_en      input     low powers the model down: both states at zero, dout low
+rst          input     high holds both integrators at zero and presets dout low
+cmp_clk      input     the rising edge decides
+range_high   input     high selects the range-high DAC level, gm table and time constants
+dout         output    the stream, 1 when v2 was above the quantizer offset
+============ ========= ==================================================================
+
+Equations
+---------
+
+v1 and v2 are differential. The first integrator is the floating C1 charged by the TCC and
+the DAC, with the leak that sets its DC gain:
+
+    dv1/dt = (i_od(v_id + v_n) - d·I_dac·(1 + e_dac)) / (2·C1) - a1·v1
+
+i_od(v_id) is interpolated in the gm table, d is +1 while dout is 1 and -1 while it is 0
+(dout = 1 steers the DAC to v1p and lowers v1), v_n is the input noise and e_dac the
+relative DAC level noise. Beyond the table the end slopes are extended.
+
+The second integrator has the transfer v2/v1 = k2·(1 + s·τz)/(s + a2), which is
+A2·(1 + s·R2C2)/(1 + s/ω_p2) with k2 = A2·ω_p2, a2 = ω_p2 and τz = R2C2. It is built as a
+direct part and a state:
+
+    v2 = k2·τz·v1 + x2,    dx2/dt = k2·(1 - τz·a2)·v1 - a2·x2
+
+A proportional second stage (C2 shorted) has τz = 0 and a2 at the pole of the v2 nodes,
+so v2 follows A2·v1 and the loop is first order.
+
+The states move in steps of T/32 (T = 1/1.024 MHz). Between two events the inputs are
+constant, v1 is integrated exactly and x2 exactly for a ramp of v1, so the step does not
+round anything. Every change of vin, of range_high, of rst or bias_en and the DAC switching
+closes the step at its own time. At a rising cmp_clk the model integrates up to the edge,
+takes the sign of v2 against the quantizer offset and, q_delay later, integrates up to that
+moment and switches dout and the DAC.
+
+Noise
+-----
+
+The input noise is a white part drawn every step and a 1/f part from nine
+Ornstein-Uhlenbeck processes with poles two per decade from 10 Hz, which follow 1/f within
+about 0.5 dB between 30 Hz and 30 kHz. They move once a clock and start from their
+stationary spread. The DAC level noise has the same two parts and passes a second-order
+Butterworth low-pass at 4 kHz before it multiplies the DAC current, so only its in-band part
+reaches the stream. Its white part near half the clock rate is already in ``noise1``, which
+the model counts once, in v_n.
+
+The samples come from the model's own xorshift64 generator and Box-Muller, so Icarus and
+Verilator draw the same sequence. The seed is fixed and ``+seed=N`` overrides it. The two
+simulators round the sine of the testbench differently, so their streams agree sample for
+sample only until the first decision that a rounding difference flips. Their means and
+spectra agree.
+
+Parameters
+----------
+
+``+params=PATH`` names the parameter file, which holds ``name = value`` lines and names the
+two gm tables beside it. A missing, empty or garbled file or table, a value that is not a
+number and a missing name each stop the model with ``$fatal`` and a message.
+``tools/model_params.py`` writes the file.
+
+========================== ================================================ ================
+parameter                  meaning                                          bench
+========================== ================================================ ================
+gm_table                   i_od against v_id, 2 mV grid over ±260 mV        ``gm1`` (range low)
+gm_table_high              the same with range high                         ``gm1`` (range high)
+i_dac_a, i_dac_high_a      DAC current at the v1 common mode                ``dac_noise`` (dac_ua)
+c1_f                       effective floating C1                            ``loop_ac`` (c1_pf)
+int1_leak_per_s (a1)       Gm1 / (2·C1·A1), from the DC gain                ``loop_ac``
+int2_rate_per_s (k2)       A2·2π·f_p2                                       ``loop_ac``
+int2_leak_per_s (a2)       2π·f_p2                                          ``loop_ac``
+int2_zero_s (τz)           R2·C2, 0 for a proportional stage                ``loop_ac``
+quantizer_delay_s          cmp_clk to the later DAC switch                  ``quantizer``
+quantizer_offset_v         trip point on v2                                 ``quantizer``
+noise_white_v2_per_hz      white part of the input density                  ``noise1``
+noise_flicker_v2           1/f part (density = value / f)                   ``noise1``
+dac_noise_*                the same two parts of the relative DAC density   ``dac_noise``
+dac_noise_band_hz          low-pass corner of the DAC level noise           4 kHz, fixed
+========================== ================================================ ================
+
+Each of the three integrator parameters has a ``_high`` twin from the range-high figures.
+The gm table is i_od = 2·i_short + I_dac, because the short of the ``gm1`` circuit carries
+(i_od - I_dac)/2 with the DAC on v1p. The leak comes from the DC gain, and the extraction
+logs the leak from the pole beside it (375 and 371 /s at tt). The noise densities are the
+files that ``noise1`` and ``dac_noise`` write. The ``noise1`` density has the DAC chain's
+in-band part swapped for its white density, point by point, as vn_uv is computed. A white
+plus 1/f fit over 100 Hz to 4 kHz is scaled so that its rms over the band equals vn_uv
+(dac_rel_ppm for the DAC), and the log gives the fit's worst error (0.18 and 0.25 dB at tt).
+
+``python3 tools/model_params.py ideal DIR`` writes an ideal set: a linear gm table with
+I_dac/Gm1 = 250 mV (1.5 µA and 6 µS, range high 25 % more current), no leak, no noise,
+no delay or offset and R2·C2 = 1.5 T. With it the loop is the continuous-time equivalent of
+a discrete-time loop with NTF (1 - 1/z)².
+
+Benches
+-------
+
+``sndr`` and ``model_dc`` are command benches in ``signoff/decant.toml`` that hold every
+analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loop_ac``,
+``noise1``, ``dac_noise`` and ``quantizer`` decks into the run folder behind the
+corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
+and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
+each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
+
+``sndr`` (``python3 tools/sndr.py sndr``) runs the model for 2,048 settling clocks and then
+65,536 clocks of a tone on bin 65 (1015.625 Hz), once with range low and once with range
+high. The tone's amplitude is the input at which the gm table gives half the DAC current,
+averaged over both signs, which is -6 dBFS of a stream whose full scale is the DAC level.
+The wake-up follows the sequencer's order: rst falls on the eighth clock, cmp_clk runs from
+the ninth and the first sample is the eighth decision. The SNDR is taken over 4 kHz from a
+Blackman-Harris spectrum (``tools/stream.py``), and the run stops if the largest in-band
+bin is not the tone's. The run folder keeps ``params.txt`` and its tables, ``stream.txt``,
+``stream_high.txt``, ``spectrum.txt`` and ``spectrum_high.txt``.
+
+``model_dc`` (``python3 tools/sndr.py model-dc``) runs the ``dc`` deck (+125 mV, range low)
+through the same header and netlist beside the block decks, takes its sinc² mean with
+``tools/stream.py mean --settle 30`` as the ``dc`` bench does, and runs the model at the
+same input and window. It prints mean_transistor, mean_model and mean_diff (model minus
+transistors).
+
+To run them at one corner:
+
+::
+
+    signoff sim signoff/decant.toml sndr --corner tt --out build/runs/sndr_tt
+    signoff sim signoff/decant.toml model_dc --corner tt --out build/runs/model_dc_tt
+
+``make sndr-sweep`` runs ``sndr`` at tt and then the model over input levels from -60 to
+0 dBFS with those parameters, and writes ``build/sndr_sweep/sndr_sweep.csv``.
+
+Results
+-------
+
+``signoff sim signoff/decant.toml sndr --corner tt`` at commit 0205ea6:
+
+===================== ========
+figure                tt
+===================== ========
+sndr_db               72.77
+sndr_db_high          74.50
+===================== ========
+
+Of that run's 189 s, the ``gm1`` deck took 185 s (the other four decks 34 s beside it),
+the Verilator build 13 s beside the decks and the two model runs 4 s. The noise bounds the
+figure: 18.9 µV of input noise against 89 mV rms of tone gives 73.5 dB, 81 ppm of DAC level
+noise gives about 82 dB and the ideal loop 85.5 dB. Another noise seed moves the figure by
+a few tenths of a dB, because the band holds only 243 noise bins.
+
+The level sweep at tt (``tools/sndr.py sweep`` on the parameters of that run, at commit
+0205ea6) gave:
+
+=========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+level dBFS  -60   -50   -40   -30   -20   -12   -9    -6    -3    -1    0
+SNDR dB     18.9  28.9  39.1  49.2  59.0  67.3  70.0  72.8  75.3  72.5  45.8
+=========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+The model's own known answers are in ``tests/test_model.py``. With the ideal set the
+model's SQNR at -6 dBFS is 85.5 dB against 84.3 dB for the discrete-time loop with NTF
+(1 - 1/z)², and +50 % gives a sinc² mean of 0.5000.
+
+What the model leaves out
+-------------------------
+
+- Quantizer hysteresis, kickback on v2 and the v2 common-mode dips at the clock edges.
+- The pole that the v2 node capacitance adds above the loop zero, about 5 to 6 MHz.
+- The overload clamp across v2, so the model is not valid beyond full scale.
+- Charge injection of the DAC and reset switches and the overlap of the DAC switches.
+- Mismatch. The tables come from nominal devices.
