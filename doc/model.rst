@@ -62,10 +62,10 @@ reaches the stream. Its white part near half the clock rate is already in ``nois
 the model counts once, in v_n.
 
 The samples come from the model's own xorshift64 generator and Box-Muller, so Icarus and
-Verilator draw the same sequence. The seed is fixed and ``+seed=N`` overrides it. The two
-simulators round the sine of the testbench differently, so their streams agree sample for
-sample only until the first decision that a rounding difference flips. Their means and
-spectra agree.
+Verilator draw the same sequence. The seed is fixed and ``+seed=N`` overrides it. With a DC
+input the two simulators give the same stream bit for bit, noise included. They round the
+sine of the testbench differently, so with a tone their streams part after a few hundred
+clocks, at the first decision that a rounding difference flips.
 
 Parameters
 ----------

@@ -101,11 +101,12 @@ def test_ideal_sqnr_equals_the_discrete_time_loop(verilator, ideal, tmp_path):
     assert model == pytest.approx(reference, abs=2.0)
 
 
-def test_icarus_and_verilator_give_one_mean(icarus, verilator, ideal, tmp_path):
-    settings = dict(offset=0.1, clocks=30 + stream.TAPS)
-    first = run_model(icarus, ideal, tmp_path / "icarus.txt", **settings)
-    second = run_model(verilator, ideal, tmp_path / "verilator.txt", **settings)
-    assert stream.sinc2_mean(first, 30) == pytest.approx(stream.sinc2_mean(second, 30), abs=0.002)
+def test_icarus_and_verilator_give_one_stream(icarus, verilator, tmp_path):
+    # with a DC input and the same noise draws, the two simulators agree bit for bit
+    params = noisy_set(tmp_path / "noisy")
+    first = run_model(icarus, params, tmp_path / "icarus.txt", 1000, offset=0.1, seed=11)
+    second = run_model(verilator, params, tmp_path / "verilator.txt", 1000, offset=0.1, seed=11)
+    assert np.array_equal(first, second)
 
 
 # noise
