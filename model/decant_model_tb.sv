@@ -53,7 +53,7 @@ module decant_model_tb;
         handle = $fopen(stream_path, "w");
         if (handle == 0)
             $fatal(1, "decant_model_tb: cannot write %s", stream_path);
-        $display("decant_model_tb: %0d clocks after valid, %g V at %g Hz on %g V, range %s",
+        $display("decant_model_tb: %0d clocks after valid, %g V at %g Hz on %g V, range %0s",
                  clocks, amplitude, frequency, offset, range_high ? "high" : "low");
 
         // drive the input every step of the model
