@@ -147,20 +147,37 @@ To run them at one corner:
 Results
 -------
 
-``signoff sim signoff/decant.toml sndr --corner tt`` at commit 0205ea6:
+``signoff sim signoff/decant.toml sndr --corner CORNER``, at commit 32dc398 for tt and
+a712743 for ss_cold and ff_hot (the model and its tools are the same at both):
 
-===================== ========
-figure                tt
-===================== ========
-sndr_db               72.77
-sndr_db_high          74.50
-===================== ========
+===================== ======== ======== ========
+figure                tt       ss_cold  ff_hot
+===================== ======== ======== ========
+sndr_db               72.77    73.16    72.49
+sndr_db_high          74.50    74.78    73.72
+untrimmed gain        0.990    0.925    1.064
+tone, range low (mV)  126.3    135.2    117.5
+int1 leak (/s)        375      284      1138
+R2·C2 (µs)            1.438    1.748    1.160
+quantizer delay (ns)  5.02     11.42    3.13
+===================== ======== ======== ========
 
-Of that run's 189 s, the ``gm1`` deck took 185 s (the other four decks 34 s beside it),
-the Verilator build 13 s beside the decks and the two model runs 4 s. The noise bounds the
-figure: 18.9 µV of input noise against 89 mV rms of tone gives 73.5 dB, 81 ppm of DAC level
-noise gives about 82 dB and the ideal loop 85.5 dB. Another noise seed moves the figure by
-a few tenths of a dB, because the band holds only 243 noise bins.
+The lower rows are from the extraction's log. The ``gm1`` deck sets the bench's time: 185,
+192 and 121 s at tt, ss_cold and ff_hot, with the other four decks (about 30 s) beside it,
+the Verilator build (13 s) beside the decks and the two model runs 3 to 4 s. The noise
+bounds the figure. At tt, 18.9 µV of input noise against 89 mV rms of tone gives 73.5 dB,
+81 ppm of DAC level noise about 82 dB and the ideal loop 85.5 dB. Another noise seed moves
+the figure by a few tenths of a dB, because the band holds only 243 noise bins.
+
+``signoff sim signoff/decant.toml model_dc --corner tt`` at commit 32dc398 gave a
+transistor mean of 0.496094 and a model mean of 0.495117 at +125 mV, so mean_diff is
+-0.000977, one part in 1024 of the sinc² window. The ``dc`` deck took 444 s of the run and
+the five block decks 212 s beside it.
+
+With the ``integrator2_c2_short`` fault applied to a copy of the tree at commit 0205ea6 and
+integrator2 netlisted again, ``loop_ac`` finds no zero and a flat v2/v1 of -5.96 dB up to a
+pole at 6.4 MHz, and ``sndr`` at tt gives 56.44 dB (56.83 dB with range high), the figure of
+a first-order loop.
 
 The level sweep at tt (``tools/sndr.py sweep`` on the parameters of that run, at commit
 0205ea6) gave:
