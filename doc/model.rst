@@ -4,9 +4,9 @@ Real-number model
 ``model/decant_model.sv`` is a real-number SystemVerilog model of the whole modulator. It
 integrates the loop in continuous time with the gm curve, time constants, delays and noise
 that the block decks measure at the same corner, so that a spectrum of 65,536 clocks takes
-seconds where the transistors would take days. It is not synthesisable. It runs in Icarus
-(``iverilog -g2012``) and in Verilator, and the ``sndr`` and ``model_dc`` benches run it in
-Verilator because Icarus takes about 40 times longer.
+about two seconds. It is not synthesisable. It runs in Icarus (``iverilog -g2012``) and in
+Verilator, and the ``sndr`` and ``model_dc`` benches run it in Verilator because Icarus took
+30 to 50 times longer on the same records (about 40 s for 65,536 clocks without noise).
 
 Ports
 -----
@@ -94,7 +94,7 @@ dac_noise_*                the same two parts of the relative DAC density   ``da
 dac_noise_band_hz          low-pass corner of the DAC level noise           4 kHz, fixed
 ========================== ================================================ ================
 
-Each of the three integrator parameters has a ``_high`` twin from the range-high figures.
+Every integrator parameter except c1_f has a ``_high`` twin from the range-high figures.
 The gm table is i_od = 2·i_short + I_dac, because the short of the ``gm1`` circuit carries
 (i_od - I_dac)/2 with the DAC on v1p. The leak comes from the DC gain, and the extraction
 logs the leak from the pole beside it (375 and 371 /s at tt). The noise densities are the
@@ -122,8 +122,9 @@ each. An ngspice error, a non-zero exit or a missing figure or file stops the be
 65,536 clocks of a tone on bin 65 (1015.625 Hz), once with range low and once with range
 high. The tone's amplitude is the input at which the gm table gives half the DAC current,
 averaged over both signs, which is -6 dBFS of a stream whose full scale is the DAC level.
-The wake-up follows the sequencer's order: rst falls on the eighth clock, cmp_clk runs from
-the ninth and the first sample is the eighth decision. The SNDR is taken over 4 kHz from a
+The testbench (``model/decant_model_tb.sv``) wakes the model in the sequencer's order: rst
+falls on the eighth clock, cmp_clk runs from the ninth and the first sample is the eighth
+decision. The SNDR is taken over 4 kHz from a
 Blackman-Harris spectrum (``tools/stream.py``), and the run stops if the largest in-band
 bin is not the tone's. The run folder keeps ``params.txt`` and its tables, ``stream.txt``,
 ``stream_high.txt``, ``spectrum.txt`` and ``spectrum_high.txt``.
