@@ -178,7 +178,8 @@ the five block decks 212 s beside it.
 With the ``integrator2_c2_short`` fault applied to a copy of the tree at commit 0205ea6 and
 integrator2 netlisted again, ``loop_ac`` finds no zero and a flat v2/v1 of -5.96 dB up to a
 pole at 6.4 MHz, and ``sndr`` at tt gives 56.44 dB (56.83 dB with range high), the figure of
-a first-order loop.
+a first-order loop. The same copy at commit 2101801 gave 56.99 dB (56.81 dB) at ss_cold and
+56.65 dB (56.71 dB) at ff_hot.
 
 The level sweep at tt (``tools/sndr.py sweep`` on the parameters of that run, at commit
 0205ea6) gave:
