@@ -181,8 +181,8 @@ pole at 6.4 MHz, and ``sndr`` at tt gives 56.44 dB (56.83 dB with range high), t
 a first-order loop. The same copy at commit 2101801 gave 56.99 dB (56.81 dB) at ss_cold and
 56.65 dB (56.71 dB) at ff_hot.
 
-The level sweep at tt (``make sndr-sweep`` at commit 3aa51b5, 3 min 27 s, which gave the
-same figures as ``tools/sndr.py sweep`` on the parameters of the first tt run above) gave:
+The level sweep at tt (``make sndr-sweep`` at commit 3aa51b5, 3 min 27 s in all) gave the
+figures below, the same as a sweep at commit 0205ea6:
 
 =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 level dBFS  -60   -50   -40   -30   -20   -12   -9    -6    -3    -1    0
