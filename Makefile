@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -80,6 +80,11 @@ RUN_COMMAND ?= make check
 datasheet: venv
 	$(PYTHON) tools/datasheet.py $(RUN)/decant $(RUN)/integrator1 --sweep $(SWEEP) \
 	  --command "$(RUN_COMMAND)" $(DATASHEET_FLAGS)
+
+# model SNDR over input level at tt, parameters from the sndr bench's block decks (outside CI)
+sndr-sweep: all
+	signoff sim signoff/decant.toml sndr --corner tt --out build/sndr_sweep/signoff
+	$(PYTHON) tools/sndr.py sweep --params build/sndr_sweep/signoff/spec/sndr/tt/params.txt --out build/sndr_sweep
 
 clean:
 	rm -rf build
