@@ -12,7 +12,7 @@ First transconductor gm over full scale
 
 .control
 echo "sweeping v_id over +-260 mV"
-dc vinp 0.47 0.73 1m
+dc vinp 0.47 0.73 2m
 let vid = 2 * v(sp) - 1.2
 let i_short = i(vshort)
 setscale vid
@@ -22,7 +22,7 @@ echo "sweep written to gm1_sweep.txt"
 * repeat with range high
 alter vrange dc = $&logic_high
 echo "sweeping v_id over +-260 mV with range high"
-dc vinp 0.47 0.73 1m
+dc vinp 0.47 0.73 2m
 let vid = 2 * v(sp) - 1.2
 let i_short = i(vshort)
 setscale vid

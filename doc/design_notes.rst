@@ -266,6 +266,17 @@ CI over its time
    ``gm1`` sweep took three to four times as long, and the thirty mismatch samples, each
    sweeping range low and high, came to about two hours of CPU. signoff also started the
    long whole-circuit rows last, because it follows the order of the rows. The mismatch
-   row now has its own range-low deck at 2 mV steps (two samples read 0.2034 and 0.1087 %
-   against 0.2121 and 0.1093 % at 1 mV), the ``full_scale`` and ``overload`` rows come first
+   row now has its own range-low deck at 4 mV steps of v_id (two samples read 0.2034 and
+   0.1087 % against 0.2121 and 0.1093 % at 2 mV), the ``full_scale`` and ``overload`` rows come first
    among the project rows, and the two configurations run side by side.
+
+A full operating point at every sweep point
+   In HSPICE compatibility mode (``ngbehavior=hsa``, which the sign-off's ``.spiceinit`` sets
+   and the kit needs) ngspice solves a full operating point, with gmin stepping, at every
+   point of a DC sweep instead of starting from the previous point. The ``gm1`` sweeps took
+   about 0.4 s a point against 0.02 s without that mode, and every ``gm1`` run in CI, the
+   parameter runs of ``sndr`` and ``model_dc`` among them, paid it. No option tried
+   (itl1, itl2, gmin, gminsteps, srcsteps, abstol) shortened it. ``gm1`` now sweeps v_id in
+   4 mV steps, as the mismatch deck does. Read from every other point of the 2 mV sweeps of
+   the CI run of a567926, gm_dev_pct moves from 0.0586 to 0.0587 % at tt, 0.1898 to 0.1823 %
+   at ss_cold and 0.2127 to 0.2128 % at ff_hot.
