@@ -277,6 +277,7 @@ A full operating point at every sweep point
    about 0.4 s a point against 0.02 s without that mode, and every ``gm1`` run in CI, the
    parameter runs of ``sndr`` and ``model_dc`` among them, paid it. No option tried
    (itl1, itl2, gmin, gminsteps, srcsteps, abstol) shortened it. ``gm1`` now sweeps v_id in
-   4 mV steps, as the mismatch deck does. Read from every other point of the 2 mV sweeps of
-   the CI run of a567926, gm_dev_pct moves from 0.0586 to 0.0587 % at tt, 0.1898 to 0.1823 %
-   at ss_cold and 0.2127 to 0.2128 % at ff_hot.
+   4 mV steps, as the mismatch deck does. Read from every other point of 2 mV sweeps
+   (tt from ``signoff sim`` at 9bf8694, ss_cold and ff_hot from the integrator1
+   configuration of the CI run of a567926), gm_dev_pct moves from 0.0586 to 0.0587 % at tt,
+   0.1898 to 0.1823 % at ss_cold and 0.2127 to 0.2128 % at ff_hot.
