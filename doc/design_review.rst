@@ -266,8 +266,9 @@ and hand calculation.
        spectrum by the stream adds it again (+1.2 dB of noise).
      - minor
      - The model multiplies only the in-band part of the DAC spectrum.
-     - Not covered yet. The model, its ``sndr`` bench and its parameter test come in the
-       third release.
+     - ``sndr`` at every corner. The model passes the DAC level noise through a 4 kHz
+       low-pass before it multiplies the DAC current, and ``tests/test_model.py`` checks
+       that this noise scales with the signal.
    * - U9
      - The quantizer's decision delay had no bench. The 12 ns worst case came from scratch
        runs only, and nothing in CI would see it grow past the 30 ns budget.

@@ -33,17 +33,19 @@ needs 25 % more input (about 313 mV at tt and 335 mV at ss_cold), and the limit 
 Figures
 -------
 
-============== ==========================================================================
-Figure         Definition
-============== ==========================================================================
-int1_gain_db   DC gain of (v1p - v1n) over v_id
-int1_pole_hz   -3 dB frequency of that gain
-c1_pf          effective floating C1, Gm1 / (4 pi f_unity)
-int2_gain_db   DC gain of (v2p - v2n) over (v1p - v1n)
-int2_pole_hz   -3 dB frequency of that gain
-gm2_us         Gm2, differential output current over (v1p - v1n), read at the zero
-r2c2_us        R2·C2 from the impedance between v2p and v2n at the zero
-============== ==========================================================================
+================ ==========================================================================
+Figure           Definition
+================ ==========================================================================
+int1_gain_db     DC gain of (v1p - v1n) over v_id
+int1_pole_hz     -3 dB frequency of that gain
+c1_pf            effective floating C1, Gm1 / (4 pi f_unity)
+int2_gain_db     DC gain of (v2p - v2n) over (v1p - v1n)
+int2_pole_hz     -3 dB frequency of that gain
+gm2_us           Gm2, differential output current over (v1p - v1n), read at the zero
+r2c2_us          R2·C2 from the impedance between v2p and v2n at the zero
+int2_integrating 1 when v2/v1 has its zero in the sweep, 0 for a proportional stage
+gm1_us           Gm1 at the unity-gain frequency of the first integrator
+================ ==========================================================================
 
 C1 floats between v1p and v1n, so the differential output follows
 v1p - v1n = Gm1·v_id / (2·s·C1), and C1 = Gm1 / (4·pi·f_unity) at the unity-gain frequency
@@ -59,6 +61,13 @@ leaves the impedance between v2p and v2n, R2 + 1/(s·C2), and r2c2_us is
 -45 degrees. The phase crossing alone differs by 1.5 to 3 % (shorter at tt and ff_hot,
 longer at ss_cold), because Gm2 and the load on v2 add their own phase. Gm2 lags by
 0.6 degrees at the zero at tt. The log prints both values.
+
+If the phase of v2/v1 never climbs back through -45 degrees, the second stage does not
+integrate (C2 shorted, for example). The bench then says so, prints ``int2_integrating = 0``
+and ``r2c2_us = 0``, and gives int2_gain_db as the flat gain and int2_pole_hz as the pole of
+the v2 nodes, or 0 when that pole lies above the sweep. The model takes such a stage as it
+is, so the ``integrator2_c2_short`` fault shows as a first-order loop in ``sndr`` instead of
+stopping the parameter run.
 
 Run the bench with ``signoff sim signoff/decant.toml loop_ac --corner CORNER``. It runs each
 range in turn, so a corner takes about twice as long as the 8 to 14 s of a single set.
