@@ -179,8 +179,9 @@ def status_lines(runs, pending):
             drc = lvs = "none"
             simulated = "schematic with estimated wire loads"
         lines.append(f"| {name} | `xschem/{name}.sch` | {layout} | {drc} | {lvs} | {simulated} |")
-    lines.append("| sequencer | `rtl/sequencer.sv`, synthesised to sky130_fd_sc_hd | kit cells; no "
-                 "placement yet | none | none | kit cells at transistor level |")
+    lines.append("| sequencer | `rtl/sequencer.sv`, synthesised to sky130_fd_sc_hd | placed and routed "
+                 "alone by the stock OpenROAD flow (`seq_flow`) | the router's check | none "
+                 "| kit cells at transistor level |")
     return lines
 
 

@@ -8,6 +8,9 @@ typical corner while converting (the `active_current` row below). It powers down
 leakage and wakes to valid data within 20 µs. The processor's power manager duty-cycles it,
 decimates the stream and calibrates its gain against the chip reference.
 
+The datasheet (`doc/datasheet.rst`) is the user guide: ports, modes, integration rules and
+the electrical characteristics with their plots.
+
 The first transconductor is built by tanh cascode cell (TCC) synthesis: cascoded,
 degenerated PMOS pairs whose shifts and scales come from a least-squares fit of one cell's
 DC sweep, so that the summed transconductance stays flat across full scale. The fit and
@@ -119,8 +122,9 @@ capacitors.
 ## Getting started
 
 The project needs, on the machine: the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-xschem, ngspice, Yosys with `read_slang`, Icarus Verilog, Magic, Netgen, KLayout, Python 3.11
-with `venv`, GNU make and patch, and the sign-off command `signoff`. `signoff` is the
+xschem, ngspice, Yosys with `read_slang`, Icarus Verilog, Verilator, Magic, Netgen, KLayout,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python
+3.11 with `venv`, GNU make and patch, and the sign-off command `signoff`. `signoff` is the
 project's sign-off tool. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -142,6 +146,11 @@ While you design, run one bench at one corner:
 make all
 signoff sim signoff/decant.toml dc --corner tt
 ```
+
+`make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's testbench, its
+reset test and its flow outside sign-off. `make sndr-sweep` runs the model over input
+levels from −60 to 0 dBFS at tt (about 2 minutes), and `make datasheet RUN=DIR` writes the
+datasheet's tables and plots from the run folders under `DIR` (a finished `signoff run`).
 
 `make layout` draws integrator1 into `build/layout/integrator1.gds`, and
 `signoff extract signoff/integrator1.toml` matches it against the schematic in seconds.
@@ -224,8 +233,10 @@ calibrate the gain again afterwards, because it divides by 1.25.
 | `layout/` | the Magic script that draws integrator1 |
 | `spice/decant.spice` | the top level |
 | `rtl/` | the wake-up sequencer and its synthesis script |
+| `model/` | the real-number model of the modulator and its stream testbench |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `benches/` | one ngspice deck per bench, and the fixtures they share |
-| `tools/` | the TCC fitting tool, the stream and gm measurements, netlist, table, crossings and plot writers |
+| `tools/` | the TCC fitting tool, the stream, gm and SNDR measurements, the model's parameter extraction and runner, the sequencer's bench runners, netlist, table, datasheet, crossings and plot writers |
 | `tests/` | tests of the tools; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations of the modulator and of the drawn integrator1, the locked limits and the pending list |
-| `doc/` | design review, design notes, the note of each block, the crossings table and the plots |
+| `doc/` | the datasheet, design review, design notes, the note of each block, the crossings table and the plots |
