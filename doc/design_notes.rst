@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the first and second releases, with its cause and
+Each design failure met while building the three releases, with its cause and
 its fix. The runs named are ``signoff sim signoff/decant.toml BENCH --corner C`` unless a
 note says otherwise. Figures given here are those of the trials that were run at the time.
 The figures of the design as it stands are in the results table in the README.
@@ -281,3 +281,65 @@ A full operating point at every sweep point
    (tt from ``signoff sim`` at 9bf8694, ss_cold and ff_hot from the integrator1
    configuration of the CI run of a567926), gm_dev_pct moves from 0.0586 to 0.0587 % at tt,
    0.1898 to 0.1823 % at ss_cold and 0.2127 to 0.2128 % at ff_hot.
+
+Real-number model
+-----------------
+
+64-bit integers lost in Icarus
+   ``$itor`` keeps only 32 bits of a 64-bit value in Icarus, so the model's uniform samples
+   came out wrong, Box-Muller gave NaN and the stream stuck at 0. The generator converts
+   with a ``real'()`` cast.
+
+Short lines in ``$sscanf``
+   Verilator's ``$sscanf`` returns -1 when a line ends before every conversion is filled,
+   and Icarus returns the partial count. The parameter reader appends a " ;" sentinel to
+   every line, so both simulators count the same fields.
+
+Icarus too slow for a spectrum
+   Icarus took about 38 µs a step (automatic tasks and real arithmetic), about 40 s for a
+   65,536-clock record without noise. The hot tasks are static and the noise is skipped when
+   every density is zero, but ``sndr`` and ``model_dc`` run the model in Verilator, which
+   takes under 2 s. The tests run both and compare their streams for a DC input bit for bit.
+
+A wire across C2 in xschem
+   A wire drawn across C2 joined only the C2A half, because xschem does not merge nets
+   that carry different labels. The planted fault renames the four zero_n labels to zero_p,
+   which joins both plates as a wire would.
+
+``loop_ac`` stopped on a proportional stage
+   With C2 shorted the deck found no zero of v2/v1 and quit, so the fault would have shown as
+   a crash. It now reports the stage as proportional (see the loop note).
+
+Range-high full scale past the table
+   A log line of the extraction looked for the input that balances the range-high DAC
+   current, which needs about 315 mV at tt, beyond the ±260 mV gm table, and stopped the
+   run. The line now logs the untrimmed gain instead.
+
+Start-up race in the model
+   The model's start-up code could set the range back to low after the testbench had set
+   it high, and the step loop could start before the parameters were read. The range is
+   read at start, the loop starts after the parameters load, and an unknown rst or bias_en
+   is taken as reset.
+
+Sequencer verification
+----------------------
+
+Reset test blind to the clock gate
+   The first reset test drove en low with the clock low, so the kit clock gate's latch
+   settled before any sample and a netlist without the cmp_clk AND passed. The test now
+   powers up three copies, with the clock low, high and running.
+
+Figures from a stale image
+   Icarus aborted on a comparison of string parameters and the image of an earlier compile
+   ran anyway. The runner deletes the image before compiling and checks the exit status,
+   and the parameters are integers.
+
+Wake-up windows with a stopped clock
+   The bench timed the wake-up windows from en, which is wrong when en rises while the
+   clock is stopped. They are timed from the clock's restart.
+
+Port buffer on cmp_clk
+   The flow put a ``clkdlybuf4s15_1`` on cmp_clk into 0.1 pF, a 2.0 ns slew against the
+   1.5 ns limit and a capacitance violation. The RTL already drives every output through a
+   kit buffer or the clock AND, so the flow runs with ``DONT_BUFFER_PORTS``.
+
