@@ -44,14 +44,18 @@ include layout/layout.mk
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# tool tests, then sign-off of every configuration, side by side
-check: all test
+# sign-off of every configuration and the tool tests, side by side
+# The tests take a minute on one or two cores, so they run beside the sign-off instead of
+# ahead of it; a failed test still fails the target.
+check: all venv
 	@mkdir -p build/check
 	@pids=""; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; \
+	echo "tool tests"; $(PYTHON) -m pytest -q tests || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \

@@ -133,8 +133,8 @@ Two commands do all the set-up and work on a fresh machine:
 ```
 make demo     # builds everything, runs the whole modulator at tt with +50 % input,
               # prints the sinc² mean and where the stream was written
-make check    # tool tests, then signoff run on every configuration in signoff/,
-              # then prints signoff/pending
+make check    # signoff run on every configuration in signoff/ with the tool tests
+              # beside it, then prints signoff/pending
 ```
 
 Python packages (numpy, scipy, pytest, matplotlib) go into `.venv`, which the Makefile
