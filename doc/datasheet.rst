@@ -258,9 +258,9 @@ Rows of the specification
    * - ``gm_flatness``
      - largest deviation of the first transconductor's gm from its zero-input value over +-250 mV differential (extracted)
      - ≤ 1.5
-     - 0.0586
-     - 0.1898
-     - 0.2127
+     - 0.0587
+     - 0.1823
+     - 0.2128
      - %
      - extracted integrator1
      - met on the schematic
@@ -312,81 +312,81 @@ Rows of the specification
    * - ``sndr``
      - SNDR in 4 kHz for a -6 dBFS 1 kHz tone (model with parameters from this corner's block benches)
      - ≥ 66
-     -
-     -
-     -
+     - 72.86
+     - 73.05
+     - 72.61
      - dB
-     - not built
-     - not measured
+     - model, integrator1 extracted
+     - met on the schematic
    * - ``sndr_stretch``
      - SNDR in 4 kHz, stretch (model)
      - ≥ 72
-     -
-     -
-     -
+     - 72.86
+     - 73.05
+     - 72.61
      - dB
-     - not built
-     - not measured (stretch)
+     - model, integrator1 extracted
+     - met on the schematic (stretch)
    * - ``model_agreement``
      - model mean minus transistor mean at +50% DC input
      - ≥ -0.01, ≤ 0.01
+     - -0.000977
      -
      -
      -
-     -
-     - not built
-     - not measured
+     - model, integrator1 extracted
+     - met on the schematic
    * - ``logic_bench``
      - failed checks of the sequencer's self-checking bench around the model
      - ≤ 0
+     - 0
      -
      -
      -
-     -
-     - not built
-     - not measured
+     - logic
+     - met
    * - ``logic_reset``
      - outputs unknown after reset in the Icarus reset test
      - ≤ 0
+     - 0
      -
      -
      -
-     -
-     - not built
-     - not measured
+     - logic
+     - met
    * - ``flow_routing``
      - detailed-route violations of the sequencer in the kit's stock OpenROAD flow
      - ≤ 0
+     - 0
      -
      -
      -
-     -
-     - not built
-     - not measured
+     - logic
+     - met
    * - ``flow_setup``
      - worst setup slack at the slow and fast corners with a 5% derate
      - ≥ 0
-     -
+     - 9.882
      -
      -
      - ns
-     - not built
-     - not measured
+     - logic
+     - met
    * - ``flow_hold``
      - worst hold slack at the slow and fast corners with a 5% derate
      - ≥ 0
-     -
+     - 0.2146
      -
      -
      - ns
-     - not built
-     - not measured
+     - logic
+     - met
    * - ``integrator1: gm_flatness_drawn``
      - largest deviation of the drawn first transconductor's gm from its zero-input value over +-250 mV differential, integrator1 extracted with the bias and DAC schematics (extracted)
      - ≤ 1.5
-     - 0.0586
-     - 0.1898
-     - 0.2127
+     - 0.0587
+     - 0.1823
+     - 0.2128
      - %
      - extracted integrator1
      - met
@@ -406,6 +406,15 @@ Rows added by the project
      - unit
      - source
      - status
+   * - ``sndr_high``
+     - in-band SNDR over 4 kHz of a -6 dBFS tone at 1015.6 Hz with range high, 65,536 clocks, Blackman-Harris window (model, parameters from the block decks at the same corner)
+     - ≥ 66
+     - 74.49
+     - 74.95
+     - 73.61
+     - dB
+     - model, integrator1 extracted
+     - met on the schematic
    * - ``full_scale``
      - sinc2 stream mean at +250 mV DC with range high, after 30 settling clocks, whole modulator (transistors)
      - ≥ 0.55, ≤ 0.97
@@ -445,9 +454,9 @@ Rows added by the project
    * - ``gm_flatness_high``
      - first transconductor gm flatness over +-250 mV with range high
      - ≤ 1.5
-     - 0.0586
-     - 0.1902
-     - 0.2131
+     - 0.0587
+     - 0.1827
+     - 0.2132
      - %
      - extracted integrator1
      - met on the schematic
@@ -638,15 +647,7 @@ Open rows
 Rows that this run does not meet, with the reasons that the project's open list gives:
 
 - ``noise_stretch`` (unmet at tt, ss_cold and ff_hot): a stretch row, which gates nothing.
-- ``sndr`` (not built): the real-number model and its sndr bench come in the third release; loop_ac already measures the time constants the model will take.
-- ``sndr_stretch`` (not built): a stretch row, which gates nothing.
-- ``model_agreement`` (not built): the real-number model and its model_dc bench come in the third release.
-- ``logic_bench`` (not built): the sequencer's self-checking bench comes in the third release.
-- ``logic_reset`` (not built): the sequencer's Icarus reset test comes in the third release.
-- ``flow_routing`` (not built): the sequencer's OpenROAD flow comes in the third release.
-- ``flow_setup`` (not built): the sequencer's OpenROAD flow comes in the third release.
-- ``flow_hold`` (not built): the sequencer's OpenROAD flow comes in the third release.
-- ``int1_dc_gain`` (unmet at ff_hot): first integrator DC gain meets 50 dB at tt (51.9) and ss_cold (52.7) but gives 43.9 dB at ff_hot with integrator1 extracted (loop_ac) after three recorded attempts (design notes): the TCC near full scale and the LVT cascodes out of saturation at the bottom of the v1 window limit it there; at the crossings it gives 45.1 dB at ff, 1.62 V, 100 C and 48.0 dB at ss, 1.62 V, 100 C (make crossings).
+- ``int1_dc_gain`` (unmet at ff_hot): first integrator DC gain meets 50 dB at tt (51.9) and ss_cold (52.7) but gives 43.9 dB at ff_hot with integrator1 extracted (loop_ac) after three recorded attempts (design notes): the TCC near full scale and the LVT cascodes out of saturation at the bottom of the v1 window limit it there; the sndr model takes this leak and still gives 72.6 dB at ff_hot; at the crossings it gives 45.1 dB at ff, 1.62 V, 100 C and 48.0 dB at ss, 1.62 V, 100 C (make crossings).
 - ``int1_dc_gain_high`` (unmet at ff_hot): first integrator DC gain with range high meets 50 dB at tt (51.1) and ss_cold (51.5) but gives 44.2 dB at ff_hot (loop_ac), for the same reason as int1_dc_gain.
 
 Open items of the project that are not rows of the table:
@@ -654,10 +655,6 @@ Open items of the project that are not rows of the table:
 - ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
 - ``crossing_window_cascode``: at ff devices, 1.62 V, 100 C with typical passives the v1 common mode is 0.432 V and the TCC cascodes keep 0.104 V (0.090 V with range high) against their 0.13 V window (make crossings).
 - ``crossing_loop_ac_high``: at tt devices with res and cap high at 100 C, loop_ac stops: with range high a static DAC needs more than 375 mV of input against Gm1 of 4.94 uS, past the TCC's range, so the loop figures of that crossing are not measured (make crossings).
-- ``model``: the real-number SystemVerilog model with parameters from the block benches, and its sndr and model_dc benches: third release.
-- ``sequencer_verification``: the sequencer's self-checking bench, reset test and OpenROAD flow script: third release.
-- ``datasheet``: the datasheet with its main curves: third release.
-- ``faults_later``: the second circuit fault (one that moves a model figure) and the logic fault come with the model and the sequencer's bench.
 
 .. end of characteristics
 
@@ -669,13 +666,22 @@ Plots
 .. figure:: gm1_corners.png
    :width: 90%
 
-   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit a567926. gm is twice the slope of the short current over a 20 mV window.
+   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit f2ad139. gm is twice the slope of the short current over a 20 mV window.
 
-The model spectrum plot is not in this edition: the run has no ``spectrum.txt``.
+.. figure:: model_spectrum.png
+   :width: 90%
 
-The SNDR against input level plot is not in this edition: the run has no ``sndr_sweep.csv``.
+   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, range low, from the ``sndr`` bench of ``.ci/run (make check) on a clean clone`` at commit f2ad139. The shaded band is the 4 kHz signal band. The run gives an SNDR of 72.86 dB in 4 kHz.
 
-The wake-up plot is not in this edition: the run has no ``wakeup_wave.txt``.
+.. figure:: sndr_level.png
+   :width: 90%
+
+   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit f2ad139 (11 levels from -60 to 0 dBFS).
+
+.. figure:: wakeup.png
+   :width: 90%
+
+   Wake-up at tt with zero input, from the ``wakeup`` bench of ``.ci/run (make check) on a clean clone`` at commit f2ad139: valid rises 17.46 µs after en. The lower plot is the differential voltage of each integrator. The dotted line marks valid.
 
 .. figure:: integrator1_layout.png
    :width: 60%
@@ -689,7 +695,7 @@ Source of the figures
 
 .. run: generated by tools/datasheet.py; do not edit by hand
 
-Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit a567926, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
+Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit f2ad139, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
 
 .. end of run
 

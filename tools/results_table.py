@@ -127,19 +127,27 @@ def commit(folder="."):
 
 
 def results_lines(runs):
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | unit | netlist | status |",
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | unit | source | status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for config, run_dir in runs:
-        rows = load(config)["spec"]
+        data = load(config)
+        rows = data["spec"]
+        benches = {bench["name"]: bench for bench in data.get("bench", [])}
         status, figures, netlists = read_run(run_dir)
         if len(status) != len(rows):
             fail(f"the run in {run_dir} has {len(status)} rows and {config} {len(rows)}")
         prefix = "" if Path(config).stem == "decant" else f"{Path(config).stem}: "
         for row, state in zip(rows, status):
             cells = [figures.get((row["name"], corner), "") for corner in CORNERS]
+            bench = benches.get(row["figure"].split(".")[0], {})
+            drawn = Path(config).stem != "decant" or extracted_cells(run_dir, row["figure"].split(".")[0])
             if row["name"] not in netlists:
                 netlist = ""
-            elif Path(config).stem != "decant" or extracted_cells(run_dir, row["figure"].split(".")[0]):
+            elif "command" in bench and not bench.get("cell"):
+                netlist = "logic"
+            elif "command" in bench:
+                netlist = "model, integrator1 extracted" if drawn else "model"
+            elif drawn:
                 netlist = "integrator1 extracted"
             else:
                 netlist = "schematics"
@@ -186,11 +194,12 @@ def status_lines(runs, pending):
 
 
 def bench_seconds(folder):
-    """Seconds from a run's deck being written to its log's last line."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        return None
-    return log.stat().st_mtime - deck.stat().st_mtime
+    """Seconds from a run's deck or command line being written to its log's last line."""
+    for start, log in ((folder / "run.sp", folder / "run.log"),
+                       (folder / "command.log.cmd", folder / "command.log")):
+        if start.is_file() and log.is_file():
+            return log.stat().st_mtime - start.stat().st_mtime
+    return None
 
 
 def time_lines(runs):
@@ -258,10 +267,12 @@ def main():
     # replace both sections of the README
     readme = Path(args.readme)
     stamp = datetime.date.today().isoformat()
-    intro = (f"From `{args.command}` on {stamp}, at commit {commit(runs[0][1])}. The netlist column says "
-             "whether a bench simulated the drawn first integrator extracted (the other cells as "
-             "schematics with estimated wire loads) or schematics only. signoff's status says "
-             "'on the schematic' whenever any cell of a bench is a schematic.")
+    intro = (f"From `{args.command}` on {stamp}, at commit {commit(runs[0][1])}. The source column says "
+             "whether a transistor bench simulated the drawn first integrator extracted (the other "
+             "cells as schematics with estimated wire loads) or schematics only, whether a figure "
+             "comes from the real-number model (with parameters from block benches of the same "
+             "corner, integrator1 extracted), or from a logic simulation or the sequencer's flow. "
+             "signoff's status says 'on the schematic' whenever any cell of a bench is a schematic.")
     text = replace(readme.read_text(), RESULTS, [intro, ""] + results)
     text = replace(text, STATUS, status)
     text = replace(text, TIMES, time_lines(runs))
