@@ -150,12 +150,23 @@ def load_parameters(params):
     return tables
 
 
-# commands
-
-def command_sndr(args):
+def run_folder(args):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR", "")).resolve()
     if not str(folder) or not folder.is_dir():
         raise ModelError("give --out or run inside a signoff command bench (SIGNOFF_DIR)")
+    return folder
+
+
+def log_times(times, decks_seconds, model_seconds):
+    for name, seconds in times.items():
+        log(f"time: {name} deck {seconds:.0f} s")
+    log(f"time: decks and build {decks_seconds:.0f} s, model {model_seconds:.1f} s")
+
+
+# commands
+
+def command_sndr(args):
+    folder = run_folder(args)
     started = time.monotonic()
 
     # build the model while the block decks run
@@ -173,18 +184,13 @@ def command_sndr(args):
     # range low, then range high
     low = run_tone(run_command, params, tables, folder, "", False, HALF_SCALE, args.seed)
     high = run_tone(run_command, params, tables, folder, "_high", True, HALF_SCALE, args.seed)
-    finished = time.monotonic()
-    for name, seconds in times.items():
-        log(f"time: {name} deck {seconds:.0f} s")
-    log(f"time: block decks and build {extracted - started:.0f} s, model runs {finished - extracted:.0f} s")
+    log_times(times, extracted - started, time.monotonic() - extracted)
     print(f"sndr_db = {low:.3f}")
     print(f"sndr_db_high = {high:.3f}")
 
 
 def command_model_dc(args):
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR", "")).resolve()
-    if not str(folder) or not folder.is_dir():
-        raise ModelError("give --out or run inside a signoff command bench (SIGNOFF_DIR)")
+    folder = run_folder(args)
     started = time.monotonic()
 
     # run the whole-circuit dc deck beside the block decks
@@ -224,10 +230,7 @@ def command_model_dc(args):
     bits = run_model(run_command, params, folder / "stream_model.txt", DC_SETTLE + stream.TAPS,
                      offset=DC_INPUT, seed=args.seed)
     model = stream.sinc2_mean(bits, DC_SETTLE)
-    finished = time.monotonic()
-    for name, seconds in times.items():
-        log(f"time: {name} deck {seconds:.0f} s")
-    log(f"time: decks and build {extracted - started:.0f} s, model {finished - extracted:.1f} s")
+    log_times(times, extracted - started, time.monotonic() - extracted)
     print(f"mean_transistor = {transistor:.6f}")
     print(f"mean_model = {model:.6f}")
     print(f"mean_diff = {model - transistor:.6f}")
