@@ -652,6 +652,7 @@ Rows that this run does not meet, with the reasons that the project's open list 
 
 Open items of the project that are not rows of the table:
 
+- ``stretch_noise``: the stretch row noise_stretch (at most 15 uV) is missed: noise1 gives 18.9, 20.0 and 18.0 uV at tt, ss_cold and ff_hot with integrator1 extracted; the binding noise row (25 uV) is met.
 - ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
 - ``crossing_window_cascode``: at ff devices, 1.62 V, 100 C with typical passives the v1 common mode is 0.432 V and the TCC cascodes keep 0.104 V (0.090 V with range high) against their 0.13 V window (make crossings).
 - ``crossing_loop_ac_high``: at tt devices with res and cap high at 100 C, loop_ac stops: with range high a static DAC needs more than 375 mV of input against Gm1 of 4.94 uS, past the TCC's range, so the loop figures of that crossing are not measured (make crossings).
