@@ -5,9 +5,9 @@ First transconductor gm over full scale, range low alone
 .include benches/gm1_circuit.spice
 
 .control
-* sweep in 2 mV steps of vinp
-* Thirty extracted sweeps at 1 mV took over an hour of CPU; at 2 mV each 20 mV slope window
-* still holds six points, and two samples read 0.2034 and 0.1087 % against 0.2121 and 0.1093 %.
+* sweep range low alone
+* The gm1 deck also sweeps range high; thirty extracted samples of both took over an hour of
+* CPU, and the mismatch row holds range low only.
 echo "sweeping v_id over +-260 mV"
 dc vinp 0.47 0.73 2m
 let vid = 2 * v(sp) - 1.2

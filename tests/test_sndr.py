@@ -1,30 +1,19 @@
 """SNDR measurement tests"""
 
-import importlib.util
 import math
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from model_tools import ROOT, stream
+
 TOOL = ROOT / "tools" / "stream.py"
 RATE = 1.024e6
 COUNT = 65536
 TONE_BIN = 65
 WIDE_BAND = 64000.0
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stream = load("stream_tool", TOOL)
 
 
 def tone_in_noise(amplitude, sigma, seed=7, tone_bin=TONE_BIN):
