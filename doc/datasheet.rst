@@ -163,9 +163,9 @@ mismatch with fixed seeds at tt.
 The source column says what was simulated. It is read from the sign-off configuration and
 from the netlists of the run, not written per row.
 
-- extracted integrator1: a transistor-level bench with integrator1 from its extracted
+- integrator1 extracted: a transistor-level bench with integrator1 from its extracted
   layout (capacitance only) and the other cells as schematics with estimated wire loads.
-- schematic: a transistor-level bench on schematics only.
+- schematics: a transistor-level bench on schematics only.
 - model: the real-number model, with parameters from the block benches of the same corner.
   "integrator1 extracted" after it means that those benches simulated integrator1 from its
   layout. ``model_agreement`` compares the model with a transistor run of the ``dc`` deck.
@@ -199,7 +199,7 @@ Rows of the specification
      -
      -
      - uA
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``powerdown_current``
      - power-down current of the analog blocks: analog supply and reference input, from a transient (transistors)
@@ -208,7 +208,7 @@ Rows of the specification
      - 0.6465
      - 1.62
      - nA
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``wakeup_time``
      - enable rising to data-valid rising (transistors)
@@ -217,7 +217,7 @@ Rows of the specification
      - 17.46
      - 17.46
      - us
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``wakeup_mean``
      - zero-input sinc2 mean of the 127 clocks that start at data-valid (transistors)
@@ -226,7 +226,7 @@ Rows of the specification
      - 0.000977
      - 0
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``startup``
      - supply ramp or enable to bias currents and both common-mode loops settled (transistors)
@@ -235,7 +235,7 @@ Rows of the specification
      - 9.263
      - 7.818
      - us
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``main_typical``
      - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
@@ -244,7 +244,7 @@ Rows of the specification
      -
      -
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``main_corners``
      - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
@@ -253,7 +253,7 @@ Rows of the specification
      - 0.4639
      - 0.5317
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``gm_flatness``
      - largest deviation of the first transconductor's gm from its zero-input value over +-250 mV differential (extracted)
@@ -262,7 +262,7 @@ Rows of the specification
      - 0.1823
      - 0.2128
      - %
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``offset_sigma``
      - input-referred offset of the first integrator with its DAC, untrimmed, DC mismatch bench (extracted)
@@ -271,7 +271,7 @@ Rows of the specification
      -
      -
      - mV
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``noise``
      - input noise 100 Hz to 4 kHz, rms, estimated from .noise of the first integrator with its DAC and bias (extracted)
@@ -280,7 +280,7 @@ Rows of the specification
      - 20.03
      - 18
      - uV
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``noise_stretch``
      - input noise 100 Hz to 4 kHz, stretch (extracted, estimate)
@@ -289,7 +289,7 @@ Rows of the specification
      - 20.03
      - 18
      - uV
-     - extracted integrator1
+     - integrator1 extracted
      - missed on the schematic (stretch)
    * - ``cmfb1_margin``
      - phase margin of the first integrator's common-mode loop (extracted)
@@ -298,7 +298,7 @@ Rows of the specification
      - 69.52
      - 67.9
      - deg
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``cmfb2_margin``
      - phase margin of the second integrator's common-mode loop (schematic)
@@ -307,7 +307,7 @@ Rows of the specification
      - 82.22
      - 74.48
      - deg
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``sndr``
      - SNDR in 4 kHz for a -6 dBFS 1 kHz tone (model with parameters from this corner's block benches)
@@ -388,7 +388,7 @@ Rows of the specification
      - 0.1823
      - 0.2128
      - %
-     - extracted integrator1
+     - integrator1 extracted
      - met
 
 Rows added by the project
@@ -422,7 +422,7 @@ Rows added by the project
      - 0.7427
      - 0.8506
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``overload``
      - zero-input sinc2 mean of the 127 clocks that start 64 clocks after +400 mV is released, 32 clocks after valid, range high, whole modulator (transistors)
@@ -431,7 +431,7 @@ Rows added by the project
      - 0
      - -0.000977
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``int1_dc_gain``
      - first integrator DC gain, differential v1 over v_id, loaded by the DAC and the second integrator
@@ -440,7 +440,7 @@ Rows added by the project
      - 52.73
      - 43.91
      - dB
-     - extracted integrator1
+     - integrator1 extracted
      - missed on the schematic
    * - ``int2_dc_gain``
      - second integrator DC gain, differential v2 over v1, loaded by the quantizer
@@ -449,7 +449,7 @@ Rows added by the project
      - 58.59
      - 51.63
      - dB
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``gm_flatness_high``
      - first transconductor gm flatness over +-250 mV with range high
@@ -458,7 +458,7 @@ Rows added by the project
      - 0.1827
      - 0.2132
      - %
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``cmfb1_margin_high``
      - CMFB1 phase margin with range high, worse DAC state
@@ -467,7 +467,7 @@ Rows added by the project
      - 68.4
      - 66.41
      - deg
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``int1_dc_gain_high``
      - first integrator DC gain with range high
@@ -476,7 +476,7 @@ Rows added by the project
      - 51.51
      - 44.2
      - dB
-     - extracted integrator1
+     - integrator1 extracted
      - missed on the schematic
    * - ``startup_high``
      - bias and both common-mode loops settled after bias_en with range high
@@ -485,7 +485,7 @@ Rows added by the project
      - 9.983
      - 8.138
      - us
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``dac_noise``
      - in-band rms noise of the DAC current, 100 Hz to 4 kHz, over the DAC current, range low
@@ -494,7 +494,7 @@ Rows added by the project
      - 76.23
      - 84.78
      - ppm
-     - schematic
+     - schematics
      - met on the schematic
    * - ``dac_noise_high``
      - in-band rms noise of the DAC current over the DAC current, range high
@@ -503,7 +503,7 @@ Rows added by the project
      - 75.59
      - 83.94
      - ppm
-     - schematic
+     - schematics
      - met on the schematic
    * - ``window_tail``
      - least TCC tail source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
@@ -512,7 +512,7 @@ Rows added by the project
      - 0.3065
      - 0.9622
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``window_tail_high``
      - least TCC tail source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
@@ -521,7 +521,7 @@ Rows added by the project
      - 0.3065
      - 0.9622
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``window_pair``
      - least TCC pair source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
@@ -530,7 +530,7 @@ Rows added by the project
      - 0.1368
      - 0.1745
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``window_pair_high``
      - least TCC pair source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
@@ -539,7 +539,7 @@ Rows added by the project
      - 0.1365
      - 0.1739
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``window_cascode``
      - least TCC cascode source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
@@ -548,7 +548,7 @@ Rows added by the project
      - 0.455
      - 0.1642
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``window_cascode_high``
      - least TCC cascode source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-81 mV per side about its common mode, range high
@@ -557,7 +557,7 @@ Rows added by the project
      - 0.4404
      - 0.1482
      - V
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``seq_rst_clocks_50``
      - clocks from en rising to rst falling, sequencer alone at a 50 ns step limit, equal to the RTL's count (transistors)
@@ -566,7 +566,7 @@ Rows added by the project
      - 10
      - 10
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``seq_valid_clocks_50``
      - clocks from en rising to valid rising, sequencer alone at a 50 ns step limit, equal to the RTL's count (transistors)
@@ -575,7 +575,7 @@ Rows added by the project
      - 18
      - 18
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``seq_rst_clocks_20``
      - clocks from en rising to rst falling, sequencer alone at a 20 ns step limit, equal to the RTL's count (transistors)
@@ -584,7 +584,7 @@ Rows added by the project
      - 10
      - 10
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``seq_valid_clocks_20``
      - clocks from en rising to valid rising, sequencer alone at a 20 ns step limit, equal to the RTL's count (transistors)
@@ -593,7 +593,7 @@ Rows added by the project
      - 18
      - 18
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``seq_rst_clocks_10``
      - clocks from en rising to rst falling, sequencer alone at a 10 ns step limit, equal to the RTL's count (transistors)
@@ -602,7 +602,7 @@ Rows added by the project
      - 10
      - 10
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``seq_valid_clocks_10``
      - clocks from en rising to valid rising, sequencer alone at a 10 ns step limit, equal to the RTL's count (transistors)
@@ -611,7 +611,7 @@ Rows added by the project
      - 18
      - 18
      -
-     - schematic
+     - schematics
      - met on the schematic
    * - ``wakeup_clocks``
      - clocks from en rising to valid rising in the whole modulator, equal to the RTL's count for the wakeup deck's en phase (transistors)
@@ -620,7 +620,7 @@ Rows added by the project
      - 18
      - 18
      -
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
    * - ``quantizer_delay``
      - cmp_clk rising to the later DAC switch gate crossing mid-supply, 1 mV beyond the trip point after a full-scale decision of the other sign (transistors)
@@ -629,7 +629,7 @@ Rows added by the project
      - 11.42
      - 3.132
      - ns
-     - schematic
+     - schematics
      - met on the schematic
    * - ``gm_flatness_mismatch``
      - largest gm deviation over +-250 mV of each of 30 mismatch samples of the first transconductor
@@ -638,7 +638,7 @@ Rows added by the project
      -
      -
      - %
-     - extracted integrator1
+     - integrator1 extracted
      - met on the schematic
 
 Open rows

@@ -70,7 +70,7 @@ def test_writes_every_plot_and_section(sheet):
         width = int.from_bytes(path.read_bytes()[16:20], "big")
         assert 600 <= width <= 900, (name, width)
     text = (sheet / "doc" / "datasheet.rst").read_text()
-    for words in ("``active_current``", "extracted integrator1", "- model, integrator1", "- logic",
+    for words in ("``active_current``", "integrator1 extracted", "- model, integrator1", "- logic",
                   "- not built", "synthetic reason for model_agreement", "synthetic open item",
                   ".. figure:: wakeup.png", "make sndr-sweep", "SNDR of 70.5 dB"):
         assert words in text, words
@@ -84,12 +84,12 @@ def test_source_follows_the_configuration(sheet):
     for block in text.split("   * - ``")[1:]:
         fields = [line.strip()[2:] for line in block.splitlines()[1:9]]
         rows[block.split("``")[0]] = fields[6]
-    assert rows["active_current"] == "extracted integrator1"
+    assert rows["active_current"] == "integrator1 extracted"
     assert rows["sndr"] == "model, integrator1 extracted"
     assert rows["logic_bench"] == "logic"
     assert rows["model_agreement"] == "not built"
-    assert rows["wakeup_clocks"] == "schematic"
-    assert rows["integrator1: gm_flatness_drawn"] == "extracted integrator1"
+    assert rows["wakeup_clocks"] == "schematics"
+    assert rows["integrator1: gm_flatness_drawn"] == "integrator1 extracted"
 
 
 def test_missing_run_folder(sheet):

@@ -88,28 +88,9 @@ class Run:
             fail(f"no {folder}; the run has no {bench} bench at {corner}")
         return folder
 
-    def extracted(self, bench):
-        if self.data["kind"] == "analog":
-            return [cell for cell in self.data["library"].get("cells", [])
-                    if (self.folder / "netlists" / f"{cell}.spice").is_file()]
-        return results_table.extracted_cells(self.folder, bench)
-
     def source(self, row):
         """Where a row's figure comes from, by its bench's kind in the configuration."""
-        bench_name = row["figure"].split(".")[0]
-        bench = self.benches.get(bench_name)
-        if bench is None:
-            return "not built"
-        if "deck" in bench:
-            cells = self.extracted(bench_name)
-            return f"extracted {', '.join(cells)}" if cells else "schematic"
-        listed = bench.get("cell")
-        if listed:
-            listed = [listed] if isinstance(listed, str) else listed
-            drawn = [cell for cell in listed
-                     if (self.folder / "netlists" / f"{cell}.spice").is_file()]
-            return f"model, {', '.join(drawn)} extracted" if drawn else "model"
-        return "logic"
+        return results_table.bench_source(self.data, self.folder, row["figure"].split(".")[0])
 
 
 def rows_by_kind(runs):
@@ -242,8 +223,7 @@ def plot_gm1(run):
         note(f"reading {sweep}")
         gm, gm0 = plot_gm.gm_curve(sweep, centres)
         axes.plot(1000 * centres, 1e6 * gm, label=f"{corner} (gm0 {1e6 * gm0:.3f} µS)")
-    cells = run.extracted("gm1")
-    netlist = f"{', '.join(cells)} extracted" if cells else "schematics"
+    netlist = results_table.bench_source(run.data, run.folder, "gm1")
     axes.set_xlabel("differential input v_id (mV)")
     axes.set_ylabel("gm (µS)")
     figure_title(axes, f"First transconductor gm, gm1 bench, {netlist}", run)

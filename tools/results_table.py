@@ -103,6 +103,27 @@ def extracted_cells(run_dir, bench):
     return []
 
 
+def bench_source(data, run_dir, bench_name):
+    """What a bench simulated: drawn cells extracted, schematics, the model or logic."""
+    bench = {entry["name"]: entry for entry in data.get("bench", [])}.get(bench_name)
+    if bench is None:
+        return "not built"
+    netlists = Path(run_dir) / "netlists"
+    if "command" in bench:
+        listed = bench.get("cell")
+        if not listed:
+            return "logic"
+        listed = [listed] if isinstance(listed, str) else listed
+        drawn = [cell for cell in listed if (netlists / f"{cell}.spice").is_file()]
+        return f"model, {', '.join(drawn)} extracted" if drawn else "model"
+    if data["kind"] == "analog":
+        cells = [cell for cell in data["library"].get("cells", [])
+                 if (netlists / f"{cell}.spice").is_file()]
+    else:
+        cells = extracted_cells(run_dir, bench_name)
+    return f"{', '.join(cells)} extracted" if cells else "schematics"
+
+
 def read_pending(path="signoff/pending"):
     rows = {}
     for line in Path(path).read_text().splitlines():
@@ -132,25 +153,15 @@ def results_lines(runs):
     for config, run_dir in runs:
         data = load(config)
         rows = data["spec"]
-        benches = {bench["name"]: bench for bench in data.get("bench", [])}
         status, figures, netlists = read_run(run_dir)
         if len(status) != len(rows):
             fail(f"the run in {run_dir} has {len(status)} rows and {config} {len(rows)}")
         prefix = "" if Path(config).stem == "decant" else f"{Path(config).stem}: "
         for row, state in zip(rows, status):
             cells = [figures.get((row["name"], corner), "") for corner in CORNERS]
-            bench = benches.get(row["figure"].split(".")[0], {})
-            drawn = Path(config).stem != "decant" or extracted_cells(run_dir, row["figure"].split(".")[0])
-            if row["name"] not in netlists:
-                netlist = ""
-            elif "command" in bench and not bench.get("cell"):
-                netlist = "logic"
-            elif "command" in bench:
-                netlist = "model, integrator1 extracted" if drawn else "model"
-            elif drawn:
-                netlist = "integrator1 extracted"
-            else:
-                netlist = "schematics"
+            netlist = ""
+            if row["name"] in netlists:
+                netlist = bench_source(data, run_dir, row["figure"].split(".")[0])
             lines.append(f"| {prefix}{row['name']} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {row.get('unit', '')} | {netlist} | {state} |")
     return lines
