@@ -1,35 +1,7 @@
-* DECANT whole-modulator fixture
+* DECANT whole-modulator fixture with a stepped DC input
 
-.include spice/decant.spice
+.include benches/modulator_circuit.spice
 
-.include benches/transient_options.spice
-
-* supplies; the reference mirror has its own supply so that iref is counted once
-vdda vdda 0 {vdd}
-vccd vccd 0 {vdd}
-vrefsupply refsupply 0 {vdd}
-
-* reference current from a transistor mirror with compliance to vdda
-iref0 pref 0 1u
-xmref pref pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
-xmout irefm pref refsupply refsupply sky130_fd_pr__pfet_01v8 W=4 L=4
-viref irefm iref 0
-
-* input at 0.6 V common mode through 10 kohm per side, stepping to vid_release at trelease
+* input steps from vid to vid_release at trelease
 vinp inp_src 0 pwl(0 {0.6 + vid/2} {trelease} {0.6 + vid/2} {trelease + 1n} {0.6 + vid_release/2})
 vinn inn_src 0 pwl(0 {0.6 - vid/2} {trelease} {0.6 - vid/2} {trelease + 1n} {0.6 - vid_release/2})
-rinp inp_src inp 10k
-rinn inn_src inn 10k
-
-* 1.024 MHz clock with 1 ns edges; en rises at ten
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 487.28125n 976.5625n)
-ven en 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
-
-* static range setting, 0 or 1
-vrange range 0 {vdd * range_high}
-
-xdut vdda vccd 0 inp inn iref clk en range dout valid decant
-
-* next-stage loads on the outputs
-cdout dout 0 20f
-cvalid valid 0 20f
