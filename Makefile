@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -89,6 +89,19 @@ datasheet: venv
 sndr-sweep: all
 	signoff sim signoff/decant.toml sndr --corner tt --out build/sndr_sweep/signoff
 	$(PYTHON) tools/sndr.py sweep --params build/sndr_sweep/signoff/spec/sndr/tt/params.txt --out build/sndr_sweep
+
+# whole-modulator tone at transistor level beside the model, one core a corner (outside CI, hours)
+TONE_CORNERS ?= tt ss_cold ff_hot
+tone: all
+	@mkdir -p build/tone
+	@pids=""; for corner in $(TONE_CORNERS); do \
+	  echo "tone at $$corner: build/tone/$$corner.log"; \
+	  signoff sim benches/tone.toml tone --corner $$corner --out build/tone/$$corner \
+	    > build/tone/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(TONE_CORNERS); do echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/tone/$$corner.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,16 +1,18 @@
-DECANT tone: whole-modulator spectrum of a -6 dBFS tone, 4,096 clocks after valid
-.param vtone=0.125 ftone=1250 ten=1u range_high=0
+DECANT tone: whole-modulator spectrum of a -6 dBFS tone after valid
+.param tstop=4.083m vtone=0.125 ftone=1250 ten=1u range_high=0
 .include benches/modulator_circuit.spice
 
 * tone at 0.6 V common mode on bin 5 of a 4,096-clock record
 vinp inp_src 0 sin(0.6 {vtone/2} {ftone})
 vinn inn_src 0 sin(0.6 {-vtone/2} {ftone})
 
+.csparam stop_time = {tstop}
+
 .control
 save v(clk) v(dout) v(valid) v(xdut.cmp_clk) v(xdut.dp) v(xdut.dn) v(xdut.v2p) v(xdut.v2n)
-* en at 1 us, valid about 18 clocks later, then 64 settling clocks and the 4,096-clock record
-echo "phase: en rises at 1 us, tone of 125 mV peak at 1250 Hz, 4.09 ms"
-tran 2n 4.09m 0 50n
+* en at 1 us, valid about 18 clocks later, then 64 settling clocks and the record
+echo "phase: en rises at 1 us, tone of 125 mV peak at 1250 Hz, to $&stop_time s"
+tran 2n $&stop_time 0 50n
 echo "phase: writing the stream and the quantizer probe"
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,7 @@ module decant_model_tb;
     real    amplitude;
     real    frequency;
     real    offset;
+    real    phase;
     string  stream_path;
 
     decant_model model (
@@ -44,10 +45,12 @@ module decant_model_tb;
         amplitude = 0;
         frequency = 0;
         offset = 0;
+        phase = 0;
         range_setting = 0;
         void'($value$plusargs("amplitude_v=%f", amplitude));
         void'($value$plusargs("frequency_hz=%f", frequency));
         void'($value$plusargs("offset_v=%f", offset));
+        void'($value$plusargs("phase_rad=%f", phase));
         void'($value$plusargs("range_high=%d", range_setting));
         range_high = (range_setting != 0);
         handle = $fopen(stream_path, "w");
@@ -61,7 +64,7 @@ module decant_model_tb;
         if (amplitude != 0)
             forever begin
                 #(PERIOD / 32);
-                vin = offset + amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9);
+                vin = offset + amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9 + phase);
             end
     end
 

@@ -66,14 +66,15 @@ def build_model(folder, simulator):
 
 
 def run_model(run_command, params, stream_path, clocks, amplitude=0.0, frequency=0.0, offset=0.0,
-              range_high=False, seed=None):
+              range_high=False, seed=None, phase=0.0):
     """Run the model testbench and return its ±1 samples from valid on."""
     stream_path = Path(stream_path)
     if stream_path.exists():
         stream_path.unlink()
     arguments = [f"+params={params}", f"+stream={stream_path}", f"+clocks={clocks}",
                  f"+amplitude_v={amplitude:.9e}", f"+frequency_hz={frequency:.9e}",
-                 f"+offset_v={offset:.9e}", f"+range_high={1 if range_high else 0}"]
+                 f"+offset_v={offset:.9e}", f"+range_high={1 if range_high else 0}",
+                 f"+phase_rad={phase:.9e}"]
     if seed is not None:
         arguments.append(f"+seed={seed}")
     start = time.monotonic()
