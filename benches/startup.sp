@@ -47,32 +47,39 @@ foreach level 0 1
   meas tran t_on WHEN v(bias_en)=0.9 RISE=1
 
   * settled: every line within 2 mV of its value at the end
+  * Interpolate the band crossing between the last sample outside and the next one, so
+  * that the figure does not move in steps of the step limit.
   let v1cm = (v(v1p) + v(v1n)) / 2
   let v2cm = (v(v2p) + v(v2n)) / 2
+  let samples = length(time)
+  let index = vector(samples)
   let t_last = 0
-  foreach node pb_tail pb_tail2 pb_cmfb nb_dac pb_cas cm1 cm2
-    let wave = v($node)
-    let final = wave[length(wave) - 1]
-    let t_out = vecmax(time * (abs(wave - final) gt 2m))
+  foreach line pb_tail pb_tail2 pb_cmfb nb_dac pb_cas cm1 cm2 v1cm v2cm
+    let wave = $line
+    let deviation = wave - wave[samples - 1]
+    let outside = abs(deviation) gt 2m
+    let k = vecmax(index * outside)
+    let t_out = 0
+    if outside[k] > 0
+      let edge = 2m * (2 * (deviation[k] gt 0) - 1)
+      let t_out = time[k] + (time[k + 1] - time[k]) * (deviation[k] - edge) / (deviation[k] - deviation[k + 1])
+    end
+    let t_line_us = (t_out - t_on) * 1e6
+    echo "  $line settles $&t_line_us us after bias_en"
     if t_out > t_last
       let t_last = t_out
     end
   end
-  let final1 = v1cm[length(v1cm) - 1]
-  let t_out = vecmax(time * (abs(v1cm - final1) gt 2m))
-  if t_out > t_last
-    let t_last = t_out
-  end
-  let final2 = v2cm[length(v2cm) - 1]
-  let t_out = vecmax(time * (abs(v2cm - final2) gt 2m))
-  if t_out > t_last
-    let t_last = t_out
-  end
+  * A start-up in which no line moves after bias_en prints no figure, so the row fails.
   let t_settle_us = (t_last - t_on) * 1e6
-  if $level = 0
-    echo "t_settle_us = $&t_settle_us"
+  if t_last < t_on
+    echo "no line moved after bias_en"
   else
-    echo "t_settle_us_high = $&t_settle_us"
+    if $level = 0
+      echo "t_settle_us = $&t_settle_us"
+    else
+      echo "t_settle_us_high = $&t_settle_us"
+    end
   end
 end
 .endc
