@@ -123,7 +123,7 @@ C {lab_pin.sym} 540 670 0 0 {name=l81 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 500 700 0 1 {name=l82 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 540 730 0 0 {name=l83 sig_type=std_logic lab=mn3b_s}
 C {lab_pin.sym} 540 700 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {1 uA extra, so CMFB1 charges the load gates as fast as the boosted tails charge v1} 580 680 0 0 0.2 0.2 {}
+T {1 uA extra: triples pb_cmfb, and so the CMFB1, CMFB2 and feed-forward currents, while boost is high} 580 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=MS3B W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 670 0 0 {name=l85 sig_type=std_logic lab=pb_cmfb}
 C {lab_pin.sym} 920 700 0 1 {name=l86 sig_type=std_logic lab=boost}
@@ -186,6 +186,17 @@ C {capa.sym} 520 1240 0 0 {name=CWnb_dac m=1 value=50f footprint=1206 device="ce
 C {lab_pin.sym} 520 1210 0 0 {name=l127 sig_type=std_logic lab=nb_dac}
 C {lab_pin.sym} 520 1270 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {wire load estimate, remove once drawn} 580 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1240 0 0 {name=MP6B W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 1210 0 0 {name=l4001 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 920 1240 0 1 {name=l4002 sig_type=std_logic lab=pb_cmfb}
+C {lab_pin.sym} 960 1270 0 0 {name=l4003 sig_type=std_logic lab=b6}
+C {lab_pin.sym} 960 1240 0 0 {name=l4004 sig_type=std_logic lab=vdda}
+T {1.5 uA more into the load gates while boost is high: the feed-forward alone leaves cmi1 4 pC short at ss_cold when boost ends, and v1 overshoots once the TCC tails are up} 1000 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1240 0 0 {name=MS6B W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1210 0 0 {name=l4005 sig_type=std_logic lab=b6}
+C {lab_pin.sym} 1340 1240 0 1 {name=l4006 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1380 1270 0 0 {name=l4007 sig_type=std_logic lab=cmo1}
+C {lab_pin.sym} 1380 1240 0 0 {name=l4008 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=MSR W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1390 0 0 {name=l200 sig_type=std_logic lab=cmo1}
 C {lab_pin.sym} 80 1420 0 1 {name=l201 sig_type=std_logic lab=range}
