@@ -93,14 +93,6 @@ C {lab_pin.sym} 1060 310 0 0 {name=l47 sig_type=std_logic lab=zero_n}
 C {lab_pin.sym} 1060 370 0 0 {name=l48 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1040 340 0 1 {name=l49 sig_type=std_logic lab=vss}
 T {146 kOhm, half of R2} 1120 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 340 0 0 {name=C2A model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1540 310 0 0 {name=l50 sig_type=std_logic lab=zero_p}
-C {lab_pin.sym} 1540 370 0 0 {name=l51 sig_type=std_logic lab=zero_n}
-T {2.05 pF, half of the floating C2} 1600 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 340 0 0 {name=C2B model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 310 0 0 {name=l52 sig_type=std_logic lab=zero_n}
-C {lab_pin.sym} 2020 370 0 0 {name=l53 sig_type=std_logic lab=zero_p}
-T {anti-parallel half evens the plate parasitics} 2080 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 530 0 0 {name=l54 sig_type=std_logic lab=zero_p}
 C {lab_pin.sym} 100 590 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -231,3 +223,19 @@ C {lab_pin.sym} 1560 1470 0 0 {name=l133 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1520 1440 0 1 {name=l134 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1560 1440 0 0 {name=l135 sig_type=std_logic lab=vss}
 T {anti-parallel to MCLP} 1600 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1660 0 0 {name=C2A1 model=cap_mim_m3_1 W=30 L=17.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1630 0 0 {name=l136 sig_type=std_logic lab=zero_p}
+C {lab_pin.sym} 100 1690 0 0 {name=l137 sig_type=std_logic lab=zero_n}
+T {floating C2 in units that the MIM generator draws (30 um at most): each 32 x 32 half becomes two 30 x 17.07 units of the same area, one instance each for its own mismatch draw} 160 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1660 0 0 {name=C2B1 model=cap_mim_m3_1 W=30 L=17.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 580 1630 0 0 {name=l138 sig_type=std_logic lab=zero_n}
+C {lab_pin.sym} 580 1690 0 0 {name=l139 sig_type=std_logic lab=zero_p}
+T {anti-parallel units even the plate parasitics; drawn A B B A in one 30 um column} 640 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1660 0 0 {name=C2B2 model=cap_mim_m3_1 W=30 L=17.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 0 {name=l140 sig_type=std_logic lab=zero_n}
+C {lab_pin.sym} 1060 1690 0 0 {name=l141 sig_type=std_logic lab=zero_p}
+T {matches C2B1} 1120 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1660 0 0 {name=C2A2 model=cap_mim_m3_1 W=30 L=17.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 1630 0 0 {name=l142 sig_type=std_logic lab=zero_p}
+C {lab_pin.sym} 1540 1690 0 0 {name=l143 sig_type=std_logic lab=zero_n}
+T {matches C2A1} 1600 1640 0 0 0.2 0.2 {}
