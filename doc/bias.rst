@@ -176,9 +176,9 @@ MP6B and a 50 % boost of pb_tail                   6.53 / 6.52 7.77 / 7.48 not r
 
 A stronger pb_cmfb boost also raises the DAC and CMFB2 boosts. At tt it pushed nb_dac 50 mV
 and cm2 20 mV past their final values, v2 fell to 0.10 V and CMFB2 took 5 µs to bring it
-back. Two units in MP6B fill cm1 sooner, but v2 then overshoots further at ss_cold (0.43 V against
-0.41 V). The
-pb_tail boost gains 0.7 µs at ss_cold at the price of a boosted tail line.
+back. Two units in MP6B fill cm1 sooner, but v2 then overshoots further at ss_cold (0.43 V
+against 0.41 V). The pb_tail boost gains 0.7 µs at ss_cold at the price of a boosted tail
+line.
 
 Power-down
 ----------
