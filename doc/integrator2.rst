@@ -18,10 +18,10 @@ at Vds = 0.25 V, which limits the DC gain to about 37 dB. An nfet_01v8_lvt top d
 (W=24, L=2) over an nfet_01v8 bottom device (W=24, L=8) leaves the bottom device about
 0.12 V, enough to saturate it in weak inversion.
 
-R2 is two 146 kOhm res_high_po devices, one on each side. C2 is 4.1 pF floating (two
-anti-parallel MIM halves) plus 1.8 pF from each R2/C2 junction (zero_p, zero_n) to vss.
-For the differential signal the grounded pair adds 0.9 pF to the floating part, so C2 is
-5.0 pF and R2·C2 is 1.47 us at tt. For the common mode the grounded capacitors sit behind
+R2 is two 146 kOhm res_high_po devices, one on each side. C2 is 4.15 pF floating (two
+anti-parallel halves, each of two MIM units, see below) plus 1.8 pF from each R2/C2 junction
+(zero_p, zero_n) to vss. For the differential signal the grounded pair adds 0.9 pF to the
+floating part, so C2 is 5.06 pF and R2·C2 is about 1.48 us at tt. For the common mode the grounded capacitors sit behind
 R2 and give CMFB2 a pole-zero pair. Without them the margin was below 10 degrees. A capacitor placed directly on v2 would do the same but would also add
 a differential pole near 5 MHz, which eats into the loop's delay budget.
 
@@ -112,6 +112,60 @@ wakeup mean, clamp               not run     0.000977    0
 ===============================  ==========  ==========  ==========
 
 The startup_high row at ss_cold is close to its limit with or without the clamp.
+
+C2 units
+--------
+
+The kit's MIM generator draws at most 30 x 30 um (lmax and wmax in its cap_mim_m3_1
+defaults) and clamps a larger size with only a warning, so the single 32 x 32 um MIM of each
+half in the first cut could not have passed LVS. Each half is now two units of 30 x 17.07 um,
+1024.2 um2 against the 1024 um2 of the old half. The four units are separate instances, so
+each draws its own mismatch, and they are to be drawn A B B A in one column, where A (C2A1,
+C2A2) has its top plate on zero_p and B (C2B1, C2B2) on zero_n.
+
+The kit's model adds 0.15 um (0.245 um at cap high, 0.055 um at cap low) to each side of a
+MIM, so more edge means a little more capacitance for the same drawn area:
+
+=====================  =====  ===============  =========  ======================
+half drawn as          units  perimeter (um)   edge (%)   pF at tt, ss, ff
+=====================  =====  ===============  =========  ======================
+32 x 32 (first cut)    1      128              0.93       2.067, 2.319, 1.829
+30 x 17.07             2      188              1.36       2.077, 2.336, 1.832
+22.63 x 22.63          2      181              1.31       2.076, 2.334, 1.832
+16 x 16                4      256              1.85       2.087, 2.354, 1.835
+=====================  =====  ===============  =========  ======================
+
+The random mismatch of a half is the same for any split of the same area (0.015 % from the
+kit's mismatch coefficient), and the A B B A order cancels a linear gradient between the
+halves. C2 is the sum of the halves, so their matching only balances the plate parasitics on
+zero_p and zero_n. The square unit has 4 % less edge than 30 x 17.07, which is 0.05 % of the
+capacitance. The 30 um side is kept because it equals the side of CGP and CGN, so the six
+capacitors form one column 30 um wide with the grounded pair at its ends.
+
+================================  ==========  ==========  ==========
+figure                            tt          ss_cold     ff_hot
+================================  ==========  ==========  ==========
+r2c2_us, 32 x 32                  1.4383      1.7482      1.1601
+r2c2_us, units                    1.4437      1.7587      1.1618
+int2_gain_db, 32 x 32             57.026      58.586      51.631
+int2_gain_db, units               57.026      58.586      51.631
+int2_pole_hz, 32 x 32             75.47       55.81       156.19
+int2_pole_hz, units               75.20       55.48       155.96
+CMFB2 margin (deg), 32 x 32       78.45       82.22       74.48
+CMFB2 margin (deg), units         78.45       82.22       74.48
+sndr (dB), 32 x 32                72.849      not run     not run
+sndr (dB), units                  72.862      not run     not run
+sndr_high (dB), 32 x 32           74.481      not run     not run
+sndr_high (dB), units             74.373      not run     not run
+================================  ==========  ==========  ==========
+
+R2·C2 rises by 0.38, 0.60 and 0.15 %, which is what the model's edge term predicts for the
+differential C2 at the three capacitor corners. The figures come from ``signoff sim
+signoff/decant.toml BENCH --corner CORNER`` with the benches ``loop_ac``, ``cmfb2`` and
+``sndr``, at commit 65e5fa1 (32 x 32) and commit 2827027 (units). The first integrator's
+``loop_ac`` figures moved by no more than the last printed digit, and the range-high figures
+of the second integrator moved as the range-low ones. The cell is not drawn yet, so its LVS
+was not run.
 
 Results
 -------
