@@ -77,20 +77,24 @@ Results
 
 The DC gains are held by the rows int1_dc_gain, int2_dc_gain and int1_dc_gain_high, whose
 figures are in the results table in the README. The other figures are not held by a row.
-From ``signoff sim signoff/decant.toml loop_ac --corner CORNER`` at commit e0d0afb, on the
-schematic netlists with the first release's auxiliary cascodes and wire-load estimates in
-integrator1:
+From ``signoff sim signoff/decant.toml loop_ac --corner CORNER`` at commit 2827027, with
+integrator1 extracted and the other cells as schematics with their wire-load estimates:
 
 ================== ======== ======== ========
 Figure             tt       ss_cold  ff_hot
 ================== ======== ======== ========
-int1_pole_hz       61.2     46.4     181
-c1_pf              19.48    21.77    17.44
-int2_pole_hz       75.5     55.8     155
+int1_pole_hz       59.0     44.7     180
+c1_pf              19.55    21.85    17.52
+int2_pole_hz       75.2     55.5     156
 gm2_us             3.44     3.41     3.41
-r2c2_us            1.439    1.749    1.161
-int1_pole_hz_high  67.3     53.3     175
+r2c2_us            1.444    1.759    1.162
+int1_pole_hz_high  65.3     51.7     174
 ================== ======== ======== ========
+
+The same command at commit 65e5fa1, before C2 was split into drawable units (see the
+second-integrator note), gave r2c2_us of 1.438, 1.748 and 1.160 and int2_pole_hz of 75.5, 55.8
+and 156, and every other figure to the printed digits. The DC gains were the same in both
+runs (int1_gain_db 51.94, 52.73 and 43.91 dB, int2_gain_db 57.03, 58.59 and 51.63 dB).
 
 In that run the second integrator's figures with range high equalled those with range low to
 the printed digits. Against the first release's CI run (commit dbdef9a), the degenerated DAC
