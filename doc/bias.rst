@@ -154,7 +154,9 @@ pace of CMFB2.
 The first table comes from ``signoff sim signoff/decant.toml startup --corner CORNER`` at
 commit f94b558, and the second from the same command at commit 65e5fa1. The same deck with a
 step limit of 10, 20 and 40 ns gave 8.168, 8.174 and 8.245 µs at ss_cold with range high
-(scratch copies of the run deck at commit 65e5fa1 with only the step limit changed).
+(scratch copies of the run deck at commit 65e5fa1 with only the step limit changed). At
+commit 88de08a, with C2 in drawable units (see the second-integrator note), ``startup`` gave
+the second table again to the printed digits.
 
 The change adds no current while converting, so the other benches that see the bias cell
 gave the same figures as in the results table in the README: ``cmfb1``, ``dac_noise``,
