@@ -153,6 +153,8 @@ Without the feed-forward branch, v1 sits below vcm1 at enable, so CMFB1 held the
 
 The feed-forward branch now takes the loads to their current as pb_cmfb comes up, and the boost of pb_cmfb in ``bias`` charges cmi1 three times faster for the first two clock periods. In the ``startup`` runs at commit 9658a50, which added the branch, the v1 common mode peaked at 0.53 V (ff_hot) to 0.63 V (ss_cold) and was within 2 mV of its final value 4.2 to 5.4 us after bias_en. The last lines to settle are the second integrator's common mode and nb_dac.
 
+At ss_cold that boost alone still left cmi1 about 4 pC short when boost ended, so the tails outran the loads and v1 rose to about 1 V before CMFB1 pulled it back. ``bias`` therefore also drives cmo1 from an extra pb_cmfb unit (MP6B) while boost is high, which brings cmi1 to 86 % of its charge at ss_cold and 96 to 97 % at tt and ff_hot. The bias note gives the start-up figures with it.
+
 Layout
 ------
 
