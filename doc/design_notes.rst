@@ -343,3 +343,33 @@ Port buffer on cmp_clk
    1.5 ns limit and a capacitance violation. The RTL already drives every output through a
    kit buffer or the clock AND, so the flow runs with ``DONT_BUFFER_PORTS``.
 
+
+Start-up and C2 units
+---------------------
+
+Start-up figure in steps of the step limit
+   The ``startup`` bench reported the last stored sample outside its 2 mV band, so the
+   figure moved in steps of up to its 20 ns step limit with no physical cause (the overload
+   clamp once moved it by 20 ns). The bench now interpolates each line's crossing of the
+   band. At ss_cold with range high, step limits of 10, 20 and 40 ns gave 8.168, 8.174 and
+   8.245 µs.
+
+v1 overshoot at ss_cold after boost
+   With range high at ss_cold the v2 common mode settled last, at 9.98 µs. When boost ended,
+   the load-gate line cm1 stood at 0.43 V against its final 0.739 V, about 4 pC short of the
+   7.7 pC it needs. The TCC tails then outran the loads and the DAC, v1 rose to 1.01 V,
+   starved the second integrator's pair, and recovered at about 0.12 V/µs as CMFB1 moved its
+   Miller capacitors. An extra pb_cmfb unit (MP6B, W=2 L=8) now drives cmo1 through a switch
+   while boost is high and adds about 1.8 pC. ``startup_high`` at ss_cold fell to 8.17 µs.
+   Boosting pb_cmfb four or five times instead overshot nb_dac and cm2 at tt (v2 fell to
+   0.10 V for 5 µs), and two MP6B units overshot v2 at ss_cold (8.5 µs). Boosting the tail
+   line as well was not taken, because it brings back the overshoot of the tail line that
+   the bias note describes.
+
+C2 halves above the MIM generator's size
+   Each half of C2 was one 32 × 32 µm MIM capacitor, which the kit's generator clamps to
+   30 × 30 µm with only a warning, so LVS would fail once the cell is drawn. Each half is
+   now two 30 × 17.07 µm units in the order A B B A. R2·C2 rose by 0.15 to 0.60 % from the
+   extra edges, and the gains and the CMFB2 margin did not move. The planted
+   ``integrator2_c2_short`` fault was rewritten for the new labels and still fails ``sndr``
+   (56.4 dB at tt).
