@@ -53,12 +53,14 @@ cdout dout 0 20f
 
 .control
 save v(v2p) v(v2n) v(cmp_clk) v(dp) v(dn) v(q) v(vdda)
+save v(xq.latch_q) v(xq.latch_qb) v(xq.retime_b)
 
 * find each trip point by bisection on the decision after a full-scale one
-* The edge at 2.0 us decides vfirst and the one at 2.98 us decides vtest; q is read 400 ns
-* later, while cmp_clk is still high. The latch state left by the first decision moves the
-* trip point, so it is found after each sign. Search state is kept in variables, which
-* survive new plots.
+* The edge at 2.0 us decides vfirst and the one at 2.98 us decides vtest. The SR latch
+* (latch_q) is read 400 ns later, while cmp_clk is still high, so the search finds the
+* comparator's own trip point even where the register keeps the previous bit. The latch
+* state left by the first decision moves the trip point, so it is found after each sign.
+* Search state is kept in variables, which survive new plots.
 foreach history 1 -1
   echo "phase: trip point after a full-scale decision of sign $history"
   let first = $history * 0.18
@@ -79,9 +81,9 @@ foreach history 1 -1
   let half_value = vsupply / 2
   set half = "$&half_value"
   let q_low = -1
-  meas tran q_low FIND v(q) AT=3.38u
+  meas tran q_low FIND v(xq.latch_q) AT=3.38u
   if q_low < 0
-    echo "error: q was not measured"
+    echo "error: latch_q was not measured"
     quit 1
   end
   if q_low > $half
@@ -92,9 +94,9 @@ foreach history 1 -1
   reset
   tran 0.1n 3.4u 0 5n
   let q_high = -1
-  meas tran q_high FIND v(q) AT=3.38u
+  meas tran q_high FIND v(xq.latch_q) AT=3.38u
   if q_high < 0
-    echo "error: q was not measured"
+    echo "error: latch_q was not measured"
     quit 1
   end
   if q_high < $half
@@ -111,9 +113,9 @@ foreach history 1 -1
     reset
     tran 0.1n 3.4u 0 5n
     let q_end = -1
-    meas tran q_end FIND v(q) AT=3.38u
+    meas tran q_end FIND v(xq.latch_q) AT=3.38u
     if q_end < 0
-      echo "error: q was not measured"
+      echo "error: latch_q was not measured"
       quit 1
     end
     if q_end > $half
@@ -144,6 +146,10 @@ set hysteresis_mv = "$&hysteresis_mv"
 * 3.95 (full scale -) and 4.93 (up: overdrive above the trip point after a 0). Each
 * switching time runs from cmp_clk at mid-supply to the later DAC gate at mid-supply, and
 * q is read 400 ns after the edge to check the decision.
+* The timing runs use reltol=1e-6. At 1e-4 the slow edge of the retiming RC moved by up to
+* 70 ps from run to run, and the SR latch at 0.1 mV came 0.5 ns early at ss_cold; at 1e-6
+* both agree with a 0.05 ns step limit to 10 ps and 50 ps. The trip points found at 1e-4
+* hold at 1e-6 to 2 uV. reset restores the deck's options, so the option follows it.
 set overdrives = ( 0.1 0.01 1e-3 1e-4 )
 set index = 1
 foreach label 100mv 10mv 1mv 0p1mv
@@ -156,6 +162,7 @@ foreach label 100mv 10mv 1mv 0p1mv
   alterparam vnext = -0.18
   alterparam vlast = $&above
   reset
+  option reltol=1e-6
   tran 0.1n 5.5u 0 5n
 
   * measure the edges, each from a sentinel that a failed measure leaves in place
@@ -201,6 +208,41 @@ foreach label 100mv 10mv 1mv 0p1mv
   end
   set t_down_{$label} = "$&delay_down"
   set t_up_{$label} = "$&delay_up"
+
+  * time the SR latch and the retiming edge of each decision
+  * The SR latch has resolved when the later of latch_q and latch_qb crosses mid-supply.
+  let t_lq_fall = -1
+  let t_lqb_rise = -1
+  let t_lq_rise = -1
+  let t_lqb_fall = -1
+  let t_retime_down = -1
+  let t_retime_up = -1
+  meas tran t_lq_fall WHEN v(xq.latch_q)=$half FALL=1 TD=$&t_clk_down
+  meas tran t_lqb_rise WHEN v(xq.latch_qb)=$half RISE=1 TD=$&t_clk_down
+  meas tran t_lq_rise WHEN v(xq.latch_q)=$half RISE=1 TD=$&t_clk_up
+  meas tran t_lqb_fall WHEN v(xq.latch_qb)=$half FALL=1 TD=$&t_clk_up
+  meas tran t_retime_down WHEN v(xq.retime_b)=$half FALL=1 TD=$&t_clk_down
+  meas tran t_retime_up WHEN v(xq.retime_b)=$half FALL=1 TD=$&t_clk_up
+  if t_lq_fall < 0 or t_lqb_rise < 0 or t_lq_rise < 0 or t_lqb_fall < 0
+    echo "error: the SR latch did not switch"
+    quit 1
+  end
+  if t_retime_down < 0 or t_retime_up < 0
+    echo "error: the retiming edge was not found"
+    quit 1
+  end
+  let latch_down = (max(t_lq_fall, t_lqb_rise) - t_clk_down) * 1e9
+  let latch_up = (max(t_lq_rise, t_lqb_fall) - t_clk_up) * 1e9
+  let retime_down = (t_retime_down - t_clk_down) * 1e9
+  let retime_up = (t_retime_up - t_clk_up) * 1e9
+  if latch_down > 400 or latch_up > 400 or retime_down > 400 or retime_up > 400
+    echo "error: the SR latch or the retiming edge came after the decision was read"
+    quit 1
+  end
+  set latch_down_{$label} = "$&latch_down"
+  set latch_up_{$label} = "$&latch_up"
+  set retime_down_{$label} = "$&retime_down"
+  set retime_up_{$label} = "$&retime_up"
 
   * peak v2 disturbance over the last 1 mV decision, from just before its edge to the next level
   if $index = 3
@@ -248,8 +290,31 @@ echo "t_down_0p1mv_ns = $t_down_0p1mv"
 echo "q_delay_ns = $&q_delay_ns"
 echo "q_spread_ns = $&q_spread_ns"
 
-* the DAC follows the SR latch whenever it resolves, so no overdrive is held
-echo "hold_uv = 0"
+* margin of the retiming edge over the SR latch at 0.1 mV
+let margin_up = $retime_up_0p1mv - $latch_up_0p1mv
+let margin_down = $retime_down_0p1mv - $latch_down_0p1mv
+let retime_margin_ns = min(margin_up, margin_down)
+let retimes = vector(2)
+let retimes[0] = $retime_up_0p1mv
+let retimes[1] = $retime_down_0p1mv
+let t_retime_ns = vecmax(retimes)
+echo "t_latch_up_0p1mv_ns = $latch_up_0p1mv"
+echo "t_latch_down_0p1mv_ns = $latch_down_0p1mv"
+echo "t_retime_ns = $&t_retime_ns"
+echo "retime_margin_ns = $&retime_margin_ns"
+
+* extrapolate the SR latch time in log overdrive from 1 mV and 0.1 mV to the retiming edge
+* Below the overdrive where the two meet, the register keeps the previous bit.
+let slope_up = $latch_up_0p1mv - $latch_up_1mv
+let slope_down = $latch_down_0p1mv - $latch_down_1mv
+if slope_up <= 0 or slope_down <= 0
+  echo "error: the SR latch is not slower at 0.1 mV than at 1 mV"
+  quit 1
+end
+let hold_up = 1000 * 10 ^ (-($retime_up_0p1mv - $latch_up_1mv) / slope_up)
+let hold_down = 1000 * 10 ^ (-($retime_down_0p1mv - $latch_down_1mv) / slope_down)
+let hold_uv = max(hold_up, hold_down)
+echo "hold_uv = $&hold_uv"
 echo "vos_mv = $vos_mv"
 echo "hysteresis_mv = $hysteresis_mv"
 echo "kickback_mv = $kickback_mv"

@@ -158,59 +158,241 @@ C {lab_pin.sym} 2040 750 0 0 {name=l97 sig_type=std_logic lab=latch_q}
 C {lab_pin.sym} 2040 810 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 780 0 1 {name=l99 sig_type=std_logic lab=latch_qb}
 C {lab_pin.sym} 2040 780 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MDPP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MDAP W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 970 0 0 {name=l101 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 120 1030 0 0 {name=l102 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 80 1000 0 1 {name=l103 sig_type=std_logic lab=latch_qb}
+C {lab_pin.sym} 120 1030 0 0 {name=l102 sig_type=std_logic lab=delay_drive}
+C {lab_pin.sym} 80 1000 0 1 {name=l103 sig_type=std_logic lab=cmp_clk}
 C {lab_pin.sym} 120 1000 0 0 {name=l104 sig_type=std_logic lab=vdda}
-T {dp driver, one stage from the latch like dn} 160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 1000 0 0 {name=MDPN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l105 sig_type=std_logic lab=dp}
+T {retiming delay, own inverter so RDLY does not load clk_b} 160 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1000 0 0 {name=MDAN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l105 sig_type=std_logic lab=delay_drive}
 C {lab_pin.sym} 600 1030 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 1000 0 1 {name=l107 sig_type=std_logic lab=latch_qb}
+C {lab_pin.sym} 560 1000 0 1 {name=l107 sig_type=std_logic lab=cmp_clk}
 C {lab_pin.sym} 600 1000 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1000 0 0 {name=MDNP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 970 0 0 {name=l109 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 1030 0 0 {name=l110 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1040 1000 0 1 {name=l111 sig_type=std_logic lab=latch_q}
-C {lab_pin.sym} 1080 1000 0 0 {name=l112 sig_type=std_logic lab=vdda}
-T {dn driver} 1120 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 1000 0 0 {name=MDNN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1560 970 0 0 {name=l113 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1560 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1000 0 1 {name=l115 sig_type=std_logic lab=latch_q}
-C {lab_pin.sym} 1560 1000 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1000 0 0 {name=MQP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 970 0 0 {name=l117 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2040 1030 0 0 {name=l118 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2000 1000 0 1 {name=l119 sig_type=std_logic lab=latch_qb}
-C {lab_pin.sym} 2040 1000 0 0 {name=l120 sig_type=std_logic lab=vdda}
-T {stream driver} 2080 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1220 0 0 {name=MQN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1190 0 0 {name=l121 sig_type=std_logic lab=q}
-C {lab_pin.sym} 120 1250 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 1220 0 1 {name=l123 sig_type=std_logic lab=latch_qb}
-C {lab_pin.sym} 120 1220 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 580 1220 0 0 {name=MXP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 1190 0 0 {name=l125 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 600 1250 0 0 {name=l126 sig_type=std_logic lab=balance}
-C {lab_pin.sym} 560 1220 0 1 {name=l127 sig_type=std_logic lab=latch_q}
-C {lab_pin.sym} 600 1220 0 0 {name=l128 sig_type=std_logic lab=vdda}
-T {dummy inverter, loads latch_q like the q driver loads latch_qb} 640 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1220 0 0 {name=MXN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 1190 0 0 {name=l129 sig_type=std_logic lab=balance}
-C {lab_pin.sym} 1080 1250 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1220 0 1 {name=l131 sig_type=std_logic lab=latch_q}
-C {lab_pin.sym} 1080 1220 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {capa.sym} 1540 1220 0 0 {name=CWdp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 1190 0 0 {name=l133 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1540 1250 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 1600 1200 0 0 0.2 0.2 {}
-C {capa.sym} 2020 1220 0 0 {name=CWdn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 1190 0 0 {name=l135 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2020 1250 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 2080 1200 0 0 0.2 0.2 {}
-C {capa.sym} 100 1440 0 0 {name=CWq m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 1410 0 0 {name=l137 sig_type=std_logic lab=q}
-C {lab_pin.sym} 100 1470 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {wire load estimate, remove once drawn} 160 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1000 0 0 {name=RDLY W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 970 0 0 {name=l109 sig_type=std_logic lab=delay_drive}
+C {lab_pin.sym} 1060 1030 0 0 {name=l110 sig_type=std_logic lab=delay_rc}
+C {lab_pin.sym} 1040 1000 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {200 kOhm, with CDLY about 15 ns at ss_cold} 1120 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1000 0 0 {name=CDLY model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 970 0 0 {name=l112 sig_type=std_logic lab=delay_rc}
+C {lab_pin.sym} 1540 1030 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {50 fF, small to keep its charge current near 0.1 uA} 1600 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1000 0 0 {name=MDBP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 970 0 0 {name=l114 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2040 1030 0 0 {name=l115 sig_type=std_logic lab=delay_sharp}
+C {lab_pin.sym} 2000 1000 0 1 {name=l116 sig_type=std_logic lab=delay_rc}
+C {lab_pin.sym} 2040 1000 0 0 {name=l117 sig_type=std_logic lab=vdda}
+T {L=1 limits crowbar current on the slow RC edge} 2080 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1220 0 0 {name=MDBN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1190 0 0 {name=l118 sig_type=std_logic lab=delay_sharp}
+C {lab_pin.sym} 120 1250 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1220 0 1 {name=l120 sig_type=std_logic lab=delay_rc}
+C {lab_pin.sym} 120 1220 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1220 0 0 {name=MDCP W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1190 0 0 {name=l122 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 1250 0 0 {name=l123 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 560 1220 0 1 {name=l124 sig_type=std_logic lab=delay_sharp}
+C {lab_pin.sym} 600 1220 0 0 {name=l125 sig_type=std_logic lab=vdda}
+T {register clock, sized like the comparator's} 640 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1220 0 0 {name=MDCN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1190 0 0 {name=l126 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 1080 1250 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1220 0 1 {name=l128 sig_type=std_logic lab=delay_sharp}
+C {lab_pin.sym} 1080 1220 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 1220 0 0 {name=MRT W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 1190 0 0 {name=l130 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1560 1250 0 0 {name=l131 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 1520 1220 0 1 {name=l132 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 1560 1220 0 0 {name=l133 sig_type=std_logic lab=vdda}
+T {register: StrongARM on the SR latch, tail W=2 for speed} 1600 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1220 0 0 {name=MR1P W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 1190 0 0 {name=l134 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 2040 1250 0 0 {name=l135 sig_type=std_logic lab=reg_node_p}
+C {lab_pin.sym} 2000 1220 0 1 {name=l136 sig_type=std_logic lab=latch_qb}
+C {lab_pin.sym} 2040 1220 0 0 {name=l137 sig_type=std_logic lab=vdda}
+T {latch_qb low samples a 1} 2080 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1440 0 0 {name=MR2P W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1410 0 0 {name=l138 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 120 1470 0 0 {name=l139 sig_type=std_logic lab=reg_node_n}
+C {lab_pin.sym} 80 1440 0 1 {name=l140 sig_type=std_logic lab=latch_q}
+C {lab_pin.sym} 120 1440 0 0 {name=l141 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1440 0 0 {name=MR3P W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1410 0 0 {name=l142 sig_type=std_logic lab=reg_node_p}
+C {lab_pin.sym} 600 1470 0 0 {name=l143 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 560 1440 0 1 {name=l144 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 600 1440 0 0 {name=l145 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1440 0 0 {name=MR4P W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1410 0 0 {name=l146 sig_type=std_logic lab=reg_node_n}
+C {lab_pin.sym} 1080 1470 0 0 {name=l147 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 1040 1440 0 1 {name=l148 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 1080 1440 0 0 {name=l149 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1440 0 0 {name=MR5N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 1410 0 0 {name=l150 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 1560 1470 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1440 0 1 {name=l152 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 1560 1440 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1440 0 0 {name=MR6N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 1410 0 0 {name=l154 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 2040 1470 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1440 0 1 {name=l156 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 2040 1440 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1660 0 0 {name=MRR1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1630 0 0 {name=l158 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 120 1690 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1660 0 1 {name=l160 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 120 1660 0 0 {name=l161 sig_type=std_logic lab=vss}
+T {reset low until the retiming edge} 160 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1660 0 0 {name=MRR2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1630 0 0 {name=l162 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 600 1690 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 1660 0 1 {name=l164 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 600 1660 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1660 0 0 {name=MRR3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1630 0 0 {name=l166 sig_type=std_logic lab=reg_node_p}
+C {lab_pin.sym} 1080 1690 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1660 0 1 {name=l168 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 1080 1660 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1660 0 0 {name=MRR4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 1630 0 0 {name=l170 sig_type=std_logic lab=reg_node_n}
+C {lab_pin.sym} 1560 1690 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1660 0 1 {name=l172 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 1560 1660 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1660 0 0 {name=MRS W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 1630 0 0 {name=l174 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 2040 1690 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1660 0 1 {name=l176 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2040 1660 0 0 {name=l177 sig_type=std_logic lab=vss}
+T {holds the register at 0 under rst even if clocked} 2080 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1880 0 0 {name=MRSX W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1850 0 0 {name=l178 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 120 1910 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1880 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1880 0 0 {name=l181 sig_type=std_logic lab=vss}
+T {off, matches MRS} 160 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1880 0 0 {name=MC1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1850 0 0 {name=l182 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 1910 0 0 {name=l183 sig_type=std_logic lab=stack_c1}
+C {lab_pin.sym} 560 1880 0 1 {name=l184 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 600 1880 0 0 {name=l185 sig_type=std_logic lab=vdda}
+T {NOR3 giving reg_qb, W=2 stack halves the rise of the last DAC gate} 640 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1880 0 0 {name=MC2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1850 0 0 {name=l186 sig_type=std_logic lab=stack_c1}
+C {lab_pin.sym} 1080 1910 0 0 {name=l187 sig_type=std_logic lab=stack_c2}
+C {lab_pin.sym} 1040 1880 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 1880 0 0 {name=l189 sig_type=std_logic lab=vdda}
+T {grounded input matches the rst input of the other NOR} 1120 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 1880 0 0 {name=MC3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 1850 0 0 {name=l190 sig_type=std_logic lab=stack_c2}
+C {lab_pin.sym} 1560 1910 0 0 {name=l191 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 1520 1880 0 1 {name=l192 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 1560 1880 0 0 {name=l193 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1880 0 0 {name=MC4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 1850 0 0 {name=l194 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 2040 1910 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1880 0 1 {name=l196 sig_type=std_logic lab=reg_out_p}
+C {lab_pin.sym} 2040 1880 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2100 0 0 {name=MC5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2070 0 0 {name=l198 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 120 2130 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 2100 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2100 0 0 {name=l201 sig_type=std_logic lab=vss}
+T {off, matches MD5} 160 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2100 0 0 {name=MC6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 2070 0 0 {name=l202 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 600 2130 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 2100 0 1 {name=l204 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 600 2100 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2100 0 0 {name=MD1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 2070 0 0 {name=l206 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 2130 0 0 {name=l207 sig_type=std_logic lab=stack_d1}
+C {lab_pin.sym} 1040 2100 0 1 {name=l208 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 1080 2100 0 0 {name=l209 sig_type=std_logic lab=vdda}
+T {NOR3 giving reg_q, reset side} 1120 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 2100 0 0 {name=MD2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 2070 0 0 {name=l210 sig_type=std_logic lab=stack_d1}
+C {lab_pin.sym} 1560 2130 0 0 {name=l211 sig_type=std_logic lab=stack_d2}
+C {lab_pin.sym} 1520 2100 0 1 {name=l212 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1560 2100 0 0 {name=l213 sig_type=std_logic lab=vdda}
+T {rst presets q = 0 whatever the clock} 1600 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2100 0 0 {name=MD3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 2070 0 0 {name=l214 sig_type=std_logic lab=stack_d2}
+C {lab_pin.sym} 2040 2130 0 0 {name=l215 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 2000 2100 0 1 {name=l216 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 2040 2100 0 0 {name=l217 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2320 0 0 {name=MD4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2290 0 0 {name=l218 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 120 2350 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 2320 0 1 {name=l220 sig_type=std_logic lab=reg_out_n}
+C {lab_pin.sym} 120 2320 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2320 0 0 {name=MD5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 2290 0 0 {name=l222 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 600 2350 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 2320 0 1 {name=l224 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 600 2320 0 0 {name=l225 sig_type=std_logic lab=vss}
+T {preset pull-down} 640 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2320 0 0 {name=MD6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 2290 0 0 {name=l226 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 1080 2350 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 2320 0 1 {name=l228 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 1080 2320 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 2320 0 0 {name=MDPP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 2290 0 0 {name=l230 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1560 2350 0 0 {name=l231 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1520 2320 0 1 {name=l232 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 1560 2320 0 0 {name=l233 sig_type=std_logic lab=vdda}
+T {dp driver, one stage from the register like dn} 1600 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 2320 0 0 {name=MDPN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 2290 0 0 {name=l234 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2040 2350 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 2320 0 1 {name=l236 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 2040 2320 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2540 0 0 {name=MDNP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2510 0 0 {name=l238 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 2570 0 0 {name=l239 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 80 2540 0 1 {name=l240 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 120 2540 0 0 {name=l241 sig_type=std_logic lab=vdda}
+T {dn driver} 160 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2540 0 0 {name=MDNN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 2510 0 0 {name=l242 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 600 2570 0 0 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 2540 0 1 {name=l244 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 600 2540 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2540 0 0 {name=MQP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 2510 0 0 {name=l246 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 2570 0 0 {name=l247 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1040 2540 0 1 {name=l248 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 1080 2540 0 0 {name=l249 sig_type=std_logic lab=vdda}
+T {stream driver, from the register that drives the DAC} 1120 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 2540 0 0 {name=MQN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 2510 0 0 {name=l250 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1560 2570 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 2540 0 1 {name=l252 sig_type=std_logic lab=reg_qb}
+C {lab_pin.sym} 1560 2540 0 0 {name=l253 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2540 0 0 {name=MXP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 2510 0 0 {name=l254 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2040 2570 0 0 {name=l255 sig_type=std_logic lab=balance}
+C {lab_pin.sym} 2000 2540 0 1 {name=l256 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 2040 2540 0 0 {name=l257 sig_type=std_logic lab=vdda}
+T {dummy inverter, loads reg_q like the q driver loads reg_qb} 2080 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2760 0 0 {name=MXN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2730 0 0 {name=l258 sig_type=std_logic lab=balance}
+C {lab_pin.sym} 120 2790 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 2760 0 1 {name=l260 sig_type=std_logic lab=reg_q}
+C {lab_pin.sym} 120 2760 0 0 {name=l261 sig_type=std_logic lab=vss}
+C {capa.sym} 580 2760 0 0 {name=CWdp m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 580 2730 0 0 {name=l262 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 580 2790 0 0 {name=l263 sig_type=std_logic lab=vss}
+T {wire load estimate, remove once drawn} 640 2740 0 0 0.2 0.2 {}
+C {capa.sym} 1060 2760 0 0 {name=CWdn m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1060 2730 0 0 {name=l264 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1060 2790 0 0 {name=l265 sig_type=std_logic lab=vss}
+T {wire load estimate, remove once drawn} 1120 2740 0 0 0.2 0.2 {}
+C {capa.sym} 1540 2760 0 0 {name=CWq m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1540 2730 0 0 {name=l266 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1540 2790 0 0 {name=l267 sig_type=std_logic lab=vss}
+T {wire load estimate, remove once drawn} 1600 2740 0 0 0.2 0.2 {}
+C {capa.sym} 2020 2760 0 0 {name=CWret m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2020 2730 0 0 {name=l268 sig_type=std_logic lab=retime_b}
+C {lab_pin.sym} 2020 2790 0 0 {name=l269 sig_type=std_logic lab=vss}
+T {wire load estimate, remove once drawn} 2080 2740 0 0 0.2 0.2 {}
