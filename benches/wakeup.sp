@@ -5,6 +5,7 @@ DECANT wakeup: enable to data-valid and the first zero-input mean
 .control
 save v(clk) v(dout) v(valid) v(en)
 save v(xdut.bias_en) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(xdut.dp) v(xdut.dn)
 * run en low for 5 us, then the wake-up at zero input
 echo "phase: en rises at 5 us, zero input, 155 us"
 tran 2n 155u 0 50n
@@ -20,7 +21,9 @@ let valid_clocks = floor((t_valid - t_first) / 976.5625n) + 1
 echo "valid_clocks = $&valid_clocks"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk) v(dout) v(valid)
+
+* write the stream with the DAC switch gates, to check dout against the bit fed back
+wrdata stream.txt v(clk) v(dout) v(valid) v(xdut.dp) v(xdut.dn)
 
 * write the wake-up waveform for the datasheet
 let v1 = v(xdut.v1p) - v(xdut.v1n)

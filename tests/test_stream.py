@@ -1,6 +1,7 @@
 """Stream tool tests"""
 
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -349,3 +350,131 @@ def test_ngspice_record_is_read(tmp_path):
     result = run("mean", CASES / "stream_ngspice_short.txt", "--name", "m")
     expect_failure(result, "too few samples")
     assert "valid rises" in result.stderr
+
+
+# dout against the DAC state
+def write_dac_record(path, bits, dac, dac_high=1.8, clock_high=1.8, names=None):
+    """Write a record with dp and dn beside dout; dac holds the DAC's (dp, dn) levels in 0/1 per bit.
+
+    Before valid the DAC follows dout; dp and dn change 25 ns after each rising edge.
+    """
+    valid_clock = 20
+    write_record(path, bits, valid_clock=valid_clock, clock_high=clock_high)
+    lines = path.read_text().splitlines()
+    time = np.array([float(line.split()[0]) for line in lines[1:]])
+
+    # hold each clock's gate levels from 25 ns after its rising edge
+    start = 0.5e-6
+    gates = [(0, 1)] * valid_clock + list(dac)
+    changes = start + np.arange(len(gates)) * PERIOD + 25e-9
+    index = np.searchsorted(changes, time, side="right") - 1
+    dp = np.array([0.0 if i < 0 else dac_high * gates[i][0] for i in index])
+    dn = np.array([dac_high if i < 0 else dac_high * gates[i][1] for i in index])
+
+    header = names or "time v(clk) v(dout) v(valid) v(xdut.dp) v(xdut.dn)"
+    rows = [f"{line} {p:.9e} {n:.9e}" for line, p, n in zip(lines[1:], dp, dn)]
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def follow(bits):
+    return [(1, 0) if bit else (0, 1) for bit in bits]
+
+
+def mismatches_of(path, *extra):
+    result = run("dac", path, *extra)
+    assert result.returncode == 0, result.stderr
+    label, value = result.stdout.strip().split(" = ")
+    assert label == "dout_dac_mismatches"
+    return int(value)
+
+
+def test_dac_that_follows_dout_has_no_mismatch(tmp_path):
+    bits = pattern([1, 1, 0, 1, 0, 0, 0, 1], 64)
+    path = write_dac_record(tmp_path / "follow.txt", bits, follow(bits))
+    assert mismatches_of(path) == 0
+
+
+def test_planted_mismatches_of_both_signs_are_counted(tmp_path):
+    bits = pattern([1, 0, 0, 1], 64)
+    dac = follow(bits)
+    dac[5] = (1, 0)
+    dac[9] = (1, 0)
+    dac[12] = (0, 1)
+    path = write_dac_record(tmp_path / "planted.txt", bits, dac)
+    result = run("dac", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "dout_dac_mismatches = 3\n"
+    assert "1 with dout 1 and the DAC at 0, 2 with dout 0 and the DAC at 1" in result.stderr
+
+
+def test_dac_in_neither_state_is_a_mismatch(tmp_path):
+    bits = pattern([1, 0], 40)
+    dac = follow(bits)
+    dac[3] = (1, 1)
+    dac[4] = (0, 0)
+    path = write_dac_record(tmp_path / "neither.txt", bits, dac)
+    assert mismatches_of(path) == 2
+
+
+def test_dac_one_clock_late_mismatches_at_every_change(tmp_path):
+    # A DAC retimed alone that shows the previous bit differs from dout at each transition.
+    bits = pattern([1, 1, 0, 1, 0, 0, 0, 1], 64)
+    late = follow([0] + bits[:-1])
+    path = write_dac_record(tmp_path / "late.txt", bits, late)
+    changes = sum(1 for before, after in zip([0] + bits[:-1], bits) if before != after)
+    assert changes == 33
+    assert mismatches_of(path) == changes
+
+
+def test_dac_on_its_own_supply_level(tmp_path):
+    bits = pattern([1, 0, 0], 30)
+    dac = follow(bits)
+    dac[7] = (0, 1) if bits[7] else (1, 0)
+    path = write_dac_record(tmp_path / "levels.txt", bits, dac, dac_high=1.98, clock_high=1.62)
+    assert mismatches_of(path) == 1
+
+
+def test_dac_record_written_by_ngspice(tmp_path):
+    # Hierarchical column names as ngspice writes them; one clock holds both gates high.
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = subprocess.run(["ngspice", "-b", str(CASES / "stream_dac_short.sp")], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert deck.returncode == 0, deck.stdout + deck.stderr
+    result = run("dac", tmp_path / "stream_dac_short.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "dout_dac_mismatches = 1\n"
+    assert "0 with dout 1 and the DAC at 0, 0 with dout 0 and the DAC at 1, 1 with the DAC in neither state" \
+        in result.stderr
+
+
+def test_dac_missing_file_fails(tmp_path):
+    expect_failure(run("dac", tmp_path / "absent.txt"), "no such file")
+
+
+def test_dac_missing_gate_column_fails(tmp_path):
+    expect_failure(run("dac", CASES / "stream_ngspice_short.txt"), "no column for xdut.dp")
+
+
+def test_dac_garbled_gate_value_fails(tmp_path):
+    bits = pattern([1, 0], 40)
+    path = write_dac_record(tmp_path / "garbled.txt", bits, follow(bits))
+    lines = path.read_text().splitlines()
+    lines[60] = " ".join(lines[60].split()[:-1] + ["1.8v"])
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(run("dac", path), "not a number")
+
+
+def test_dac_gates_never_high_fails(tmp_path):
+    bits = pattern([1, 0], 40)
+    path = write_dac_record(tmp_path / "dead.txt", bits, [(0, 0)] * len(bits), dac_high=0.0)
+    expect_failure(run("dac", path), "never go high")
+
+
+def test_dac_without_valid_fails(tmp_path):
+    path = write_record(tmp_path / "novalid.txt", [1] * 40, valid_rises=False)
+    lines = path.read_text().splitlines()
+    rows = [f"{line} 0.0 1.8" for line in lines[1:]]
+    path.write_text("\n".join(["time v(clk) v(dout) v(valid) v(xdut.dp) v(xdut.dn)"] + rows) + "\n")
+    expect_failure(run("dac", path), "valid never rises")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sinc² means and spectra of the modulator's bit stream"""
+"""Sinc² means, spectra and DAC agreement of the modulator's bit stream"""
 
 import argparse
 import math
@@ -196,6 +196,46 @@ def command_mean(args):
     print(f"{args.name} = {mean:.6f}")
 
 
+def dac_states(dp, dn):
+    """DAC state from its switch gates: +1 for dp high and dn low, -1 for the reverse, 0 otherwise."""
+    high = float(max(np.max(dp), np.max(dn)))
+    if high <= 0:
+        raise StreamError("the DAC switch gates never go high")
+    level_high, level_low = 0.7 * high, 0.3 * high
+    dp_high, dp_low = dp >= level_high, dp <= level_low
+    dn_high, dn_low = dn >= level_high, dn <= level_low
+    return np.where(dp_high & dn_low, 1.0, np.where(dp_low & dn_high, -1.0, 0.0)), high
+
+
+def command_dac(args):
+    names, table = read_wrdata(args.file)
+    log(f"read {args.file}: {table.shape[0]} rows, columns {' '.join(names)}")
+    time = table[:, 0]
+    bits, edges = sample_stream(time, column(names, table, args.clock), column(names, table, args.data),
+                                column(names, table, args.valid))
+    if edges.size == 0:
+        raise StreamError("no sampling edge after valid")
+
+    # read the DAC state at the same edges that sample dout
+    dp = np.interp(edges, time, column(names, table, args.dp))
+    dn = np.interp(edges, time, column(names, table, args.dn))
+    states, high = dac_states(dp, dn)
+    log(f"DAC gate high level {high:.3f} V")
+
+    # count and describe the mismatches
+    wrong = np.nonzero(states != bits)[0]
+    undefined = np.count_nonzero(states[wrong] == 0)
+    one_over_zero = np.count_nonzero((bits[wrong] > 0) & (states[wrong] < 0))
+    zero_over_one = np.count_nonzero((bits[wrong] < 0) & (states[wrong] > 0))
+    log(f"{edges.size} sampling edges: {one_over_zero} with dout 1 and the DAC at 0, "
+        f"{zero_over_one} with dout 0 and the DAC at 1, {undefined} with the DAC in neither state")
+    if wrong.size:
+        first = wrong[0]
+        log(f"first mismatch at {edges[first] * 1e6:.4f} us: dout {int(bits[first] > 0)}, "
+            f"dp {dp[first]:.3f} V, dn {dn[first]:.3f} V")
+    print(f"{args.name} = {wrong.size}")
+
+
 def blackman_harris(count):
     phase = 2 * math.pi * np.arange(count) / count
     return (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
@@ -283,14 +323,19 @@ def main(argv=None):
 
     mean = commands.add_parser("mean", help="sinc² mean of 127 clocks after valid")
     spectral = commands.add_parser("spectrum", help="windowed FFT of the samples after valid")
-    for sub in (mean, spectral):
+    dac = commands.add_parser("dac", help="count sampling edges at which dout differs from the DAC state")
+    for sub in (mean, spectral, dac):
         sub.add_argument("file", help="ngspice wrdata file (wr_singlescale, wr_vecnames)")
-        sub.add_argument("--settle", type=int, default=0, help="clocks skipped after valid (or the release)")
         sub.add_argument("--clock", default="clk")
         sub.add_argument("--data", default="dout")
         sub.add_argument("--valid", default="valid")
+    for sub in (mean, spectral):
+        sub.add_argument("--settle", type=int, default=0, help="clocks skipped after valid (or the release)")
         sub.add_argument("--bits", action="store_true",
                          help="file holds one 0 or 1 per line from valid on, as the model writes it")
+    dac.add_argument("--dp", default="xdut.dp", help="DAC switch gate that is high for a 1")
+    dac.add_argument("--dn", default="xdut.dn", help="DAC switch gate that is high for a 0")
+    dac.add_argument("--name", default="dout_dac_mismatches", help="figure name to print")
     mean.add_argument("--name", required=True, help="figure name to print")
     mean.add_argument("--release", help="column holding one input step; --settle counts from it")
     spectral.add_argument("--count", type=int, default=0, help="samples used (default: all)")
@@ -301,11 +346,13 @@ def main(argv=None):
     spectral.add_argument("--rate", type=float, default=1.024e6, help="sample rate of a bit file in Hz")
     args = parser.parse_args(argv)
 
-    if args.settle < 0:
+    if getattr(args, "settle", 0) < 0:
         parser.error("--settle must not be negative")
     try:
         if args.command == "mean":
             command_mean(args)
+        elif args.command == "dac":
+            command_dac(args)
         else:
             command_spectrum(args)
     except StreamError as error:
