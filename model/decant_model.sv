@@ -16,6 +16,7 @@ module decant_model (
     localparam integer MAX_PARAMETERS = 64;
     localparam integer MAX_TABLE = 2048;
     localparam integer FLICKER_POLES = 9;
+    localparam integer TIMING_POINTS = 4;
 
     // parameters as read
     string  parameter_name  [0:MAX_PARAMETERS-1];
@@ -31,8 +32,11 @@ module decant_model (
     real int2_rate [0:1];
     real int2_leak [0:1];
     real int2_zero [0:1];
-    real quantizer_delay;
     real quantizer_offset;
+    real quantizer_hysteresis;
+    real quantizer_hold;
+    real dac_pulse_even [0:1];
+    real dac_pulse_odd [0:1];
     real noise_white;
     real noise_flicker;
     real dac_white [0:1];
@@ -45,6 +49,10 @@ module decant_model (
     real    table_spacing [0:1];
     integer table_size [0:1];
 
+    // switching time against overdrive, one column per direction (0 down, 1 up)
+    real timing_overdrive [0:TIMING_POINTS-1];
+    real timing_time [0:1][0:TIMING_POINTS-1];
+
     // loop state
     real    v1;
     real    x2;
@@ -54,6 +62,9 @@ module decant_model (
     real    dac_error;
     logic   dac_state;
     logic   decision;
+    real    trip_point;
+    real    overdrive;
+    real    switch_delay;
     real    t_state;
     integer range_index;
 
@@ -197,6 +208,70 @@ module decant_model (
              + fraction * (table_current[range][index + 1] - table_current[range][index]);
     endfunction
 
+    // read the switching-time table: overdrive, time up, time down, one decade a row
+    task automatic read_timing(input string name);
+        integer handle, fields, number, count;
+        string path, line, extra, first_word;
+        real voltage, time_up, time_down, expected;
+        path = {parameter_folder, text_of(name)};
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "decant_model: cannot open table %s (%s)", path, name);
+        count = 0;
+        number = 0;
+        while ($fgets(line, handle)) begin
+            number++;
+            if ($sscanf({line, " ;"}, "%s", first_word) != 1 || first_word == ";"
+                || first_word.substr(0, 0) == "#")
+                continue;
+            fields = $sscanf({line, " ;"}, "%f %f %f %s", voltage, time_up, time_down, extra);
+            if (fields != 4 || extra != ";" || voltage != voltage || time_up != time_up
+                || time_down != time_down)
+                $fatal(1, "decant_model: %s:%0d: expected 'overdrive t_up t_down': %s", path, number, line);
+            if (count == TIMING_POINTS)
+                $fatal(1, "decant_model: %s: more than %0d overdrives", path, TIMING_POINTS);
+            expected = 0.1 / 10.0 ** count;
+            if (voltage > expected * (1 + 1e-6) || voltage < expected * (1 - 1e-6))
+                $fatal(1, "decant_model: %s:%0d: overdrive %g V where %g V belongs", path, number,
+                       voltage, expected);
+            if (time_up < 0 || time_down < 0)
+                $fatal(1, "decant_model: %s:%0d: negative switching time", path, number);
+            timing_overdrive[count] = voltage;
+            timing_time[1][count] = time_up;
+            timing_time[0][count] = time_down;
+            count++;
+        end
+        $fclose(handle);
+        if (count != TIMING_POINTS)
+            $fatal(1, "decant_model: %s holds %0d overdrives, not %0d", path, count, TIMING_POINTS);
+        $display("decant_model: %s: up %.3f to %.3f ns, down %.3f to %.3f ns", name,
+                 1e9 * timing_time[1][0], 1e9 * timing_time[1][TIMING_POINTS-1],
+                 1e9 * timing_time[0][0], 1e9 * timing_time[0][TIMING_POINTS-1]);
+    endtask
+
+    // switching time of a decision, linear in log overdrive between the decades
+    // It is held at the largest overdrive and extended below the smallest at the last
+    // decade's slope; a slope that falls there is not extended, and a zero overdrive
+    // never resolves.
+    function real switching_time(input real drive, input logic up);
+        integer index;
+        real position, fraction, slope;
+        if (drive >= timing_overdrive[0])
+            return timing_time[up][0];
+        if (!(drive > 0))
+            return clock_period;
+        position = $log10(timing_overdrive[0] / drive);
+        index = $rtoi(position);
+        if (index >= TIMING_POINTS - 1) begin
+            slope = timing_time[up][TIMING_POINTS-1] - timing_time[up][TIMING_POINTS-2];
+            if (slope < 0)
+                slope = 0;
+            return timing_time[up][TIMING_POINTS-1] + slope * (position - (TIMING_POINTS - 1));
+        end
+        fraction = position - index;
+        return timing_time[up][index] + fraction * (timing_time[up][index + 1] - timing_time[up][index]);
+    endfunction
+
     // uniform and Gaussian samples from xorshift64 and Box-Muller
     function real uniform();
         prng ^= prng << 13;
@@ -338,6 +413,15 @@ module decant_model (
         v2 = gain * v1 + x2;
     endtask
 
+    // charge of a DAC transition beyond a step at the switching instant
+    // The bench gives it in ppm of I_dac·T towards a 1, which lowers v1.
+    task dac_pulse(input logic rising);
+        real ppm;
+        ppm = dac_pulse_even[range_index] + (rising ? 1.0 : -1.0) * dac_pulse_odd[range_index];
+        v1 = v1 - 1e-6 * ppm * i_dac_level[range_index] * clock_period / (2.0 * c1);
+        v2 = int2_rate[range_index] * int2_zero[range_index] * v1 + x2;
+    endtask
+
     // start-up
     initial begin : load
         string path;
@@ -359,8 +443,13 @@ module decant_model (
         int2_leak[1] = not_negative("int2_leak_high_per_s");
         int2_zero[0] = not_negative("int2_zero_s");
         int2_zero[1] = not_negative("int2_zero_high_s");
-        quantizer_delay = not_negative("quantizer_delay_s");
         quantizer_offset = number_of("quantizer_offset_v");
+        quantizer_hysteresis = number_of("quantizer_hysteresis_v");
+        quantizer_hold = not_negative("quantizer_hold_v");
+        dac_pulse_even[0] = number_of("dac_pulse_even_ppm");
+        dac_pulse_odd[0] = number_of("dac_pulse_odd_ppm");
+        dac_pulse_even[1] = number_of("dac_pulse_even_high_ppm");
+        dac_pulse_odd[1] = number_of("dac_pulse_odd_high_ppm");
         noise_white = not_negative("noise_white_v2_per_hz");
         noise_flicker = not_negative("noise_flicker_v2");
         dac_white[0] = not_negative("dac_noise_white_per_hz");
@@ -370,8 +459,7 @@ module decant_model (
         dac_band = positive("dac_noise_band_hz");
         read_table("gm_table", 0);
         read_table("gm_table_high", 1);
-        if (quantizer_delay >= clock_period / 2)
-            $fatal(1, "decant_model: quantizer delay %g s is not under half a clock", quantizer_delay);
+        read_timing("quantizer_table");
 
         // seed, overridable
         seed = 64'd88172645463325252;
@@ -421,17 +509,26 @@ module decant_model (
         end
     end
 
-    // quantizer: decide on the rising edge, move the DAC after its delay
+    // quantizer: decide on the rising edge, move dout and the DAC together when it resolves
+    // The trip point follows the bit held. A decision that would resolve after cmp_clk falls,
+    // or one below the hold overdrive, leaves the previous bit in place.
     always @(posedge cmp_clk) begin
         if (bias_en === 1'b1 && rst === 1'b0) begin
             advance();
-            decision = (v2 > quantizer_offset);
-            if (quantizer_delay > 0)
-                #(quantizer_delay * SECOND);
-            advance();
-            if (bias_en === 1'b1 && rst === 1'b0) begin
-                dac_state = decision;
-                dout = decision;
+            trip_point = quantizer_offset + (dac_state ? -quantizer_hysteresis : quantizer_hysteresis);
+            decision = (v2 > trip_point);
+            overdrive = (v2 > trip_point) ? v2 - trip_point : trip_point - v2;
+            switch_delay = switching_time(overdrive, decision);
+            if (decision != dac_state && overdrive >= quantizer_hold
+                && switch_delay < clock_period / 2) begin
+                if (switch_delay > 0)
+                    #(switch_delay * SECOND);
+                advance();
+                if (bias_en === 1'b1 && rst === 1'b0) begin
+                    dac_state = decision;
+                    dout = decision;
+                    dac_pulse(decision);
+                end
             end
         end
     end

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from model_tools import ROOT, model_params, sndr, stream
+from model_tools import CASES, ROOT, model_params, sndr, stream
 
 
 @pytest.fixture(scope="module")
@@ -205,3 +205,173 @@ def test_parameter_reader_refuses(tmp_path, change, words):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert words in result.stderr
+
+
+# quantizer timing
+PERIOD = 976.5625e-9
+KNOWN_UP = [2e-9, 4e-9, 8e-9, 16e-9]
+KNOWN_DOWN = [3e-9, 6e-9, 12e-9, 30e-9]
+
+
+@pytest.fixture(scope="module")
+def timing_harness(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    image = tmp_path_factory.mktemp("timing") / "timing.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_timing_tb", "-o", str(image),
+                             str(ROOT / "model" / "decant_model.sv"), str(CASES / "model_timing_tb.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ["vvp", "-n", str(image)]
+
+
+def timed_set(folder, up, down, hysteresis=0.0, offset=0.0, hold=0.0, **changes):
+    values, tables = model_params.ideal_parameters()
+    values.update(quantizer_hysteresis_v=hysteresis, quantizer_offset_v=offset, quantizer_hold_v=hold,
+                  **changes)
+    tables["quantizer_table"] = (np.array(model_params.TIMING_OVERDRIVES), np.array(up), np.array(down))
+    model_params.write_parameters(folder, values, tables, "timed set for a test")
+    return folder / "params.txt"
+
+
+def run_timing(command, params, path, clocks=400, offset=0.05):
+    result = subprocess.run(command + [f"+params={params}", f"+log={path}", f"+clocks={clocks}",
+                                       f"+offset_v={offset}"], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0 and "fatal" not in result.stdout.lower(), result.stdout[-2000:]
+    points, clock_rows = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[0] == "point":
+            points.append([float(word) for word in words[1:]])
+        elif words[0] == "clock":
+            clock_rows.append([float(word) for word in words[1:]])
+    assert len(clock_rows) == clocks
+    return np.array(points), np.array(clock_rows)
+
+
+def table_time(times, overdrive):
+    """Switching time from a four-decade table, by the rule in the model note."""
+    if overdrive >= 0.1:
+        return times[0]
+    if overdrive <= 0:
+        return math.inf
+    position = math.log10(0.1 / overdrive)
+    if position >= 3:
+        return times[3] + max(times[3] - times[2], 0.0) * (position - 3)
+    index = int(position)
+    return times[index] + (position - index) * (times[index + 1] - times[index])
+
+
+def check_clocks(rows, up, down, hysteresis, offset, hold):
+    """Every clock against the rule; returns the counts of rises, falls and kept bits."""
+    counts = {"rise": 0, "fall": 0, "held below hold": 0, "held unresolved": 0}
+    for held, decision, trip, v2, overdrive, dout, state, delay in rows:
+        assert dout == state, "dout differs from the DAC state"
+        assert trip == pytest.approx(offset + (-hysteresis if held else hysteresis), rel=1e-8, abs=1e-15)
+        assert decision == (1 if v2 > trip else 0)
+        assert overdrive == pytest.approx(abs(v2 - trip), rel=1e-8, abs=1e-15)
+        wanted = table_time(up if decision else down, overdrive)
+        if decision == held:
+            assert dout == held and delay < 0
+        elif overdrive < hold:
+            assert dout == held and delay < 0
+            counts["held below hold"] += 1
+        elif wanted >= PERIOD / 2:
+            assert dout == held and delay < 0
+            counts["held unresolved"] += 1
+        else:
+            assert dout == decision
+            assert delay * 1e-9 == pytest.approx(wanted, abs=2e-12)
+            counts["rise" if decision else "fall"] += 1
+    return counts
+
+
+def test_known_table_gives_known_switching_times(timing_harness, tmp_path):
+    params = timed_set(tmp_path / "timed", KNOWN_UP, KNOWN_DOWN)
+    points, _ = run_timing(timing_harness, params, tmp_path / "timing.txt", clocks=10)
+    known = {0.5: (2e-9, 3e-9), 0.1: (2e-9, 3e-9), 0.01: (4e-9, 6e-9), 0.001: (8e-9, 12e-9),
+             0.0005: (10.40824e-9, 17.41854e-9), 1e-6: (32e-9, 66e-9)}
+    for overdrive, up, down in points:
+        if overdrive in known:
+            assert (up, down) == pytest.approx(known[overdrive], abs=1e-14)
+        if overdrive == 0:
+            assert up >= PERIOD / 2 and down >= PERIOD / 2
+        else:
+            assert up == pytest.approx(table_time(KNOWN_UP, overdrive), abs=1e-15)
+            assert down == pytest.approx(table_time(KNOWN_DOWN, overdrive), abs=1e-15)
+
+
+def test_loop_switches_at_the_table_time_in_both_directions(timing_harness, tmp_path):
+    params = timed_set(tmp_path / "timed", KNOWN_UP, KNOWN_DOWN, hysteresis=5e-4, offset=2e-4)
+    _, rows = run_timing(timing_harness, params, tmp_path / "timing.txt")
+    counts = check_clocks(rows, KNOWN_UP, KNOWN_DOWN, 5e-4, 2e-4, 0.0)
+    print(f"switching: {counts}")
+    assert counts["rise"] > 50 and counts["fall"] > 50
+
+
+def test_bit_is_kept_below_the_hold_overdrive(timing_harness, tmp_path):
+    params = timed_set(tmp_path / "timed", [27e-9] * 4, [27.5e-9] * 4, hold=4e-3)
+    _, rows = run_timing(timing_harness, params, tmp_path / "timing.txt")
+    counts = check_clocks(rows, [27e-9] * 4, [27.5e-9] * 4, 0.0, 0.0, 4e-3)
+    print(f"hold: {counts}")
+    assert counts["held below hold"] > 5 and counts["rise"] > 50
+
+
+def test_decision_after_the_falling_edge_keeps_the_bit(timing_harness, tmp_path):
+    up, down = [2e-9, 700e-9, 900e-9, 900e-9], [3e-9, 800e-9, 950e-9, 950e-9]
+    params = timed_set(tmp_path / "timed", up, down)
+    _, rows = run_timing(timing_harness, params, tmp_path / "timing.txt")
+    counts = check_clocks(rows, up, down, 0.0, 0.0, 0.0)
+    print(f"slow table: {counts}")
+    assert counts["held unresolved"] > 5 and counts["rise"] > 20
+
+
+def change_timing(change):
+    def apply(path):
+        table = path.parent / "quantizer_table.txt"
+        lines = table.read_text().splitlines()
+        table.write_text("\n".join(change(lines)) + "\n")
+    return apply
+
+
+def test_timing_table_in_the_wrong_order_stops_the_model(icarus, tmp_path):
+    params = broken_set(tmp_path, change_timing(lambda lines: [lines[0], lines[2], lines[1]] + lines[3:]))
+    expect_stop(icarus, params, tmp_path, "overdrive 0.01 V where 0.1 V belongs")
+
+
+def test_timing_table_with_a_missing_point_stops_the_model(icarus, tmp_path):
+    params = broken_set(tmp_path, change_timing(lambda lines: lines[:-1]))
+    expect_stop(icarus, params, tmp_path, "holds 3 overdrives, not 4")
+
+
+# DAC transition charge
+def pulse_run(command, folder, range_high=False, **pulse):
+    values = {"dac_pulse_even_ppm": 0.0, "dac_pulse_odd_ppm": 0.0, "dac_pulse_even_high_ppm": 0.0,
+              "dac_pulse_odd_high_ppm": 0.0}
+    values.update(pulse)
+    params = timed_set(folder, [0.0] * 4, [0.0] * 4, **values)
+    bits = run_model(command, params, folder / "dc.txt", 20000, offset=0.1, range_high=range_high)
+    return bits.mean(), np.count_nonzero(np.diff(bits)) / (bits.size - 1)
+
+
+@pytest.mark.parametrize("range_high", [False, True])
+def test_even_pulse_charge_moves_the_mean_by_the_transition_density(verilator, tmp_path, range_high):
+    # a charge towards a 1 at every transition is fed back as more 1, so the stream gives fewer
+    name = "dac_pulse_even_high_ppm" if range_high else "dac_pulse_even_ppm"
+    other = "dac_pulse_even_ppm" if range_high else "dac_pulse_even_high_ppm"
+    clean, _ = pulse_run(verilator, tmp_path / "clean", range_high)
+    pulsed, density = pulse_run(verilator, tmp_path / "pulsed", range_high, **{name: 20000.0})
+    print(f"mean {clean:.5f} without, {pulsed:.5f} with 2 % a transition at density {density:.3f}")
+    assert pulsed - clean == pytest.approx(-0.02 * density, rel=0.05)
+
+    # the other range's charge leaves this range alone
+    unmoved, _ = pulse_run(verilator, tmp_path / "other", range_high, **{other: 20000.0})
+    assert unmoved == pytest.approx(clean, abs=3e-4)
+
+
+def test_odd_pulse_charge_leaves_the_mean(verilator, tmp_path):
+    # a charge of the data's sign at each transition is a first difference of the stream
+    clean, _ = pulse_run(verilator, tmp_path / "clean")
+    pulsed, density = pulse_run(verilator, tmp_path / "pulsed", dac_pulse_odd_ppm=20000.0)
+    print(f"mean {clean:.5f} without, {pulsed:.5f} with 2 % odd at density {density:.3f}")
+    assert pulsed == pytest.approx(clean, abs=3e-4)

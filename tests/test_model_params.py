@@ -191,3 +191,97 @@ def test_ngspice_error_stops_the_extraction(tmp_path, body, words):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     with pytest.raises(model_params.ParameterError, match=words):
         model_params.run_deck("broken", deck)
+
+
+# quantizer figures: switching-time table, trip point and hold
+def test_quantizer_figures_give_the_timing_table():
+    values, (overdrive, up, down) = model_params.quantizer_parameters(figures("quantizer_today.log"))
+    assert list(overdrive) == [0.1, 0.01, 0.001, 0.0001]
+    assert up == pytest.approx([3.512e-9, 4.304e-9, 5.017e-9, 5.781e-9], rel=1e-12)
+    assert down == pytest.approx([3.468e-9, 4.251e-9, 4.989e-9, 5.902e-9], rel=1e-12)
+    assert values["quantizer_offset_v"] == pytest.approx(12.2e-6)
+    assert values["quantizer_hysteresis_v"] == pytest.approx(131.8e-6)
+    assert values["quantizer_hold_v"] == 0
+
+
+def test_retimed_quantizer_figures_give_the_hold():
+    values, (_, up, down) = model_params.quantizer_parameters(figures("quantizer_retimed.log"))
+    assert values["quantizer_hold_v"] == pytest.approx(3.25e-6)
+    assert values["quantizer_offset_v"] == pytest.approx(-20.5e-6)
+    assert max(up) - min(up) < 2e-12 and down[0] == pytest.approx(27.212e-9)
+
+
+@pytest.mark.parametrize("name", ["t_up_0p1mv_ns", "t_down_10mv_ns", "hold_uv", "hysteresis_mv", "vos_mv"])
+def test_missing_quantizer_figure_fails(name):
+    found = figures("quantizer_today.log")
+    del found[name]
+    with pytest.raises(model_params.ParameterError, match=f"figure {name} is missing"):
+        model_params.quantizer_parameters(found)
+
+
+def test_negative_hold_fails():
+    found = figures("quantizer_retimed.log")
+    found["hold_uv"] = -1.0
+    with pytest.raises(model_params.ParameterError, match="hold_uv is negative"):
+        model_params.quantizer_parameters(found)
+
+
+def timing_file(tmp_path, rows):
+    path = tmp_path / "quantizer_table.txt"
+    path.write_text("# overdrive_v t_up_s t_down_s\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+TIMING_ROWS = ["0.1 3.5e-9 3.4e-9", "0.01 4.3e-9 4.2e-9", "0.001 5.0e-9 4.9e-9", "0.0001 5.8e-9 5.9e-9"]
+
+
+def test_timing_table_is_written_and_read_back(tmp_path):
+    _, table = model_params.quantizer_parameters(figures("quantizer_today.log"))
+    model_params.write_timing(tmp_path / "table.txt", *table)
+    overdrive, up, down = model_params.read_timing(tmp_path / "table.txt")
+    assert up == pytest.approx(table[1], rel=1e-9) and down == pytest.approx(table[2], rel=1e-9)
+    assert model_params.read_timing(timing_file(tmp_path, TIMING_ROWS))[1][3] == pytest.approx(5.8e-9)
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([TIMING_ROWS[1], TIMING_ROWS[0]] + TIMING_ROWS[2:], "overdrive 0.01 V where 0.1 V belongs"),
+    (TIMING_ROWS[::-1], "overdrive 0.0001 V where 0.1 V belongs"),
+    (TIMING_ROWS[:3], "3 overdrives, not the 4 decades"),
+    (TIMING_ROWS[:2] + TIMING_ROWS[3:], "3 overdrives, not the 4 decades"),
+    (TIMING_ROWS[:2] + ["0.001 5.0e-9"] + TIMING_ROWS[3:], "expected 'overdrive t_up t_down'"),
+    (TIMING_ROWS[:2] + ["0.001 5.0e-9 4.9x-9"] + TIMING_ROWS[3:], "not a number"),
+    (TIMING_ROWS[:2] + ["0.001 -5.0e-9 4.9e-9"] + TIMING_ROWS[3:], "negative switching time"),
+])
+def test_bad_timing_table_fails(tmp_path, rows, words):
+    with pytest.raises(model_params.ParameterError, match=words):
+        model_params.read_timing(timing_file(tmp_path, rows))
+
+
+def test_missing_timing_table_fails(tmp_path):
+    with pytest.raises(model_params.ParameterError, match="no such table"):
+        model_params.read_timing(tmp_path / "absent.txt")
+
+
+# dac_pulse figures
+def test_dac_pulse_figures_give_the_transition_charge():
+    values = model_params.dac_pulse_parameters(figures("dac_pulse_tt.log"))
+    assert values == {"dac_pulse_even_ppm": pytest.approx(0.0483944),
+                      "dac_pulse_odd_ppm": pytest.approx(-1047.38),
+                      "dac_pulse_even_high_ppm": pytest.approx(0.191886),
+                      "dac_pulse_odd_high_ppm": pytest.approx(-770.113)}
+
+
+@pytest.mark.parametrize("name", ["q_even_ppm", "q_odd_ppm_high"])
+def test_missing_dac_pulse_figure_fails(name):
+    found = figures("dac_pulse_tt.log")
+    del found[name]
+    with pytest.raises(model_params.ParameterError, match=f"figure {name} is missing"):
+        model_params.dac_pulse_parameters(found)
+
+
+def test_dac_pulse_deck_is_extracted_with_the_kit_cells(tmp_path):
+    assert "dac_pulse" in model_params.BENCHES
+    deck = model_params.write_deck("benches/dac_pulse.sp", tmp_path / "dac_pulse", "/h/h.spice", "/h/c.spice")
+    text = deck.read_text().splitlines()
+    assert "sky130_fd_sc_hd.spice" in text[3]
+    assert any(line.startswith("xchain ") for line in text)

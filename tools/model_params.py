@@ -17,9 +17,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 1 / 1.024e6
 BAND = (100.0, 4000.0)
 DAC_NOISE_BAND = 4000.0
-BENCHES = ["gm1", "loop_ac", "noise1", "dac_noise", "quantizer"]
+BENCHES = ["gm1", "loop_ac", "noise1", "dac_noise", "quantizer", "dac_pulse"]
 TABLE_STEP = 0.002
 TABLE_HALF_SPAN = 0.26
+TIMING_OVERDRIVES = [0.1, 0.01, 0.001, 0.0001]
+TIMING_LABELS = ["100mv", "10mv", "1mv", "0p1mv"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 
@@ -40,16 +42,17 @@ PARAMETER_NAMES = [
     "int1_leak_per_s", "int1_leak_high_per_s",
     "int2_rate_per_s", "int2_rate_high_per_s", "int2_leak_per_s", "int2_leak_high_per_s",
     "int2_zero_s", "int2_zero_high_s",
-    "quantizer_delay_s", "quantizer_offset_v",
+    "quantizer_table", "quantizer_offset_v", "quantizer_hysteresis_v", "quantizer_hold_v",
     "noise_white_v2_per_hz", "noise_flicker_v2",
     "dac_noise_white_per_hz", "dac_noise_flicker", "dac_noise_white_high_per_hz",
     "dac_noise_flicker_high", "dac_noise_band_hz",
+    "dac_pulse_even_ppm", "dac_pulse_odd_ppm", "dac_pulse_even_high_ppm", "dac_pulse_odd_high_ppm",
 ]
-TABLE_NAMES = ["gm_table", "gm_table_high"]
+TABLE_NAMES = ["gm_table", "gm_table_high", "quantizer_table"]
 
 
 def write_parameters(folder, values, tables, title):
-    """Write params.txt and its gm tables into folder."""
+    """Write params.txt, its gm tables and its switching-time table into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     missing = [name for name in PARAMETER_NAMES if name not in values and name not in TABLE_NAMES]
@@ -58,9 +61,11 @@ def write_parameters(folder, values, tables, title):
     lines = [f"# {title}"]
     for name in PARAMETER_NAMES:
         if name in TABLE_NAMES:
-            voltage, current = tables[name]
             file_name = f"{name}.txt"
-            write_table(folder / file_name, voltage, current)
+            if name == "quantizer_table":
+                write_timing(folder / file_name, *tables[name])
+            else:
+                write_table(folder / file_name, *tables[name])
             lines.append(f"{name} = {file_name}")
         else:
             value = float(values[name])
@@ -76,6 +81,13 @@ def write_table(path, voltage, current):
         handle.write("# v_id_v i_od_a\n")
         for v, i in zip(voltage, current):
             handle.write(f"{v:.6f} {i:.9e}\n")
+
+
+def write_timing(path, overdrive, time_up, time_down):
+    with open(path, "w") as handle:
+        handle.write("# overdrive_v t_up_s t_down_s\n")
+        for v, up, down in zip(overdrive, time_up, time_down):
+            handle.write(f"{v:.6g} {up:.9e} {down:.9e}\n")
 
 
 def read_parameters(path):
@@ -98,6 +110,9 @@ def read_parameters(path):
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
     numbers, tables = {}, {}
     for name in PARAMETER_NAMES:
+        if name == "quantizer_table":
+            tables[name] = read_timing(path.parent / values[name])
+            continue
         if name in TABLE_NAMES:
             tables[name] = read_table(path.parent / values[name])
             continue
@@ -133,6 +148,35 @@ def read_table(path):
     return table[:, 0], table[:, 1]
 
 
+def read_timing(path):
+    """Switching times up and down at 100, 10, 1 and 0.1 mV of overdrive, in that order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such table")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise ParameterError(f"{path}:{number}: expected 'overdrive t_up t_down'")
+        if row[1] < 0 or row[2] < 0:
+            raise ParameterError(f"{path}:{number}: negative switching time")
+        rows.append((number, row))
+    if len(rows) != len(TIMING_OVERDRIVES):
+        raise ParameterError(f"{path}: {len(rows)} overdrives, not the {len(TIMING_OVERDRIVES)} "
+                             "decades from 100 mV to 0.1 mV")
+    for (number, row), expected in zip(rows, TIMING_OVERDRIVES):
+        if abs(row[0] - expected) > 1e-6 * expected:
+            raise ParameterError(f"{path}:{number}: overdrive {row[0]:g} V where {expected:g} V belongs "
+                                 "(the rows run from 100 mV down to 0.1 mV)")
+    table = np.array([row for _, row in rows])
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
 def input_for_level(tables, level, i_dac, name="gm_table"):
     """Input voltage whose i_od is level times the DAC current, from the gm table."""
     voltage, current = tables[name]
@@ -164,8 +208,9 @@ def ideal_parameters():
         "int2_leak_high_per_s": 0.0,
         "int2_zero_s": 1.5 * CLOCK_PERIOD,
         "int2_zero_high_s": 1.5 * CLOCK_PERIOD,
-        "quantizer_delay_s": 0.0,
         "quantizer_offset_v": 0.0,
+        "quantizer_hysteresis_v": 0.0,
+        "quantizer_hold_v": 0.0,
         "noise_white_v2_per_hz": 0.0,
         "noise_flicker_v2": 0.0,
         "dac_noise_white_per_hz": 0.0,
@@ -173,8 +218,14 @@ def ideal_parameters():
         "dac_noise_white_high_per_hz": 0.0,
         "dac_noise_flicker_high": 0.0,
         "dac_noise_band_hz": DAC_NOISE_BAND,
+        "dac_pulse_even_ppm": 0.0,
+        "dac_pulse_odd_ppm": 0.0,
+        "dac_pulse_even_high_ppm": 0.0,
+        "dac_pulse_odd_high_ppm": 0.0,
     }
-    return values, {"gm_table": table, "gm_table_high": table}
+    zero = np.zeros(len(TIMING_OVERDRIVES))
+    timing = (np.array(TIMING_OVERDRIVES), zero, zero)
+    return values, {"gm_table": table, "gm_table_high": table, "quantizer_table": timing}
 
 
 # bench decks run through the sign-off header and netlist
@@ -375,6 +426,37 @@ def loop_parameters(figures, suffix):
     }
 
 
+def quantizer_parameters(figures):
+    """Trip point, hysteresis, hold overdrive and switching-time table from the quantizer figures."""
+    times = {}
+    for direction in ("up", "down"):
+        times[direction] = np.array([1e-9 * figure(figures, "quantizer", f"t_{direction}_{label}_ns")
+                                     for label in TIMING_LABELS])
+        if np.any(times[direction] < 0):
+            raise ParameterError(f"quantizer: a switching time {direction} is negative")
+    hold = 1e-6 * figure(figures, "quantizer", "hold_uv")
+    if hold < 0:
+        raise ParameterError(f"quantizer: hold_uv is negative ({1e6 * hold:g})")
+    values = {
+        "quantizer_offset_v": 1e-3 * figure(figures, "quantizer", "vos_mv"),
+        "quantizer_hysteresis_v": 1e-3 * figure(figures, "quantizer", "hysteresis_mv"),
+        "quantizer_hold_v": hold,
+    }
+    log("quantizer: up " + ", ".join(f"{1e9 * value:.3f}" for value in times["up"]) + " ns, down "
+        + ", ".join(f"{1e9 * value:.3f}" for value in times["down"]) + " ns at 100, 10, 1 and 0.1 mV; "
+        f"hold {1e6 * hold:.2f} uV")
+    return values, (np.array(TIMING_OVERDRIVES), times["up"], times["down"])
+
+
+def dac_pulse_parameters(figures):
+    """Charge of a DAC transition, its even and odd parts in ppm of I_dac·T, both ranges."""
+    values = {}
+    for suffix, tail in (("", ""), ("_high", "_high")):
+        values[f"dac_pulse_even{tail}_ppm"] = figure(figures, "dac_pulse", f"q_even_ppm{suffix}")
+        values[f"dac_pulse_odd{tail}_ppm"] = figure(figures, "dac_pulse", f"q_odd_ppm{suffix}")
+    return values
+
+
 def extract(out_dir, jobs=2):
     out_dir = Path(out_dir).resolve()
     header = os.environ.get("SIGNOFF_HEADER")
@@ -404,7 +486,7 @@ def extract(out_dir, jobs=2):
 
 
 def parameters_from(out_dir, results, corner):
-    """The model's parameters from the figures and files of the five decks."""
+    """The model's parameters from the figures and files of the block decks."""
     loop = results["loop_ac"]
     dac = results["dac_noise"]
     i_dac = 1e-6 * figure(dac, "dac_noise", "dac_ua")
@@ -432,7 +514,8 @@ def parameters_from(out_dir, results, corner):
     dac_white_high, dac_flicker_high = fit_density(out_dir / "dac_noise" / "dac_density_high.txt", BAND,
                                                    i_dac_high, dac_ppm_high)
 
-    quantizer = results["quantizer"]
+    quantizer, timing = quantizer_parameters(results["quantizer"])
+    tables["quantizer_table"] = timing
     values = {
         "clock_period_s": CLOCK_PERIOD,
         "c1_f": low["c1"],
@@ -446,8 +529,7 @@ def parameters_from(out_dir, results, corner):
         "int2_leak_high_per_s": high["int2_leak"],
         "int2_zero_s": low["int2_zero"],
         "int2_zero_high_s": high["int2_zero"],
-        "quantizer_delay_s": 1e-9 * figure(quantizer, "quantizer", "q_delay_ns"),
-        "quantizer_offset_v": 1e-3 * figure(quantizer, "quantizer", "vos_mv"),
+        **quantizer,
         "noise_white_v2_per_hz": noise_white,
         "noise_flicker_v2": noise_flicker,
         "dac_noise_white_per_hz": dac_white,
@@ -455,6 +537,7 @@ def parameters_from(out_dir, results, corner):
         "dac_noise_white_high_per_hz": dac_white_high,
         "dac_noise_flicker_high": dac_flicker_high,
         "dac_noise_band_hz": DAC_NOISE_BAND,
+        **dac_pulse_parameters(results["dac_pulse"]),
     }
     for name, value in values.items():
         log(f"{name} = {value:.6g}")
