@@ -53,7 +53,6 @@ cdout dout 0 20f
 
 .control
 save v(v2p) v(v2n) v(cmp_clk) v(dp) v(dn) v(q) v(vdda)
-let half_value = 0
 
 * find each trip point by bisection on the decision after a full-scale one
 * The edge at 2.0 us decides vfirst and the one at 2.98 us decides vtest; q is read 400 ns
@@ -71,10 +70,20 @@ foreach history 1 -1
   alterparam vtest = $low
   reset
   tran 0.1n 3.4u 0 5n
+  let vsupply = -1
   meas tran vsupply FIND v(vdda) AT=1u
+  if vsupply < 0
+    echo "error: the supply was not measured"
+    quit 1
+  end
   let half_value = vsupply / 2
   set half = "$&half_value"
+  let q_low = -1
   meas tran q_low FIND v(q) AT=3.38u
+  if q_low < 0
+    echo "error: q was not measured"
+    quit 1
+  end
   if q_low > $half
     echo "error: the trip point is below -60 mV"
     quit 1
@@ -82,21 +91,31 @@ foreach history 1 -1
   alterparam vtest = $high
   reset
   tran 0.1n 3.4u 0 5n
+  let q_high = -1
   meas tran q_high FIND v(q) AT=3.38u
+  if q_high < 0
+    echo "error: q was not measured"
+    quit 1
+  end
   if q_high < $half
     echo "error: the trip point is above +60 mV"
     quit 1
   end
 
-  * bisect to 30 uV
+  * bisect the 120 mV range to 1.8 uV
   set count = 0
-  while $count < 12
+  while $count < 16
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alterparam vtest = $middle
     reset
     tran 0.1n 3.4u 0 5n
+    let q_end = -1
     meas tran q_end FIND v(q) AT=3.38u
+    if q_end < 0
+      echo "error: q was not measured"
+      quit 1
+    end
     if q_end > $half
       set high = $middle
     else
@@ -107,49 +126,132 @@ foreach history 1 -1
   end
   let trip = ($low + $high) / 2
   if $history > 0
-    set trip_high = "$&trip"
+    set trip_after_one = "$&trip"
   else
-    set trip_low = "$&trip"
+    set trip_after_zero = "$&trip"
   end
+  echo "trip point after sign $history: $&trip V"
 end
 
 * offset as the centre of the two trip points, hysteresis as half their distance
-let vos_mv = ($trip_high + $trip_low) / 2 * 1000
-let hysteresis_mv = ($trip_low - $trip_high) / 2 * 1000
-echo "vos_mv = $&vos_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+let vos_mv = ($trip_after_one + $trip_after_zero) / 2 * 1000
+let hysteresis_mv = ($trip_after_zero - $trip_after_one) / 2 * 1000
+set vos_mv = "$&vos_mv"
+set hysteresis_mv = "$&hysteresis_mv"
 
-* decide 1 mV beyond each trip point after a full-scale decision of the other sign
-* Edges at 2.0 us (full scale +), 2.98 (1 mV below), 3.95 (full scale -), 4.93 (1 mV above)
-echo "phase: decision delay and kickback"
-let below = $trip_high - 1m
-let above = $trip_low + 1m
-let negative = -0.18
-alterparam vfirst = 0.18
-alterparam vtest = $&below
-alterparam vnext = $&negative
-alterparam vlast = $&above
-reset
-tran 0.1n 5.5u 0 5n
-meas tran t_clk_down WHEN v(cmp_clk)=$half RISE=2
-meas tran t_dp_fall WHEN v(dp)=$half FALL=1 TD=$&t_clk_down
-meas tran t_dn_rise WHEN v(dn)=$half RISE=1 TD=$&t_clk_down
-meas tran t_clk_up WHEN v(cmp_clk)=$half RISE=4
-meas tran t_dp_rise WHEN v(dp)=$half RISE=1 TD=$&t_clk_up
-meas tran t_dn_fall WHEN v(dn)=$half FALL=1 TD=$&t_clk_up
-let delay_down = max(t_dp_fall, t_dn_rise) - t_clk_down
-let delay_up = max(t_dp_rise, t_dn_fall) - t_clk_up
-let q_delay_ns = max(delay_down, delay_up) * 1e9
+* time the down and up decisions at each overdrive
+* Edges at 2.0 us (full scale +), 2.98 (down: overdrive below the trip point after a 1),
+* 3.95 (full scale -) and 4.93 (up: overdrive above the trip point after a 0). Each
+* switching time runs from cmp_clk at mid-supply to the later DAC gate at mid-supply, and
+* q is read 400 ns after the edge to check the decision.
+set overdrives = ( 0.1 0.01 1e-3 1e-4 )
+set index = 1
+foreach label 100mv 10mv 1mv 0p1mv
+  set overdrive = $overdrives[$index]
+  echo "phase: switching time at $overdrive V of overdrive"
+  let below = $trip_after_one - $overdrive
+  let above = $trip_after_zero + $overdrive
+  alterparam vfirst = 0.18
+  alterparam vtest = $&below
+  alterparam vnext = -0.18
+  alterparam vlast = $&above
+  reset
+  tran 0.1n 5.5u 0 5n
+
+  * measure the edges, each from a sentinel that a failed measure leaves in place
+  let t_clk_down = -1
+  let t_clk_up = -1
+  let t_dp_fall = -1
+  let t_dn_rise = -1
+  let t_dp_rise = -1
+  let t_dn_fall = -1
+  let q_down = -1
+  let q_up = -1
+  meas tran t_clk_down WHEN v(cmp_clk)=$half RISE=2
+  meas tran t_clk_up WHEN v(cmp_clk)=$half RISE=4
+  if t_clk_down < 0 or t_clk_up < 0
+    echo "error: cmp_clk edges not found"
+    quit 1
+  end
+  meas tran t_dp_fall WHEN v(dp)=$half FALL=1 TD=$&t_clk_down
+  meas tran t_dn_rise WHEN v(dn)=$half RISE=1 TD=$&t_clk_down
+  meas tran t_dp_rise WHEN v(dp)=$half RISE=1 TD=$&t_clk_up
+  meas tran t_dn_fall WHEN v(dn)=$half FALL=1 TD=$&t_clk_up
+  let t_read_down = t_clk_down + 400n
+  let t_read_up = t_clk_up + 400n
+  meas tran q_down FIND v(q) AT=$&t_read_down
+  meas tran q_up FIND v(q) AT=$&t_read_up
+  if q_down < 0 or q_up < 0
+    echo "error: q was not measured"
+    quit 1
+  end
+  if q_down > $half or q_up < $half
+    echo "error: wrong decision at $overdrive V beyond the trip point"
+    quit 1
+  end
+  if t_dp_fall < 0 or t_dn_rise < 0 or t_dp_rise < 0 or t_dn_fall < 0
+    echo "error: a DAC gate did not switch"
+    quit 1
+  end
+  let delay_down = (max(t_dp_fall, t_dn_rise) - t_clk_down) * 1e9
+  let delay_up = (max(t_dp_rise, t_dn_fall) - t_clk_up) * 1e9
+  if delay_down > 400 or delay_up > 400
+    echo "error: a DAC gate switched after the decision was read"
+    quit 1
+  end
+  set t_down_{$label} = "$&delay_down"
+  set t_up_{$label} = "$&delay_up"
+
+  * peak v2 disturbance over the last 1 mV decision, from just before its edge to the next level
+  if $index = 3
+    let v2d = v(v2p) - v(v2n)
+    let t_before = t_clk_up - 1n
+    let t_after = t_clk_up + 590n
+    let v2d_before = -10
+    let v2d_max = -1
+    let v2d_min = 1
+    meas tran v2d_before FIND v2d AT=$&t_before
+    meas tran v2d_max MAX v2d FROM=$&t_before TO=$&t_after
+    meas tran v2d_min MIN v2d FROM=$&t_before TO=$&t_after
+    if v2d_before < -1 or v2d_max < v2d_before or v2d_min > v2d_before
+      echo "error: v2 disturbance not measured"
+      quit 1
+    end
+    let kickback_mv = max(v2d_max - v2d_before, v2d_before - v2d_min) * 1000
+    set kickback_mv = "$&kickback_mv"
+  end
+
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* report the eight switching times, their worst and their spread
+let times = vector(8)
+let times[0] = $t_up_100mv
+let times[1] = $t_up_10mv
+let times[2] = $t_up_1mv
+let times[3] = $t_up_0p1mv
+let times[4] = $t_down_100mv
+let times[5] = $t_down_10mv
+let times[6] = $t_down_1mv
+let times[7] = $t_down_0p1mv
+let q_delay_ns = vecmax(times)
+let q_spread_ns = vecmax(times) - vecmin(times)
+echo "t_up_100mv_ns = $t_up_100mv"
+echo "t_up_10mv_ns = $t_up_10mv"
+echo "t_up_1mv_ns = $t_up_1mv"
+echo "t_up_0p1mv_ns = $t_up_0p1mv"
+echo "t_down_100mv_ns = $t_down_100mv"
+echo "t_down_10mv_ns = $t_down_10mv"
+echo "t_down_1mv_ns = $t_down_1mv"
+echo "t_down_0p1mv_ns = $t_down_0p1mv"
 echo "q_delay_ns = $&q_delay_ns"
+echo "q_spread_ns = $&q_spread_ns"
 
-* peak v2 disturbance over the last 1 mV decision, from just before its edge to the next level
-let v2d = v(v2p) - v(v2n)
-let t_before = t_clk_up - 1n
-let t_after = t_clk_up + 590n
-meas tran v2d_before FIND v2d AT=$&t_before
-meas tran v2d_max MAX v2d FROM=$&t_before TO=$&t_after
-meas tran v2d_min MIN v2d FROM=$&t_before TO=$&t_after
-let kickback_mv = max(v2d_max - v2d_before, v2d_before - v2d_min) * 1000
-echo "kickback_mv = $&kickback_mv"
+* the DAC follows the SR latch whenever it resolves, so no overdrive is held
+echo "hold_uv = 0"
+echo "vos_mv = $vos_mv"
+echo "hysteresis_mv = $hysteresis_mv"
+echo "kickback_mv = $kickback_mv"
 .endc
 .end

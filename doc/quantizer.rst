@@ -67,21 +67,32 @@ The resistor and capacitor stand in for integrator2's output. An AC run of the l
 circuit at tt, with current injected into v2p and v2n, gave 144 kΩ per side at 1 MHz and a
 capacitive 1.45 kΩ at 1 GHz (110 fF), so kickback charge sees a 15 ns time constant.
 
-The bench prints four figures.
+The bench first finds the trip point after a full-scale (±180 mV) decision of each sign, by
+bisection to 1.8 µV. It then times decisions at 100, 10, 1 and 0.1 mV beyond the trip
+point. An up decision is a 1 after a full-scale 0, with the input at the trip point found
+after a 0 plus the overdrive. A down decision is a 0 after a full-scale 1, with the input at
+the trip point found after a 1 minus the overdrive. Each switching time runs from cmp_clk
+crossing mid-supply to the later of dp and dn crossing mid-supply. The bench reads q 400 ns
+after each edge and stops with an error if a decision is wrong, a gate does not switch or a
+measure fails.
 
-================= ==================================================================
-Figure            Definition
-================= ==================================================================
-``vos_mv``        centre of the two trip points, each found by bisection to 30 µV on
-                  the decision after a full-scale (±180 mV) decision of one sign
-``hysteresis_mv`` half the distance between them, positive when the latch favours the
-                  decision it holds
-``q_delay_ns``    cmp_clk crossing mid-supply to the later of dp and dn crossing
-                  mid-supply, deciding 1 mV beyond the trip point after a full-scale
-                  decision of the other sign; the larger of the two directions
-``kickback_mv``   peak change of v2p - v2n from 1 ns before the last 1 mV decision to
-                  590 ns after it, so both clock edges are inside
-================= ==================================================================
+=================== ==========================================================
+Figure              Definition
+=================== ==========================================================
+``t_up_100mv_ns``   switching time of an up decision at 100 mV of overdrive, and
+                    likewise ``t_up_10mv_ns``, ``t_up_1mv_ns`` and
+                    ``t_up_0p1mv_ns`` at 10, 1 and 0.1 mV
+``t_down_100mv_ns`` the same for a down decision, with the same suffixes
+``q_delay_ns``      the largest of the eight switching times
+``q_spread_ns``     the largest minus the smallest of the eight
+``hold_uv``         smallest overdrive that still switches the DAC, 0 because the
+                    DAC follows the SR latch whenever it resolves
+``vos_mv``          centre of the two trip points
+``hysteresis_mv``   half the distance between them, positive when the latch
+                    favours the decision it holds
+``kickback_mv``     peak change of v2p - v2n from 1 ns before the 1 mV up
+                    decision to 590 ns after it, so both clock edges are inside
+=================== ==========================================================
 
 The bench runs at ``reltol=1e-4`` on top of the whole-circuit options. At ngspice's
 default tolerance the decisions of one mismatch sample (tt, seed 8) came out erratic over a
@@ -91,17 +102,32 @@ default tolerance the nominal cell also showed ±4.3 mV of apparent hysteresis a
 fell to 0.13 mV at 1e-4.
 
 The project row ``quantizer_delay`` holds ``q_delay_ns`` to at most 30 ns at every corner.
-The results come from ``signoff sim signoff/decant.toml quantizer --corner CORNER`` at
-commit e9a6bc3, and were the same at commit dec42e3.
+The results below come from ``signoff sim signoff/decant.toml quantizer --corner CORNER
+--out build/sim/q1_CORNER`` with the bench of the commit "quantizer bench: switching time
+against overdrive", made on top of commit 0885f94. Each run took about a minute.
 
-============== ======= ======= =======
-Figure         tt      ss_cold ff_hot
-============== ======= ======= =======
-q_delay_ns     5.02    11.42   3.12
-kickback_mv    3.55    2.15    5.22
-vos_mv         0.00    0.00    0.00
-hysteresis_mv  0.13    0.01    0.86
-============== ======= ======= =======
+================== ======= ======= =======
+Figure             tt      ss_cold ff_hot
+================== ======= ======= =======
+t_up_100mv_ns      3.477   5.696   2.505
+t_up_10mv_ns       4.327   7.537   2.867
+t_up_1mv_ns        5.015   11.437  3.129
+t_up_0p1mv_ns      5.623   17.330  3.365
+t_down_100mv_ns    3.462   5.671   2.495
+t_down_10mv_ns     4.313   7.513   2.857
+t_down_1mv_ns      5.000   11.407  3.121
+t_down_0p1mv_ns    5.610   17.322  3.358
+q_delay_ns         5.623   17.330  3.365
+q_spread_ns        2.161   11.659  0.870
+hold_uv            0       0       0
+kickback_mv        3.55    2.15    5.22
+vos_mv             0.01    0.00    0.01
+hysteresis_mv      0.13    0.01    0.87
+================== ======= ======= =======
+
+The switching time grows with falling overdrive at every corner, by 11.7 ns from 100 mV to
+0.1 mV at ss_cold. The DAC switches when the latch resolves, so this spread reaches the
+feedback charge as a timing error that the loop does not shape.
 
 Offset
 ------
