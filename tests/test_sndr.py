@@ -1,13 +1,14 @@
 """SNDR measurement tests"""
 
 import math
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from model_tools import ROOT, stream
+from model_tools import ROOT, model_params, sndr, stream
 
 TOOL = ROOT / "tools" / "stream.py"
 RATE = 1.024e6
@@ -158,3 +159,77 @@ def test_short_bit_file_fails_for_the_count(tmp_path):
     path = write_bits(tmp_path / "short.txt", [1, -1] * 300)
     result = run("spectrum", path, "--bits", "--count", 1024, "--name", "sndr_db")
     assert result.returncode != 0 and "fewer than" in result.stderr
+
+
+# SNDR loss against the even DAC transition charge
+def test_pulse_losses_are_taken_seed_by_seed():
+    rows = [(0, 1, 72.0), (0, 2, 71.0), (100, 1, 71.9), (100, 2, 70.7), (-100, 2, 70.95), (-100, 1, 71.95)]
+    losses = sndr.pulse_losses(rows)
+    assert losses == {-100: pytest.approx(0.05), 0: 0.0, 100: pytest.approx(0.2)}
+
+
+def test_charge_for_loss_interpolates_each_sign():
+    losses = {-200: 0.12, -100: 0.02, 0: 0.0, 100: 0.05, 200: 0.2}
+    assert sndr.charge_for_loss(losses, 1) == pytest.approx(100 + 0.05 / 0.15 * 100)
+    assert sndr.charge_for_loss(losses, -1) == pytest.approx(-(100 + 0.08 / 0.1 * 100))
+
+
+def test_pulse_losses_without_a_reference_fail():
+    with pytest.raises(sndr.ModelError, match="no reference"):
+        sndr.pulse_losses([(100, 1, 71.9), (-100, 1, 71.8)])
+    with pytest.raises(sndr.ModelError, match="without a reference"):
+        sndr.pulse_losses([(0, 1, 72.0), (100, 2, 71.9)])
+
+
+def test_loss_never_reached_fails():
+    with pytest.raises(sndr.ModelError, match="no charge of sign -"):
+        sndr.charge_for_loss({-100: 0.02, 0: 0.0, 100: 0.3}, -1)
+
+
+def test_pulse_sweep_runs_the_model_at_each_charge(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    values, tables = model_params.ideal_parameters()
+    model_params.write_parameters(tmp_path / "ideal", values, tables, "ideal set for a test")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), "pulse-sweep",
+                             "--params", str(tmp_path / "ideal" / "params.txt"), "--charges", "0", "30000",
+                             "-30000", "--seeds", "5", "--out", str(tmp_path / "sweep")],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert 0 < float(printed["even_ppm_positive"]) < 30000
+    assert -30000 < float(printed["even_ppm_negative"]) < 0
+
+    # every run holds its own charge, and 3 % a transition costs far more than 0.1 dB
+    copied, _ = model_params.read_parameters(tmp_path / "sweep" / "even_+30000ppm" / "params.txt")
+    assert copied["dac_pulse_even_ppm"] == 30000 and copied["c1_f"] == values["c1_f"]
+    rows = (tmp_path / "sweep" / "pulse_sweep.csv").read_text().splitlines()
+    assert rows[0] == "even_ppm,seed,sndr_db" and len(rows) == 4
+    reference = float(rows[1].split(",")[2])
+    assert all(float(row.split(",")[2]) < reference - 1 for row in rows[2:])
+
+
+def test_pulse_sweep_without_zero_fails(tmp_path):
+    values, tables = model_params.ideal_parameters()
+    model_params.write_parameters(tmp_path / "ideal", values, tables, "ideal set for a test")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), "pulse-sweep",
+                             "--params", str(tmp_path / "ideal" / "params.txt"), "--charges", "100", "-100",
+                             "--out", str(tmp_path / "sweep")], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "must hold 0" in result.stderr
+
+
+def test_fixed_timing_switches_at_the_largest_time(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    values, tables = model_params.ideal_parameters()
+    overdrive = tables["quantizer_table"][0]
+    tables["quantizer_table"] = (overdrive, np.array([3e-9, 4e-9, 5e-9, 6e-9]), np.array([3e-9, 4e-9, 5e-9, 7e-9]))
+    model_params.write_parameters(tmp_path / "timed", values, tables, "timed set for a test")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), "pulse-sweep", "--fixed-timing",
+                             "--params", str(tmp_path / "timed" / "params.txt"), "--charges", "0", "-30000",
+                             "30000", "--seeds", "5", "--out", str(tmp_path / "sweep")],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    _, written = model_params.read_parameters(tmp_path / "sweep" / "even_+0ppm" / "params.txt")
+    assert list(written["quantizer_table"][1]) == [7e-9] * 4
+    assert list(written["quantizer_table"][2]) == [7e-9] * 4

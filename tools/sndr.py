@@ -28,6 +28,7 @@ HALF_SCALE = 0.5
 DC_INPUT = 0.125
 DC_SETTLE = 30
 SWEEP_LEVELS = [-60, -50, -40, -30, -20, -12, -9, -6, -3, -1, 0]
+PULSE_LOSS_DB = 0.1
 
 
 class ModelError(Exception):
@@ -261,6 +262,77 @@ def command_sweep(args):
         raise ModelError(f"{failed} levels gave no SNDR")
 
 
+def pulse_losses(rows):
+    """Mean SNDR loss over the seeds at each charge, against the same seeds at zero charge."""
+    reference = {seed: sndr for charge, seed, sndr in rows if charge == 0}
+    if not reference:
+        raise ModelError("the charges hold no 0, so there is no reference SNDR")
+    losses = {}
+    for charge in sorted({charge for charge, _, _ in rows}):
+        seeds = [(seed, sndr) for value, seed, sndr in rows if value == charge]
+        if any(seed not in reference for seed, _ in seeds):
+            raise ModelError(f"{charge:g} ppm has a seed without a reference run")
+        losses[charge] = float(np.mean([reference[seed] - sndr for seed, sndr in seeds]))
+    return losses
+
+
+def charge_for_loss(losses, sign, loss=PULSE_LOSS_DB):
+    """Smallest charge of one sign whose mean loss reaches loss, interpolated linearly."""
+    points = sorted((abs(charge), value) for charge, value in losses.items()
+                    if charge == 0 or (charge > 0) == (sign > 0))
+    for (low, low_loss), (high, high_loss) in zip(points, points[1:]):
+        if high_loss >= loss:
+            if high_loss == low_loss:
+                return sign * low
+            return sign * (low + (loss - low_loss) / (high_loss - low_loss) * (high - low))
+    raise ModelError(f"no charge of sign {'+' if sign > 0 else '-'} swept loses {loss:g} dB")
+
+
+def command_pulse_sweep(args):
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(args.params).resolve()
+    try:
+        values, tables = model_params.read_parameters(params)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
+    if 0 not in args.charges:
+        raise ModelError("the charges must hold 0, the reference")
+    if args.fixed_timing:
+        overdrive, up, down = tables["quantizer_table"]
+        worst = float(max(np.max(up), np.max(down)))
+        tables = {**tables, "quantizer_table": (overdrive, np.full_like(up, worst), np.full_like(down, worst))}
+        log(f"every switching time set to the table's largest, {1e9 * worst:.3f} ns")
+    name = "dac_pulse_even_high_ppm" if args.range_high else "dac_pulse_even_ppm"
+    log(f"{name} from {params}: {values[name]:g} ppm, swept over {', '.join(f'{c:g}' for c in args.charges)}")
+    run_command = build_model(folder / "model", args.simulator)
+
+    # one parameter set per charge, each run with every seed
+    rows = []
+    for charge in args.charges:
+        run = folder / f"even_{charge:+g}ppm"
+        model_params.write_parameters(run, {**values, name: charge}, tables,
+                                      f"{params} with {name} = {charge:g}")
+        run_tables = load_parameters(run / "params.txt")
+        for seed in args.seeds:
+            sndr = run_tone(run_command, run / "params.txt", run_tables, run, f"_seed{seed}",
+                            args.range_high, HALF_SCALE, seed)
+            log(f"{charge:+g} ppm, seed {seed}: {sndr:.3f} dB")
+            rows.append((charge, seed, sndr))
+    with open(folder / "pulse_sweep.csv", "w") as handle:
+        handle.write("even_ppm,seed,sndr_db\n")
+        for charge, seed, sndr in rows:
+            handle.write(f"{charge:g},{seed},{sndr:.3f}\n")
+    log(f"wrote {folder / 'pulse_sweep.csv'}")
+
+    # mean loss at each charge, and the charge of each sign that loses PULSE_LOSS_DB
+    losses = pulse_losses(rows)
+    for charge, loss in losses.items():
+        log(f"{charge:+g} ppm: mean loss {loss:.3f} dB over {len(args.seeds)} seeds")
+    for sign, label in ((1, "positive"), (-1, "negative")):
+        print(f"even_ppm_{label} = {charge_for_loss(losses, sign):.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -268,17 +340,27 @@ def main(argv=None):
     model_dc = commands.add_parser("model-dc", help="dc deck and model at +125 mV: sinc2 means and their difference")
     sweep = commands.add_parser("sweep", help="SNDR over input level from a parameter file")
     sweep.add_argument("--params", required=True)
-    for sub in (sndr, model_dc, sweep):
+    pulse = commands.add_parser("pulse-sweep", help="SNDR at -6 dBFS against the even DAC transition charge")
+    pulse.add_argument("--params", required=True)
+    pulse.add_argument("--charges", type=float, nargs="+", required=True, help="even charges in ppm, 0 among them")
+    pulse.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4])
+    pulse.add_argument("--range-high", action="store_true")
+    pulse.add_argument("--fixed-timing", action="store_true",
+                       help="switch at the table's largest time whatever the overdrive, as a retimed DAC does")
+    for sub in (sndr, model_dc, sweep, pulse):
         sub.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
         sub.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator")
+    for sub in (sndr, model_dc, sweep):
         sub.add_argument("--seed", type=int, help="noise seed (default: the model's own)")
     sweep.set_defaults(out="build/sndr_sweep")
+    pulse.set_defaults(out="build/pulse_sweep")
     args = parser.parse_args(argv)
 
     try:
         if shutil.which("verilator" if args.simulator == "verilator" else "iverilog") is None:
             raise ModelError(f"{args.simulator} is not on PATH")
-        {"sndr": command_sndr, "model-dc": command_model_dc, "sweep": command_sweep}[args.command](args)
+        {"sndr": command_sndr, "model-dc": command_model_dc, "sweep": command_sweep,
+         "pulse-sweep": command_pulse_sweep}[args.command](args)
     except ModelError as error:
         print(f"sndr: error: {error}", file=sys.stderr)
         return 1
