@@ -197,6 +197,7 @@ def test_pulse_sweep_runs_the_model_at_each_charge(tmp_path):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["sndr_db_mean"]) > 80
     assert 0 < float(printed["even_ppm_positive"]) < 30000
     assert -30000 < float(printed["even_ppm_negative"]) < 0
 
@@ -233,3 +234,18 @@ def test_fixed_timing_switches_at_the_largest_time(tmp_path):
     _, written = model_params.read_parameters(tmp_path / "sweep" / "even_+0ppm" / "params.txt")
     assert list(written["quantizer_table"][1]) == [7e-9] * 4
     assert list(written["quantizer_table"][2]) == [7e-9] * 4
+
+
+def test_reference_alone_gives_its_mean(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    values, tables = model_params.ideal_parameters()
+    model_params.write_parameters(tmp_path / "ideal", values, tables, "ideal set for a test")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), "pulse-sweep",
+                             "--params", str(tmp_path / "ideal" / "params.txt"), "--charges", "0",
+                             "--seeds", "5", "6", "--out", str(tmp_path / "sweep")],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    rows = (tmp_path / "sweep" / "pulse_sweep.csv").read_text().splitlines()[1:]
+    mean = np.mean([float(row.split(",")[2]) for row in rows])
+    assert result.stdout == f"sndr_db_mean = {mean:.3f}\n"

@@ -329,8 +329,11 @@ def command_pulse_sweep(args):
     losses = pulse_losses(rows)
     for charge, loss in losses.items():
         log(f"{charge:+g} ppm: mean loss {loss:.3f} dB over {len(args.seeds)} seeds")
+    reference = [sndr for charge, _, sndr in rows if charge == 0]
+    print(f"sndr_db_mean = {np.mean(reference):.3f}")
     for sign, label in ((1, "positive"), (-1, "negative")):
-        print(f"even_ppm_{label} = {charge_for_loss(losses, sign):.1f}")
+        if any(charge * sign > 0 for charge in args.charges):
+            print(f"even_ppm_{label} = {charge_for_loss(losses, sign):.1f}")
 
 
 def main(argv=None):
