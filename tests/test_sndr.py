@@ -168,10 +168,15 @@ def test_pulse_losses_are_taken_seed_by_seed():
     assert losses == {-100: pytest.approx(0.05), 0: 0.0, 100: pytest.approx(0.2)}
 
 
-def test_charge_for_loss_interpolates_each_sign():
-    losses = {-200: 0.12, -100: 0.02, 0: 0.0, 100: 0.05, 200: 0.2}
-    assert sndr.charge_for_loss(losses, 1) == pytest.approx(100 + 0.05 / 0.15 * 100)
-    assert sndr.charge_for_loss(losses, -1) == pytest.approx(-(100 + 0.08 / 0.1 * 100))
+def test_charge_for_loss_fits_the_square_law_of_each_sign():
+    # an added error power of (c / 1000 ppm)^2 of the noise, and of (c / 500 ppm)^2 below zero
+    losses = {0: 0.0}
+    losses.update({c: 10 * math.log10(1 + (c / 1000) ** 2) for c in (200, 400, 800)})
+    losses.update({-c: 10 * math.log10(1 + (c / 500) ** 2) for c in (200, 400, 800)})
+    expected = math.sqrt(10 ** 0.01 - 1)
+    assert sndr.charge_for_loss(losses, 1) == pytest.approx(1000 * expected)
+    assert sndr.charge_for_loss(losses, -1) == pytest.approx(-500 * expected)
+    assert sndr.charge_for_loss(losses, 1, loss=1.0) == pytest.approx(1000 * math.sqrt(10 ** 0.1 - 1))
 
 
 def test_pulse_losses_without_a_reference_fail():
@@ -181,9 +186,11 @@ def test_pulse_losses_without_a_reference_fail():
         sndr.pulse_losses([(0, 1, 72.0), (100, 2, 71.9)])
 
 
-def test_loss_never_reached_fails():
+def test_charge_without_loss_fails():
+    with pytest.raises(sndr.ModelError, match="sign - lose no SNDR"):
+        sndr.charge_for_loss({-100: -0.02, 0: 0.0, 100: 0.3}, -1)
     with pytest.raises(sndr.ModelError, match="no charge of sign -"):
-        sndr.charge_for_loss({-100: 0.02, 0: 0.0, 100: 0.3}, -1)
+        sndr.charge_for_loss({0: 0.0, 100: 0.3}, -1)
 
 
 def test_pulse_sweep_runs_the_model_at_each_charge(tmp_path):

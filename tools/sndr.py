@@ -277,15 +277,20 @@ def pulse_losses(rows):
 
 
 def charge_for_loss(losses, sign, loss=PULSE_LOSS_DB):
-    """Smallest charge of one sign whose mean loss reaches loss, interpolated linearly."""
-    points = sorted((abs(charge), value) for charge, value in losses.items()
-                    if charge == 0 or (charge > 0) == (sign > 0))
-    for (low, low_loss), (high, high_loss) in zip(points, points[1:]):
-        if high_loss >= loss:
-            if high_loss == low_loss:
-                return sign * low
-            return sign * (low + (loss - low_loss) / (high_loss - low_loss) * (high - low))
-    raise ModelError(f"no charge of sign {'+' if sign > 0 else '-'} swept loses {loss:g} dB")
+    """Charge of one sign that loses loss, from a fit of the added error power to the charge squared.
+
+    An even charge adds an error of its own, so 10^(loss/10) - 1 grows as the charge squared.
+    The fit weighs the large charges most, whose loss stands clear of the scatter between runs.
+    """
+    points = [(charge, 10 ** (value / 10) - 1) for charge, value in losses.items() if charge * sign > 0]
+    if not points:
+        raise ModelError(f"no charge of sign {'+' if sign > 0 else '-'} was swept")
+    slope = sum(power * charge ** 2 for charge, power in points) / sum(charge ** 4 for charge, _ in points)
+    if not slope > 0:
+        raise ModelError(f"the charges of sign {'+' if sign > 0 else '-'} lose no SNDR on average")
+    for charge, power in points:
+        log(f"{charge:+g} ppm: added error {power:.4f} of the noise, {slope * charge ** 2:.4f} by the fit")
+    return sign * math.sqrt((10 ** (loss / 10) - 1) / slope)
 
 
 def command_pulse_sweep(args):
