@@ -124,6 +124,149 @@ diode's transconductance, which the doubled diode current doubles. The ``startup
 with range low and high (rows startup and startup_high) are in the results table in the
 README.
 
+Transition charge
+-----------------
+
+When the DAC changes state, the switch gates couple into v1, the switch channels form and
+empty, and the sink's tail node moves, so the charge of the period after a transition differs
+from that of a held period. The ``dac_pulse`` bench (``benches/dac_pulse.sp``) measures it.
+It holds ``bias``, the DAC, integrator1 with CMFB1 closed and integrator1_cap, with the input
+at zero through the 10 kΩ source resistors. A 1 mΩ resistor holds v1p and v1n together, so
+CMFB1 keeps both at the v1 common mode, as the loop keeps v1 within tens of millivolts of it.
+Zero-volt sources between v1p, v1n and the DAC's own ports carry the DAC's terminal currents,
+gate coupling included.
+
+dp and dn are driven as the quantizer drives them. A data source and its complement, with
+1 ns edges on whole clocks of 1.024 MHz, pass through kit buf_2 cells, two kit
+dlygate4sd3_1 cells hold back a late copy of each, and a kit nor2_1 of each signal and its late
+copy drives an inverter of the quantizer's driver sizes on vdda (PMOS W=1 L=0.5, NMOS
+W=0.5 L=0.15) with the quantizer's 20 fF wire load. The rising line therefore leads, and
+both switches are on for a while at each change, as the quantizer's SR latch makes them. The
+overlap between the two mid-supply crossings is 0.64, 0.39 and 0.49 ns at tt, ss_cold and
+ff_hot, against 0.7 to 0.8 ns for the quantizer bench at tt. The data are 0 for three clocks,
+1 for four and 0 for four, once with range low and once with range high.
+
+The charges are taken towards a 1: the charge that the DAC draws from v1p minus the charge it
+draws from v1n, so a positive charge lowers v1 as a 1 does. The switching instant is the
+later of the two gate crossings at mid-supply, as the ``quantizer`` bench times it and as the
+model switches. The extra charge of a transition is the charge of the clock period that
+starts at its data edge minus the charge of a DAC that steps at the switching instant between
+the charges of held periods of the two states. The held periods are the last of each run of
+four. Their mean difference gives I_dac·T, to which every figure is referred in ppm.
+
+================== ==============================================================
+Figure             Definition
+================== ==============================================================
+``q_rise_ppm``     extra charge after a 0 to 1 transition, towards a 1, range low
+``q_fall_ppm``     extra charge after a 1 to 0 transition, towards a 1, range low
+``q_even_ppm``     (q_rise + q_fall)/2, the part of the same sign at every transition
+``q_odd_ppm``      (q_rise - q_fall)/2, the part of the data's sign
+``*_high``         the same four with range high
+================== ==============================================================
+
+The two parts act differently in the loop. The odd part is a charge of the data's sign at
+each change of the data, a first difference of the stream, so it works as a shift of the
+switching instant. A DAC that switches δ late gives q_odd = -2·δ/T. The even part is a
+charge at every transition whatever its direction, so the stream's transition density
+scales it. That density follows the signal, so the even part becomes an offset and
+distortion that the loop does not shape.
+
+The results come from ``signoff sim signoff/decant.toml dac_pulse --corner CORNER --out
+build/sim/dac_pulse2_CORNER`` at commit a58f131, whose deck is that of commit b82b7a2, where
+the bench was added. Each run took 70 to 80 s, and the ``dac_pulse`` decks inside the
+``sndr`` runs of commit 5dc0f5d printed the same figures.
+
+================================ ========== ========== ==========
+Figure                           tt         ss_cold    ff_hot
+================================ ========== ========== ==========
+q_rise_ppm                       -1047.33   -1367.52   -1821.00
+q_fall_ppm                       1047.43    1367.21    1821.69
+q_even_ppm                       0.05       -0.15      0.35
+q_odd_ppm                        -1047.38   -1367.37   -1821.35
+q_rise_ppm_high                  -769.92    -1052.89   -1388.87
+q_fall_ppm_high                  770.31     1052.68    1389.05
+q_even_ppm_high                  0.19       -0.10      0.09
+q_odd_ppm_high                   -770.11    -1052.79   -1388.96
+DAC current, range low (µA)      1.4646     1.4475     1.4724
+switching instant (ns)           1.34       1.56       0.97
+================================ ========== ========== ==========
+
+The odd part is 1.50, 1.93 and 2.62 fC at tt, ss_cold and ff_hot with range low, and 1.38,
+1.86 and 2.50 fC with range high, so it is a charge that does not scale with I_dac. Its sign
+is that of the gate coupling: dp rising lifts v1p and dn falling pulls v1n down, both towards
+a 0. It is worth a switching instant 0.51, 0.67 and 0.89 ns later than the gate crossing,
+which the model adds to the quantizer's switching time. The even part is under 0.4 ppm
+because the schematic is mirror-symmetric: the two switches, their drivers and their loads
+are the same, and v1p equals v1n. It is the figure that the drawn DAC's wiring will move.
+
+The figures do not move with the solver. At tt with range low, ``reltol=1e-6`` instead of
+1e-5 moved q_odd_ppm by 3.2 ppm and q_even_ppm by 0.07 ppm, and a 1 ns step limit instead of
+5 ns moved them by 0.04 and 0.47 ppm. The two held periods of each state agree to 0.11 ppm,
+and the bench stops if they differ by more than 2 ppm.
+
+Project rows
+~~~~~~~~~~~~
+
+The rows ``dac_pulse`` and ``dac_pulse_high`` hold q_even_ppm within ±150 ppm and
+q_even_ppm_high within ±130 ppm at every corner. Each bound is the even charge at which the
+model at tt loses 0.1 dB of SNDR at -6 dBFS in its range, with its noise on. The model adds q_even and q_odd at each transition (see
+the model note), and ``python3 tools/sndr.py pulse-sweep`` runs it with the parameters of the
+``sndr`` run at tt (``build/sim/sndr_tt``, commit 5dc0f5d) over a list of even charges, eight
+noise seeds each. One run at a charge scatters by 0.2 to 0.4 dB against the same seed at zero
+charge, because the 243 noise bins of the band change with every bit that moves, so a loss of
+0.1 dB cannot be read from small charges. The tool therefore fits the added error power,
+10^(loss/10) - 1, to the charge squared over the charges of each sign, and solves the fit for
+0.1 dB.
+
+================================ ====== ====== ====== ====== ====== ======
+mean loss (dB), range low         -800   -400   -200   +200   +400   +800
+================================ ====== ====== ====== ====== ====== ======
+fixed switching time              2.066  0.593  0.285  0.230  0.686  2.070
+today's quantizer                 1.662  0.468  0.111  0.062  0.436  1.757
+================================ ====== ====== ====== ====== ====== ======
+
+With every switching time fixed at the table's largest (``--fixed-timing``), as the retimed
+DAC will switch, the fit gives 155.6 ppm for positive and -156.4 ppm for negative charges,
+on a reference of 72.83 dB (mean of the eight seeds). With today's quantizer, whose own timing
+error already lowers the reference to 72.10 dB, it gives 173.9 and -179.0 ppm. The row takes
+the smaller, rounded down to 150 ppm. With range high (``--range-high --fixed-timing``, the
+same charges and seeds) the reference is 74.14 dB, the losses are 2.439, 0.825, 0.180, 0.156,
+0.765 and 2.559 dB from -800 to +800 ppm, and the fit gives 136.5 and -140.2 ppm, so
+``dac_pulse_high`` is held to 130 ppm. Range high sits 1.3 dB further above its noise, so the
+same error costs more of it. The runs were, at commit a58f131:
+
+::
+
+    python3 tools/sndr.py pulse-sweep --fixed-timing --params build/sim/sndr_tt/spec/sndr/tt/params.txt \
+        --charges 0 200 -200 400 -400 800 -800 --seeds 1 2 3 4 5 6 7 8 --out build/pulse_tt_fixed2
+    python3 tools/sndr.py pulse-sweep --params build/sim/sndr_tt/spec/sndr/tt/params.txt \
+        --charges 0 200 -200 400 -400 800 -800 --seeds 1 2 3 4 5 6 7 8 --out build/pulse_tt_table2
+    python3 tools/sndr.py pulse-sweep --fixed-timing --range-high \
+        --params build/sim/sndr_tt/spec/sndr/tt/params.txt \
+        --charges 0 200 -200 400 -400 800 -800 --seeds 1 2 3 4 5 6 7 8 --out build/pulse_tt_high_sweep
+
+Each took about four minutes.
+
+Design notes
+~~~~~~~~~~~~
+
+- A single kit dlygate4sd1_1 in the late path gave no overlap: the slow rise of the dp
+  driver's L=0.5 PMOS used up the delay, and dp and dn crossed mid-supply within 10 ps of
+  each other. One dlygate4sd3_1 gave 0.26 ns and two give 0.64 ns at tt.
+- ``meas ... INTEG`` over each window was off by up to 100 ppm, because it does not
+  interpolate the window ends between time points 5 ns apart. ``meas ... FIND`` on a running
+  integral was still off by 7 to 37 aC (up to 20 ppm) against a trapezoidal sum of the same
+  points. The bench now puts the running integral on a grid of 4096 points a clock with
+  ``linearize``, so every clock edge is a grid point, and checks the grid.
+- The first version of ``pulse-sweep`` read the 0.1 dB charge by interpolating the mean loss
+  between swept charges. Over 25 to 150 ppm of either sign, eight seeds each, with fixed
+  switching times (commit 0e468f8), the mean losses ran from 0.03 to 0.20 dB with no trend
+  and gave +19.7 and -43.5 ppm, because the scatter between runs is larger than the loss.
+  The tool now fits the square law over 200 to 800 ppm.
+- With the transient step written as an expanded vector (``$&``), ngspice kept six digits,
+  the grid drifted 5 ps by the third clock, and the mirror-symmetric circuit showed -7 ppm of
+  even charge. The step is written out in the deck.
+
 First integrating capacitor
 ---------------------------
 

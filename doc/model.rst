@@ -19,7 +19,7 @@ bias_en      input     low powers the model down: both states at zero, dout low
 rst          input     high holds both integrators at zero and presets dout low
 cmp_clk      input     the rising edge decides
 range_high   input     high selects the range-high DAC level, gm table and time constants
-dout         output    the stream, 1 when v2 was above the quantizer offset
+dout         output    the stream, the bit that the DAC feeds back
 ============ ========= ==================================================================
 
 Equations
@@ -46,9 +46,44 @@ so v2 follows A2·v1 and the loop is first order.
 The states move in steps of T/32 (T = 1/1.024 MHz). Between two events the inputs are
 constant, v1 is integrated exactly and x2 exactly for a ramp of v1, so the step does not
 round anything. Every change of vin, of range_high, of rst or bias_en and the DAC switching
-closes the step at its own time. At a rising cmp_clk the model integrates up to the edge,
-takes the sign of v2 against the quantizer offset and, q_delay later, integrates up to that
-moment and switches dout and the DAC.
+closes the step at its own time.
+
+Quantizer
+---------
+
+At a rising cmp_clk the model integrates up to the edge and compares v2 with a trip point
+that follows the bit b that dout and the DAC hold:
+
+    v_trip = V_os - h after a 1,    v_trip = V_os + h after a 0
+    d = 1 if v2 > v_trip, else 0,    v_od = |v2 - v_trip|
+
+V_os is the centre of the quantizer's two trip points and h half their distance, positive
+when the latch favours the bit it holds. When d differs from b, the switching time t_s comes
+from the table of its direction, up for a 1 after a 0 and down for a 0 after a 1. The table
+holds t_0 to t_3 at v_0 = 100 mV, v_1 = 10 mV, v_2 = 1 mV and v_3 = 0.1 mV, and t_s is linear
+in the logarithm of the overdrive between them:
+
+    t_s = t_k + (t_(k+1) - t_k)·log10(v_k / v_od)    for v_(k+1) ≤ v_od ≤ v_k
+    t_s = t_0                                         for v_od ≥ 100 mV
+    t_s = t_3 + (t_3 - t_2)·log10(0.1 mV / v_od)      for v_od < 0.1 mV
+
+A falling slope (t_3 < t_2) is not extended below 0.1 mV, and v_od = 0 never resolves. At
+t_s after the edge the model integrates up to that moment and sets dout and the DAC to d
+together, so the stream always shows the bit that the DAC fed back. The bit is kept when
+
+- v_od is below the hold overdrive v_hold, which a retimed quantizer has because its
+  register samples the latch before the slowest decisions resolve (v_hold = 0 while the SR
+  latch drives the DAC), or
+- t_s reaches T/2, where cmp_clk falls and resets the StrongARM before it has resolved.
+
+Each DAC transition also moves v1 by the extra charge that the ``dac_pulse`` bench measures,
+in ppm of I_dac·T towards a 1 as the DAC note defines it:
+
+    Δv1 = -(q_even + s·q_odd)·10^-6·I_dac·T / (2·C1),    s = +1 for 0 to 1, -1 for 1 to 0
+
+v2 follows at once through its direct part. q_odd, of the data's sign, works as a shift of
+the switching instant, and q_even, the same at every transition, as an offset and distortion
+that the transition density scales.
 
 Noise
 -----
@@ -71,9 +106,12 @@ Parameters
 ----------
 
 ``+params=PATH`` names the parameter file, which holds ``name = value`` lines and names the
-two gm tables beside it. A missing, empty or garbled file or table, a value that is not a
-number and a missing name each stop the model with ``$fatal`` and a message.
-``tools/model_params.py`` writes the file.
+two gm tables and the switching-time table beside it. ``quantizer_table.txt`` has one row per
+overdrive (overdrive in V, t_up and t_down in s), from 100 mV down to 0.1 mV. A missing,
+empty or garbled file or table, a value that is not a number, a missing name, a timing table
+with its rows in another order or a row missing, and a negative switching time each stop the
+model with ``$fatal`` and a message, and ``tools/model_params.py check`` refuses the same
+files. ``tools/model_params.py`` writes the file.
 
 ========================== ================================================ ================
 parameter                  meaning                                          bench
@@ -86,15 +124,20 @@ int1_leak_per_s (a1)       Gm1 / (2·C1·A1), from the DC gain                ``
 int2_rate_per_s (k2)       A2·2π·f_p2                                       ``loop_ac``
 int2_leak_per_s (a2)       2π·f_p2                                          ``loop_ac``
 int2_zero_s (τz)           R2·C2, 0 for a proportional stage                ``loop_ac``
-quantizer_delay_s          cmp_clk to the later DAC switch                  ``quantizer``
-quantizer_offset_v         trip point on v2                                 ``quantizer``
+quantizer_table            t_up and t_down at 100, 10, 1 and 0.1 mV         ``quantizer`` (``t_up_*``, ``t_down_*``)
+quantizer_offset_v (V_os)  centre of the two trip points                    ``quantizer`` (vos_mv)
+quantizer_hysteresis_v (h) half their distance                              ``quantizer`` (hysteresis_mv)
+quantizer_hold_v (v_hold)  overdrive below which the bit is kept            ``quantizer`` (hold_uv)
+dac_pulse_even_ppm         even transition charge, ppm of I_dac·T           ``dac_pulse`` (q_even_ppm)
+dac_pulse_odd_ppm          odd transition charge, ppm of I_dac·T            ``dac_pulse`` (q_odd_ppm)
 noise_white_v2_per_hz      white part of the input density                  ``noise1``
 noise_flicker_v2           1/f part (density = value / f)                   ``noise1``
 dac_noise_*                the same two parts of the relative DAC density   ``dac_noise``
 dac_noise_band_hz          low-pass corner of the DAC level noise           4 kHz, fixed
 ========================== ================================================ ================
 
-Every integrator parameter except c1_f has a ``_high`` twin from the range-high figures.
+Every integrator parameter except c1_f has a ``_high`` twin from the range-high figures, and
+so have both transition charges. The quantizer's parameters hold for both ranges.
 The gm table is i_od = 2·i_short + I_dac, because the short of the ``gm1`` circuit carries
 (i_od - I_dac)/2 with the DAC on v1p. The leak comes from the DC gain, and the extraction
 logs the leak from the pole beside it (375 and 371 /s at tt). The noise densities are the
@@ -105,7 +148,7 @@ plus 1/f fit over 100 Hz to 4 kHz is scaled so that its rms over the band equals
 
 ``python3 tools/model_params.py ideal DIR`` writes an ideal set: a linear gm table with
 I_dac/Gm1 = 250 mV (1.5 µA and 6 µS, range high 25 % more current), no leak, no noise,
-no delay or offset and R2·C2 = 1.5 T. With it the loop is the continuous-time equivalent of
+zero switching times, no offset, hysteresis, hold or transition charge and R2·C2 = 1.5 T. With it the loop is the continuous-time equivalent of
 a discrete-time loop with NTF (1 - 1/z)².
 
 Benches
@@ -113,7 +156,7 @@ Benches
 
 ``sndr`` and ``model_dc`` are command benches in ``signoff/decant.toml`` that hold every
 analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loop_ac``,
-``noise1``, ``dac_noise`` and ``quantizer`` decks into the run folder behind the
+``noise1``, ``dac_noise``, ``quantizer`` and ``dac_pulse`` decks into the run folder behind the
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
 and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
 each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
@@ -148,27 +191,77 @@ To run them at one corner:
 Results
 -------
 
-``signoff sim signoff/decant.toml sndr --corner CORNER``, at commit 32dc398 for tt and
-a712743 for ss_cold and ff_hot (the model and its tools are the same at both):
+``signoff sim signoff/decant.toml sndr --corner CORNER --out build/sim/sndr_CORNER`` at commit
+5dc0f5d, whose ``quantizer`` bench times today's quantizer, where the SR latch drives the DAC
+(tt and ss_cold side by side, then ff_hot):
+
+========================== ======== ======== ========
+figure                     tt       ss_cold  ff_hot
+========================== ======== ======== ========
+sndr_db                    71.82    63.25    72.40
+sndr_db_high               73.25    64.48    73.49
+untrimmed gain             0.990    0.925    1.064
+tone, range low (mV)       126.3    135.2    117.5
+int1 leak (/s)             375      284      1138
+R2·C2 (µs)                 1.438    1.748    1.160
+t_up at 100 mV (ns)        3.48     5.70     2.51
+t_up at 0.1 mV (ns)        5.62     17.33    3.37
+hysteresis (mV)            0.135    0.010    0.871
+q_odd_ppm                  -1047    -1367    -1821
+========================== ======== ======== ========
+
+The lower rows are from the extraction's log. The ``sndr`` row (at least 66 dB) is missed at
+ss_cold with both ranges. The ``gm1`` deck set the bench's time (268, 282 and 170 s), with
+the ``quantizer`` deck (47 to 78 s), the ``dac_pulse`` deck (61 to 69 s) and the other three
+beside it, and the two model runs took 4 to 6 s.
+
+Loss of today's quantizer
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same parameter files were run with the switching-time table and with every switching time
+fixed at the table's largest, which is how a DAC retimed a fixed delay after cmp_clk
+switches, by ``python3 tools/sndr.py pulse-sweep --params build/sim/sndr_CORNER/spec/sndr/CORNER/params.txt
+--charges 0 --seeds 1 2 3 4 5 6 7 8`` with and without ``--fixed-timing`` and
+``--range-high``, at commit a58f131. Each figure is the mean over the eight noise seeds.
+
+================================ ======== ======== ========
+SNDR at -6 dBFS (dB)             tt       ss_cold  ff_hot
+================================ ======== ======== ========
+range low, fixed switching time  72.83    73.00    72.22
+range low, switching-time table  72.10    63.27    72.18
+loss, range low                  0.73     9.73     0.04
+range high, fixed time           74.14    74.49    73.26
+range high, table                73.56    63.91    73.34
+loss, range high                 0.58     10.59    -0.08
+================================ ======== ======== ========
+
+This is the loss that the retimed DAC must remove. At ss_cold the switching time grows by
+11.6 ns from 100 mV to 0.1 mV of overdrive, and the DAC turns each difference δ into an
+unshaped charge error of 2·I_dac·δ. At ff_hot the spread is 0.86 ns and costs nothing that
+the scatter between seeds (about 0.1 dB for the mean of eight) can show. For comparison, the
+model with one fixed delay gave 72.86, 73.05 and 72.61 dB (74.49, 74.95 and 73.61 dB with range
+high) in the clean-clone CI run of commit eb1792c, from decks with the quantizer's former
+bench and no transition charge.
+
+Earlier figures, one fixed delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the switching-time table the model switched after the ``quantizer`` bench's
+q_delay_ns at every decision and had no hysteresis or transition charge.
+``signoff sim signoff/decant.toml sndr --corner CORNER``, at commit 32dc398 for tt and a712743
+for ss_cold and ff_hot (the model and its tools are the same at both), gave:
 
 ===================== ======== ======== ========
 figure                tt       ss_cold  ff_hot
 ===================== ======== ======== ========
 sndr_db               72.77    73.16    72.49
 sndr_db_high          74.50    74.78    73.72
-untrimmed gain        0.990    0.925    1.064
-tone, range low (mV)  126.3    135.2    117.5
-int1 leak (/s)        375      284      1138
-R2·C2 (µs)            1.438    1.748    1.160
 quantizer delay (ns)  5.02     11.42    3.13
 ===================== ======== ======== ========
 
-The lower rows are from the extraction's log. The ``gm1`` deck sets the bench's time: 185,
-192 and 121 s at tt, ss_cold and ff_hot, with the other four decks (about 30 s) beside it,
-the Verilator build (13 s) beside the decks and the two model runs 3 to 4 s. The noise
-bounds the figure. At tt, 18.9 µV of input noise against 89 mV rms of tone gives 73.5 dB,
-81 ppm of DAC level noise about 82 dB and the ideal loop 85.5 dB. Another noise seed moves
-the figure by a few tenths of a dB, because the band holds only 243 noise bins.
+The noise bounds the figure. At tt, 18.9 µV of input noise against 89 mV rms of tone gives
+73.5 dB, 81 ppm of DAC level noise about 82 dB and the ideal loop 85.5 dB. Another noise seed
+moves the figure by a few tenths of a dB, because the band holds only 243 noise bins.
 
 ``signoff sim signoff/decant.toml model_dc --corner tt`` at commit 32dc398 gave a
 transistor mean of 0.496094 and a model mean of 0.495117 at +125 mV, so mean_diff is
@@ -190,14 +283,24 @@ SNDR dB     18.9  28.9  39.1  49.2  59.0  67.3  70.0  72.8  75.3  72.5  45.8
 =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The model's own known answers are in ``tests/test_model.py``. With the ideal set the
-model's SQNR at -6 dBFS is 85.5 dB against 84.3 dB for the discrete-time loop with NTF
-(1 - 1/z)², and +50 % gives a sinc² mean of 0.5000.
+model's SQNR at -6 dBFS is 85.5 dB against 84.2 dB for the discrete-time loop with NTF
+(1 - 1/z)² (``pytest tests/test_model.py -k ideal_sqnr -s`` at commit a58f131), and
++50 % gives a sinc² mean of 0.5000. The tests also run the quantizer's timing through
+``tests/cases/model_timing_tb.sv``, which reads the model's decision at every clock: a known
+table gives its switching times in both directions, bits below the hold overdrive and
+decisions later than T/2 are kept, and dout always equals the DAC state. An even transition
+charge of 2 % moves the DC mean by 0.02 times the transition density, and an odd one leaves
+it.
 
 What the model leaves out
 -------------------------
 
-- Quantizer hysteresis, kickback on v2 and the v2 common-mode dips at the clock edges.
+- Kickback on v2 and the v2 common-mode dips at the clock edges.
 - The pole that the v2 node capacitance adds above the loop zero, about 5 to 6 MHz.
 - The overload clamp across v2, so the model is not valid beyond full scale.
-- Charge injection of the DAC and reset switches and the overlap of the DAC switches.
+- Charge injection of the reset switches. The DAC's transition charge is taken with v1p
+  equal to v1n, so its change over the v1 swing is left out, and the DAC current does not
+  follow v1.
+- The latch's own state after a decision that a retimed DAC did not take: the trip point
+  follows the bit that the DAC holds.
 - Mismatch. The tables come from nominal devices.
