@@ -209,14 +209,15 @@ Project rows
 
 The rows ``dac_pulse`` and ``dac_pulse_high`` hold q_even_ppm within ±150 ppm and
 q_even_ppm_high within ±130 ppm at every corner. Each bound is the even charge at which the
-model at tt loses 0.1 dB of SNDR at -6 dBFS in its range, with its noise on. The model adds q_even and q_odd at each transition (see
-the model note), and ``python3 tools/sndr.py pulse-sweep`` runs it with the parameters of the
-``sndr`` run at tt (``build/sim/sndr_tt``, commit 5dc0f5d) over a list of even charges, eight
-noise seeds each. One run at a charge scatters by 0.2 to 0.4 dB against the same seed at zero
-charge, because the 243 noise bins of the band change with every bit that moves, so a loss of
-0.1 dB cannot be read from small charges. The tool therefore fits the added error power,
-10^(loss/10) - 1, to the charge squared over the charges of each sign, and solves the fit for
-0.1 dB.
+model at tt loses 0.1 dB of SNDR at -6 dBFS in its range, with its noise on. The model adds
+q_even and q_odd at each transition (see the model note), and ``python3 tools/sndr.py
+pulse-sweep`` runs it with the parameters of the ``sndr`` run at tt (``build/sim/sndr_tt``,
+commit 5dc0f5d) over a list of even charges, eight noise seeds each. A stream parts from its
+reference run at the first bit that moves, and the loss of one run against the same seed at
+zero charge scattered with a standard deviation of 0.1 to 0.3 dB with fixed switching times
+and 0.3 to 0.6 dB with today's quantizer, so a loss of 0.1 dB cannot be read from small
+charges. The tool therefore fits the added error power, 10^(loss/10) - 1, to the charge
+squared over the charges of each sign, and solves the fit for 0.1 dB.
 
 ================================ ====== ====== ====== ====== ====== ======
 mean loss (dB), range low         -800   -400   -200   +200   +400   +800

@@ -211,7 +211,8 @@ q_odd_ppm                  -1047    -1367    -1821
 ========================== ======== ======== ========
 
 The lower rows are from the extraction's log. The ``sndr`` row (at least 66 dB) is missed at
-ss_cold with both ranges. The ``gm1`` deck set the bench's time (268, 282 and 170 s), with
+ss_cold with both ranges, and the stretch row (72 dB) at tt as well. The same command at tt
+at commit abe34d4, with the ``dac_pulse`` rows in, gave the same 71.82 and 73.25 dB. The ``gm1`` deck set the bench's time (268, 282 and 170 s), with
 the ``quantizer`` deck (47 to 78 s), the ``dac_pulse`` deck (61 to 69 s) and the other three
 beside it, and the two model runs took 4 to 6 s.
 
