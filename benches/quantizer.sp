@@ -28,8 +28,9 @@ xc2n v2n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 487.28125n 976.5625n)
 xclkand clk_src vccd 0 0 vccd vccd cmp_clk sky130_fd_sc_hd__and2_2
 
-* preset the latch, then release rst before the first edge
-vrst rst_src 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+* preset the latches, release rst before the first edge, and raise it again after the last
+* decision while cmp_clk is low
+vrst rst_src 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 5.55u 0 5.551u {vdd})
 xrstbuf rst_src 0 0 vccd vccd rst sky130_fd_sc_hd__buf_2
 
 xq vdda 0 v2p v2n cmp_clk rst dp dn q quantizer
@@ -143,7 +144,8 @@ set hysteresis_mv = "$&hysteresis_mv"
 
 * time the down and up decisions at each overdrive
 * Edges at 2.0 us (full scale +), 2.98 (down: overdrive below the trip point after a 1),
-* 3.95 (full scale -) and 4.93 (up: overdrive above the trip point after a 0). Each
+* 3.95 (full scale -) and 4.93 (up: overdrive above the trip point after a 0); rst rises
+* at 5.55 us, while cmp_clk is low, and must clear the register before 5.65 us. Each
 * switching time runs from cmp_clk at mid-supply to the later DAC gate at mid-supply, and
 * q is read 400 ns after the edge to check the decision.
 * The timing runs use reltol=1e-6. At 1e-4 the slow edge of the retiming RC moved by up to
@@ -163,7 +165,7 @@ foreach label 100mv 10mv 1mv 0p1mv
   alterparam vlast = $&above
   reset
   option reltol=1e-6
-  tran 0.1n 5.5u 0 5n
+  tran 0.1n 5.7u 0 5n
 
   * measure the edges, each from a sentinel that a failed measure leaves in place
   let t_clk_down = -1
@@ -208,6 +210,22 @@ foreach label 100mv 10mv 1mv 0p1mv
   end
   set t_down_{$label} = "$&delay_down"
   set t_up_{$label} = "$&delay_up"
+
+  * check that rst presets q = 0 with the register at 1 and no clock edge
+  let q_preset = -1
+  let dp_preset = -1
+  let dn_preset = -1
+  meas tran q_preset FIND v(q) AT=5.65u
+  meas tran dp_preset FIND v(dp) AT=5.65u
+  meas tran dn_preset FIND v(dn) AT=5.65u
+  if q_preset < 0 or dp_preset < 0 or dn_preset < 0
+    echo "error: the preset state was not measured"
+    quit 1
+  end
+  if q_preset > 0.1 * $half or dp_preset > 0.1 * $half or dn_preset < 1.9 * $half
+    echo "error: rst did not preset q = 0, dp low and dn high"
+    quit 1
+  end
 
   * time the SR latch and the retiming edge of each decision
   * The SR latch has resolved when the later of latch_q and latch_qb crosses mid-supply.
