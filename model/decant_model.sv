@@ -250,9 +250,8 @@ module decant_model (
     endtask
 
     // switching time of a decision, linear in log overdrive between the decades
-    // It is held at the largest overdrive and extended below the smallest at the last
-    // decade's slope; a slope that falls there is not extended, and a zero overdrive
-    // never resolves.
+    // Above 100 mV the time is held, and below 0.1 mV it grows at the last decade's slope.
+    // A falling slope is not extended, and a zero overdrive never resolves.
     function real switching_time(input real drive, input logic up);
         integer index;
         real position, fraction, slope;
