@@ -212,7 +212,12 @@ q_odd_ppm                  -1047    -1367    -1821
 
 The lower rows are from the extraction's log. The ``sndr`` row (at least 66 dB) is missed at
 ss_cold with both ranges, and the stretch row (72 dB) at tt as well. The same command at tt
-at commit abe34d4, with the ``dac_pulse`` rows in, gave the same 71.82 and 73.25 dB. The ``gm1`` deck set the bench's time (268, 282 and 170 s), with
+at commit abe34d4, with the ``dac_pulse`` rows in, gave the same 71.82 and 73.25 dB.
+
+``signoff sim signoff/decant.toml model_dc --corner tt --out build/sim/model_dc_tt`` at
+commit abe34d4 gave a transistor mean of 0.496094 and a model mean of 0.494629 at +125 mV,
+so mean_diff is -0.001465 (-0.000977 with one fixed delay), within the ``model_agreement``
+row's ±0.01. The ``dc`` deck took 1174 s on a loaded machine. The ``gm1`` deck set the bench's time (268, 282 and 170 s), with
 the ``quantizer`` deck (47 to 78 s), the ``dac_pulse`` deck (61 to 69 s) and the other three
 beside it, and the two model runs took 4 to 6 s.
 
