@@ -1,6 +1,6 @@
 # Test cases
 
-The files in this folder are the inputs of the tool tests. All of them are generated, so you should not edit them by hand. The synthetic sweeps are written by `make_cases.py` (numpy only), the flow report cases by `make_seq_cases.py` (standard library only), and the one simulator record is written by the ngspice deck `stream_short.sp`. When a case has to change, change its generator, rerun it and commit the generator together with the files it wrote.
+The files in this folder are the inputs of the tool tests. Most of them are generated, so you should not edit those by hand. The few that are written by hand or cut from a run log are listed as such below. The synthetic sweeps are written by `make_cases.py` (numpy only), the flow report cases by `make_seq_cases.py` (standard library only), and the one simulator record is written by the ngspice deck `stream_short.sp`. When a case has to change, change its generator, rerun it and commit the generator together with the files it wrote.
 
 To regenerate every file, run this from the repository root:
 
@@ -34,9 +34,13 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 | `tcc_aux_basis.txt` | Auxiliary cell with gm = 0.5 µS and I_lim = 0.125 µA | `make_cases.py` |
 | `tcc_aux_basis_hot.txt` | Auxiliary cell at the hot corner, I_lim = 0.135 µA | `make_cases.py` |
 | `stream_ngspice_short.txt` | ngspice wrdata record of 10 µs of ideal `clk`, `dout` and `valid` sources, with only five clocks after `valid` rises | `stream_short.sp` with ngspice-45 |
-
 | `loop_ac_integrating.log` | Figure and message lines of a `loop_ac` log at tt from the clean cells | `benches/loop_ac.sp` through `signoff sim` at commit 9bf8694 plus the deck's proportional-stage change |
 | `loop_ac_proportional.log` | The same lines with the `integrator2_c2_short` fault applied, where v2 is a flat copy of v1 | the same, in a copy with `tests/faults/integrator2_c2_short.patch` |
+| `quantizer_today.log` | Figure lines in the layout of the `quantizer` bench's log for a quantizer whose SR latch drives the DAC: switching times near the tt sweep of that cell and `hold_uv = 0` | written by hand |
+| `quantizer_retimed.log` | The same for a quantizer retimed a fixed delay after cmp_clk, with equal switching times and a hold overdrive | written by hand |
+| `dac_pulse_tt.log` | Message and figure lines of a `dac_pulse` log at tt | cut from a `signoff sim` run of `benches/dac_pulse.sp` at tt |
+| `model_timing_tb.sv` | A testbench that drives the model's quantizer clock by clock and prints each decision and switching instant, for `tests/test_model.py` | written by hand |
+| `stream_dac_short.sp` | ngspice deck of a short ideal record of `clk`, `dout`, `valid`, `dp` and `dn`, which `tests/test_stream.py` runs at test time | written by hand |
 
 The files for `tools/seq_flow.py` stand in for the OpenROAD flow's reports of the sequencer. They follow the layout of a run of `flow/seq_flow.sh` (the router's DRC entries come from a run stopped after its first iteration), and `tests/test_seq_flow.py` checks that the generator reproduces each of them exactly.
 
