@@ -373,3 +373,61 @@ C2 halves above the MIM generator's size
    extra edges, and the gains and the CMFB2 margin did not move. The planted
    ``integrator2_c2_short`` fault was rewritten for the new labels and still fails ``sndr``
    (56.4 dB at tt).
+
+Retiming register
+-----------------
+
+Timing runs at reltol 1e-4
+   With the timing transients of the ``quantizer`` bench at ``reltol=1e-4``, the retiming
+   edge moved by up to 70 ps from run to run, which showed as a 0.09 ns spread with no
+   physical cause, and the SR latch resolved 0.1 mV about 0.5 ns early at ss_cold. The timing
+   runs now use ``reltol=1e-6``, set after each ``reset`` because ``reset`` restores the
+   deck's options (the first try set it once before the loop and did nothing). The
+   trip-point bisection stays at 1e-4, and its trip points agree with 1e-6 to within 2 µV.
+   The first table of the reworked bench, on the SR-latch quantizer, was taken at 1e-4: it
+   gave 17.33 ns at 0.1 mV at ss_cold where 1e-6 gives 17.75 ns, so the model's record of
+   that quantizer's loss is slightly optimistic.
+
+Retiming edge twice as late as planned
+   An L=2, W=0.42 inverter after the RC delay switched only when the RC node reached about
+   0.45 V at ss_cold, so the retiming edge came 45.6 ns after cmp_clk. An L=1 inverter with a
+   W=1 PMOS, and the delay resistor cut from 360 to 200 µm, put it at 22.8 ns.
+
+Slow register
+   A register with the comparator's own sizes took 5.2 ns from its edge to the last DAC gate
+   at ss_cold. A W=2 L=0.5 tail and W=2 PMOS in its NOR latch brought that to 3.9 ns.
+
+DAC pulse bench
+---------------
+
+No overlap from one delay gate
+   One ``dlygate4sd1_1`` left dp and dn crossing mid-supply within 10 ps of each other, so
+   the bench did not drive the switches as the quantizer does (the rising line leads). Two
+   ``dlygate4sd3_1`` in series give 0.64 ns of overlap, against about 0.7 ns in the
+   ``quantizer`` bench.
+
+Charge integrals between time points
+   ``meas INTEG`` does not interpolate the ends of its window between time points 5 ns apart
+   and was off by up to 100 ppm of I_dac·T, and ``meas FIND`` on a running integral by up to
+   20 ppm. The bench now ``linearize``\ s the current onto a grid of 4,096 points per clock
+   and checks the grid before it integrates.
+
+Six digits in a ``$&`` expansion
+   A transient step written as ``$&`` kept only six digits, the grid drifted by 5 ps, and the
+   symmetric circuit showed −7 ppm of false even charge. The step is written out in the deck.
+
+Row bound from a scattered loss
+   The first derivation of the ``dac_pulse`` bound interpolated the SNDR loss between runs,
+   which scatter by 0.1 to 0.6 dB, and gave +19.7 and −43.5 ppm with no trend. The bound now
+   comes from a square-law fit of the added error power over 200 to 800 ppm and eight seeds.
+
+Tone runs
+---------
+
+Whole-circuit decks slower on this machine
+   The plan expected each 4,096-clock tone run to take a few hours on one core. On the
+   machine of this release the ``dc`` deck cut to 80 µs took 565 s of CPU at tt (the CI run of
+   eb1792c took 459 s for the whole 175 µs deck), and the time per simulated microsecond grew
+   from about 5 s in the first 40 µs to about 9 s after valid, so a 4,096-clock record needs
+   about 8 to 10 hours a corner. The tone tool takes a shorter diagnostic record through
+   ``TONE_CLOCKS``. The 4,096-clock records stay open.
