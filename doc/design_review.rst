@@ -280,3 +280,118 @@ and hand calculation.
 Results: see the results table in the README. The crossings table of ``make crossings``
 is not part of CI. It is committed with the date and commit of its run, and the cases it
 shows missed are listed as open.
+
+Fourth review: the whole core drawn
+-----------------------------------
+
+The plan to draw the five other analog leaves, and the outline of the hard macro and the
+decimator after it, were reviewed on the same basis, with the third release as built. Each
+finding was checked against the project's files before the plan was fixed. V1, V4 and V5 are
+mended in the fourth release, before any cell is drawn. V2 and V3 belong to the macro and
+the decimator and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``startup_high`` had no margin left for drawing: 9.983 µs against 10 µs at ss_cold with
+       range high. The bench took the last stored sample outside its 2 mV band, so the
+       figure moved in steps of up to its 20 ns step limit, and drawing removes wire loads
+       that partly stand for routes between cells.
+     - high
+     - The bench interpolates the band crossing. An extra pb_cmfb unit in ``bias`` charges
+       the first integrator's load gates while boost is high (bias note), which brings
+       ``startup_high`` to about 8.2 µs at ss_cold. Moving the route share of the wire loads
+       to the top level comes with the drawing.
+     - ``startup`` (``startup``, ``startup_high``) at every corner; ``startup_drawn`` in the
+       bias and dac configurations once they are drawn.
+   * - V2
+     - The macro's LVS would compare the routed sequencer with another netlist, because the
+       flow synthesises the RTL again and adds taps, a clock tree and hold repair.
+     - high
+     - The flow's final netlist becomes the one source of the transistor-level sequencer.
+     - Not built yet (hard macro).
+   * - V3
+     - A sinc³ decimator in the macro would hold 130 to 160 flip-flops, slow every
+       whole-circuit deck about tenfold and draw about 4 µA.
+     - high
+     - The decimator is its own clock-gated digital block beside the macro.
+     - Not built yet (decimator).
+   * - V4
+     - Each half of C2 was one 32 × 32 µm MIM capacitor, which the kit's generator clamps to
+       30 × 30 µm with a warning only, so LVS would fail once drawn.
+     - medium
+     - Each half is two 30 × 17.07 µm units in the order A B B A, with the same area.
+     - ``loop_ac``, ``cmfb2`` and ``sndr``; integrator2's LVS once drawn.
+   * - V5
+     - The DAC's planned row could not see the DAC, because the ``offset`` bench averages both
+       DAC states and the sink current cancels.
+     - medium
+     - A ``dac_pulse`` bench prints the charge of a period after each kind of transition
+       against a held period, and its even part is held to what costs 0.1 dB of model SNDR
+       (±150 ppm, ±130 ppm with range high). The model takes both parts as a charge per
+       transition.
+     - ``dac_pulse`` (``dac_pulse``, ``dac_pulse_high``) at every corner; ``sndr``.
+
+Beyond the rows of the results table: V1's trials are in the design notes, and ``startup``
+at ss_cold with range high gave 8.168, 8.174 and 8.245 µs at step limits of 10, 20 and
+40 ns (scratch copies of the deck). V4 moved R2·C2 by 0.15 to 0.60 % (integrator2 note).
+V5's derivation is in the DAC note.
+
+Fifth review: the DAC's switching instant set by a clock
+--------------------------------------------------------
+
+Measurements of the third release (the quantizer's switching time against overdrive, and a
+copy of the model with that time, which gave 63.1 dB at ss_cold against the specification's
+66 dB) changed the plan for the fourth release, and the change was reviewed on the same
+basis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Retiming dp and dn alone would let q show a late decision that the DAC never fed back,
+       an unshaped error of two LSB on 2 to 4 × 10⁻⁵ of the clocks that caps the SNDR at 51
+       to 54 dB.
+     - high
+     - One retiming register drives dp, dn and q. The model keeps the previous bit below the
+       overdrive that resolves before the retiming edge (``hold_uv``).
+     - ``wakeup`` (``dout_dac``, no sampling edge where dout differs from the DAC state);
+       ``sndr`` with the model's switching-time table.
+   * - W2
+     - The spread's smallest overdrives could not be measured from zero, because the latch's
+       history moves its trip point by up to 0.86 mV (ff_hot), so a 0.1 mV input made no
+       decision.
+     - high
+     - The overdrives are taken beyond each sign's measured trip point, at 100, 10, 1 and
+       0.1 mV, and the bench prints the margin from the SR latch's crossing at 0.1 mV to the
+       retiming edge.
+     - ``quantizer`` (``q_spread_ns``, ``retime_margin``, ``quantizer_delay``).
+   * - W3
+     - A 4,096-clock spectrum holds only 7 to 12 noise bins in band, so each in-band figure
+       scatters by about 1.6 dB and cannot carry a 3 dB agreement.
+     - medium
+     - The tone sits on an exact bin away from DC, the noise from 4 to 64 kHz is compared as
+       well, and the tolerance is twice the model's standard deviation over eight tone
+       phases.
+     - ``make tone`` (model note). The 4,096-clock records have not run yet (open list).
+   * - W4
+     - A clocked retimer is not cleared by reset, because cmp_clk is gated while rst is high,
+       while the model presets its DAC to 0.
+     - low
+     - rst presets the register to q = 0 asynchronously, and holds it there even if clocked.
+     - The ``quantizer`` bench raises rst with the register at 1 and cmp_clk low and stops
+       unless q, dp and dn reach the preset state; ``wakeup``, ``seq_bench`` and
+       ``seq_reset``.
