@@ -111,6 +111,19 @@ remaining conductance, mostly the TCC held near full scale by the servo, keeps i
 grounded capacitance, now also the 1.8 pF CMFB1 Miller capacitors. r2c2_us follows the
 resistor and capacitor corners together, +22 % at ss_cold and -19 % at ff_hot.
 
+Excess loop delay
+-----------------
+
+The DAC switches a fixed time after each rising edge of cmp_clk, set by the quantizer's
+retiming register: 17.5 ns at tt, 26.7 ns at ss_cold and 12.7 ns at ff_hot (``quantizer``
+bench, quantizer note). That is 1.3 to 2.7 % of T, a fixed excess delay of the NRZ DAC pulse.
+The loop zero R2·C2 above (1.16 to 1.76 µs, 1.2 to 1.8 T) absorbs it. ``loop_ac`` is a small-
+signal bench of the integrators and holds no quantizer timing, so the model takes the delay
+from the ``quantizer`` bench's switching-time table, and ``sndr`` shows what it costs. With
+the retimed quantizer ``sndr`` gave 72.98 dB at ss_cold (``signoff sim signoff/decant.toml
+sndr --corner ss_cold`` at commit 2facffa), against 73.05 dB for the former quantizer with one
+fixed 11.4 ns delay, so the longer fixed delay costs nothing that the model can show.
+
 Open points
 -----------
 
