@@ -121,7 +121,7 @@ The loop zero R2·C2 above (1.16 to 1.76 µs, 1.2 to 1.8 T) absorbs it. ``loop_a
 signal bench of the integrators and holds no quantizer timing, so the model takes the delay
 from the ``quantizer`` bench's switching-time table, and ``sndr`` shows what it costs. With
 the retimed quantizer ``sndr`` gave 72.98 dB at ss_cold (``signoff sim signoff/decant.toml
-sndr --corner ss_cold`` at commit 2facffa), against 73.05 dB for the former quantizer with one
+sndr --corner ss_cold`` at commit 8154efe), against 73.05 dB for the former quantizer with one
 fixed 11.4 ns delay, so the longer fixed delay costs nothing that the model can show.
 
 Open points
