@@ -12,8 +12,9 @@ converts and only leakage while it is powered down, and it signals valid data wi
 The first integrator is a gm-C stage whose transconductor is a tanh cascode cell (TCC) sum.
 Two degenerated PMOS cells, one of them crossed, are scaled so that the summed gm stays flat
 over the full input range. A second gm-C integrator with a series resistor for the loop
-zero drives a StrongARM quantiser, whose decision steers a 1-bit current DAC into the first
-integrator. A bias cell derives every
+zero drives a StrongARM quantiser. A retiming register, clocked a fixed delay after the
+comparator's clock, takes its decision and steers a 1-bit current DAC into the first
+integrator, so the DAC switches at the same instant whatever the input. A bias cell derives every
 current from one 1 µA reference, and a small synthesised sequencer brings the analog blocks
 up in order when you raise ``en``.
 
