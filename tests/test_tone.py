@@ -92,7 +92,7 @@ def test_quiet_parameters_zero_every_noise_density(tmp_path):
     values, tables = tone.model_params.ideal_parameters()
     noisy = {**values, "noise_white_v2_per_hz": 1e-15, "dac_noise_flicker": 1e-9}
     tone.model_params.write_parameters(tmp_path, noisy, tables, "test")
-    quiet = tone.quiet_parameters(params, tmp_path)
+    quiet = tone.quiet_parameters(params)
     read, _ = tone.model_params.read_parameters(quiet)
     assert all(read[name] == 0 for name in tone.QUIET)
     assert read["c1_f"] == pytest.approx(values["c1_f"])
@@ -102,7 +102,7 @@ def test_quiet_parameters_fail_on_a_missing_density(tmp_path):
     params = tmp_path / "params.txt"
     params.write_text("clock_period_s = 1e-6\n")
     with pytest.raises(tone.ToneError):
-        tone.quiet_parameters(params, tmp_path)
+        tone.quiet_parameters(params)
 
 
 # quantizer probe
@@ -146,3 +146,33 @@ def test_probe_without_its_columns_fails(tmp_path):
 def test_missing_stream_fails(tmp_path):
     with pytest.raises(tone.ToneError):
         tone.transistor_record(tmp_path / "stream.txt", 4096)
+
+
+# model alignment: a record written from the model itself compares with no difference
+def test_model_at_the_same_phase_matches_its_own_record(tmp_path, monkeypatch, capsys):
+    values, tables = tone.model_params.ideal_parameters()
+    tone.model_params.write_parameters(tmp_path, values, tables, "test")
+    params = tmp_path / "params.txt"
+    run_command = tone.sndr.build_model(tmp_path / "model", "verilator")
+    clocks = 1024
+    bits = tone.sndr.run_model(run_command, params, tmp_path / "bits.txt", tone.SETTLE + clocks + 4,
+                               amplitude=tone.AMPLITUDE, frequency=tone.tone_frequency())
+
+    # write it as a simulator record: the model samples on falling edges from 16 T on
+    period = 1 / RATE
+    lines = ["time v(clk) v(dout) v(valid)"]
+    for edge in range(tone.MODEL_FIRST_SAMPLE + bits.size):
+        rise, fall = (edge + 0.5) * period, (edge + 1) * period
+        sample = edge + 1 - tone.MODEL_FIRST_SAMPLE
+        level = 1.8 if 0 <= sample < bits.size and bits[sample] > 0 else 0.0
+        valid = 1.8 if edge >= tone.MODEL_FIRST_SAMPLE - 1 else 0.0
+        for time_point, clock in ((rise - 1e-9, 0.0), (rise + 1e-9, 1.8), (fall - 1e-9, 1.8), (fall + 1e-9, 0.0)):
+            lines.append(f"{time_point:.12e} {clock} {level} {valid}")
+    record = tmp_path / "stream.txt"
+    record.write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setenv("TONE_CLOCKS", str(clocks))
+    tone.compare(record, params, tmp_path / "compare", run_command, clocks)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["noise_model_same_phase_dbfs"]) == pytest.approx(
+        float(printed["noise_transistor_dbfs"]), abs=1e-3)

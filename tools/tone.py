@@ -163,7 +163,7 @@ def probe_figures(path):
 
 # model records
 
-def quiet_parameters(params, folder):
+def quiet_parameters(params):
     """A copy of the parameter file with every noise density at zero, beside its tables."""
     params = Path(params)
     lines, found = [], set()
@@ -217,7 +217,7 @@ def compare(transistor_stream, params, folder, run_command, clocks, probe=None):
     write_spectrum(folder / "spectrum_transistor.txt", spectrum)
     log(f"transistors, {clocks} clocks: {describe(transistor_sndr, transistor_noise)}")
 
-    quiet = quiet_parameters(params, folder)
+    quiet = quiet_parameters(params)
     results = []
     for step, record in enumerate(model_records(run_command, quiet, folder, record_start, clocks)):
         model_sndr, model_noise, spectrum = figures_of(record)
@@ -227,13 +227,14 @@ def compare(transistor_stream, params, folder, run_command, clocks, probe=None):
         results.append((math.nan if model_sndr is None else model_sndr, model_noise))
     results = np.array(results)
 
-    # tolerance: twice the model's standard deviation over the eight phases
+    # compare with the mean over the phases, within twice their standard deviation
     mean = results.mean(axis=0)
     tolerance = 2 * results.std(axis=0, ddof=1)
     figures = {"record_clocks": clocks}
     if transistor_sndr is not None:
         figures.update({
             "sndr_transistor_db": transistor_sndr,
+            "sndr_model_same_phase_db": results[0, 0],
             "sndr_model_db": mean[0],
             "sndr_tolerance_db": tolerance[0],
             "sndr_diff_db": transistor_sndr - mean[0],
@@ -241,6 +242,7 @@ def compare(transistor_stream, params, folder, run_command, clocks, probe=None):
         figures["sndr_agrees"] = float(abs(figures["sndr_diff_db"]) <= tolerance[0])
     figures.update({
         "noise_transistor_dbfs": transistor_noise,
+        "noise_model_same_phase_dbfs": results[0, 1],
         "noise_model_dbfs": mean[1],
         "noise_tolerance_db": tolerance[1],
         "noise_diff_db": transistor_noise - mean[1],
