@@ -19,8 +19,8 @@ its record are in the TCC fit note under `doc/`.
 ```
  inp,inn ──10k── ┌────────────┐ v1p ┌────────────┐ v2p ┌────────────┐ q ┌──────┐
                  │integrator1 ├─────┤integrator2 ├─────┤ quantizer  ├───┤ dout │
-                 │ TCC Gm1    │ v1n │ Gm2, R2+C2 │ v2n │StrongARM+SR│   └──────┘
-                 │ + CMFB1    ├──┬──┤ + CMFB2    ├─────┤            │
+                 │ TCC Gm1    │ v1n │ Gm2, R2+C2 │ v2n │StrongARM,SR│   └──────┘
+                 │ + CMFB1    ├──┬──┤ + CMFB2    ├─────┤ + retiming │
                  └────────────┘  │  └────────────┘     └─────┬──────┘
                  integrator1_cap ┤ C1 18 pF, reset            │ dp,dn
                             dac ─┘◄───────────────────────────┘
@@ -159,6 +159,20 @@ datasheet's tables and plots from the run folders under `DIR` (a finished `signo
 process and passive ranges, `dc` at +250 mV at the two resistor crossings and the mismatch
 records, and writes the crossings table under `doc/` (about 12 minutes on five cores).
 
+`make tone` runs the whole modulator at transistor level with a −6 dBFS tone (125 mV peak at
+1250 Hz, bin 5 of a 4,096-clock record) at tt, ss_cold and ff_hot, one core a corner, and the
+model at the same input with its noise off over eight tone phases. It prints the in-band SNDR
+and the noise from 4 to 64 kHz of both, with a tolerance of twice the model's standard
+deviation over the phases (`benches/tone.toml`, `tools/tone.py`). Each corner takes 8 to 10
+hours on the machine of the last release, so it stays outside CI. `TONE_CLOCKS=1024 make tone`
+runs a shorter diagnostic record, which gives the noise from 4 to 64 kHz but no in-band SNDR.
+The records and their figures are in the model note.
+
+The five cells that are not drawn yet each have a configuration of kind analog
+(`signoff/bias.toml`, `dac.toml`, `integrator1_cap.toml`, `integrator2.toml`,
+`quantizer.toml`) that includes its locked limits and waits for its layout. Their rows are on
+the pending list until then.
+
 ## Bench run times
 
 Each figure is the time from a bench's deck or command line being written to its log's last
@@ -247,8 +261,8 @@ calibrate the gain again afterwards, because it divides by 1.25.
 | `rtl/` | the wake-up sequencer and its synthesis script |
 | `model/` | the real-number model of the modulator and its stream testbench |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
-| `benches/` | one ngspice deck per bench, and the fixtures they share |
-| `tools/` | the TCC fitting tool, the stream, gm and SNDR measurements, the model's parameter extraction and runner, the sequencer's bench runners, netlist, table, datasheet, crossings and plot writers |
+| `benches/` | one ngspice deck per bench, the fixtures they share, and the configuration of `make tone` |
+| `tools/` | the TCC fitting tool, the stream, gm and SNDR measurements, the model's parameter extraction and runner, the tone comparison, the sequencer's bench runners, netlist, table, datasheet, crossings and plot writers |
 | `tests/` | tests of the tools; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations of the modulator and of the drawn integrator1, the locked limits and the pending list |
 | `doc/` | the datasheet, design review, design notes, the note of each block, the crossings table and the plots |
