@@ -242,8 +242,9 @@ Run time
 
 Quantizer decisions at the default tolerance
    Decisions within a few millivolts of the trip point flipped erratically over a 3 mV band,
-   and the nominal cell showed 4.3 mV of false hysteresis. The ``quantizer`` bench runs at
-   ``reltol=1e-4``, which agrees with ``1e-5`` within 1 mV.
+   and the nominal cell showed 4.3 mV of false hysteresis. The ``quantizer`` bench finds its
+   trip points at ``reltol=1e-4``, which agrees with ``1e-5`` within 1 mV, and times its
+   decisions at ``1e-6`` (see Retiming register below).
 
 Window figures not reproducible
    A window deck run outside signoff, without its ``.spiceinit`` (``ngbehavior=hsa``), gave
