@@ -432,3 +432,10 @@ Whole-circuit decks slower on this machine
    from about 5 s in the first 40 µs to about 9 s after valid, so a 4,096-clock record needs
    about 8 to 10 hours a corner. The tone tool takes a shorter diagnostic record through
    ``TONE_CLOCKS``. The 4,096-clock records stay open.
+
+Whole-circuit runs past the sign-off's time-out
+   On the machine of this release every whole-circuit deck took longer than signoff's
+   default 30 minutes a run when the configurations ran side by side beside the tone runs,
+   and the first clean-clone run of ``.ci/run`` stopped ``dc`` and ``wakeup`` at every corner
+   and ``active`` at tt at that limit. The whole-circuit benches and ``model_dc`` now have
+   90 minutes a run.
