@@ -241,7 +241,9 @@ range high, table                73.56    63.91    73.34
 loss, range high                 0.58     10.59    -0.08
 ================================ ======== ======== ========
 
-This is the loss that the retimed DAC must remove. At ss_cold the switching time grows by
+The table of today's quantizer was timed at ``reltol=1e-4``. The bench now times its
+decisions at ``1e-6``, which gives 17.75 ns at 0.1 mV at ss_cold against the 17.33 ns above
+(quantizer note), so these losses are slightly optimistic. This is the loss that the retimed DAC must remove. At ss_cold the switching time grows by
 11.6 ns from 100 mV to 0.1 mV of overdrive, and the DAC turns each difference δ into an
 unshaped charge error of 2·I_dac·δ. At ff_hot the spread is 0.86 ns and costs nothing that
 the scatter between seeds (about 0.1 dB for the mean of eight) can show. For comparison, the
@@ -280,12 +282,14 @@ pole at 6.4 MHz, and ``sndr`` at tt gives 56.44 dB (56.83 dB with range high), t
 a first-order loop. The same copy at commit 2101801 gave 56.99 dB (56.81 dB) at ss_cold and
 56.65 dB (56.71 dB) at ff_hot.
 
-The level sweep at tt (``make sndr-sweep`` at commit 3aa51b5, 3 min 27 s in all) gave the
-figures below, the same as a sweep at commit 0205ea6:
+The level sweep at tt with the retimed quantizer, the switching-time table and the
+transition charge (``make sndr-sweep`` at commit 3d072c0, about 12 minutes on a loaded
+machine) gave the figures below. The sweep at commit 3aa51b5, with one fixed delay, gave
+18.9, 28.9, 39.1, 49.2, 59.0, 67.3, 70.0, 72.8, 75.3, 72.5 and 45.8 dB at the same levels.
 
 =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 level dBFS  -60   -50   -40   -30   -20   -12   -9    -6    -3    -1    0
-SNDR dB     18.9  28.9  39.1  49.2  59.0  67.3  70.0  72.8  75.3  72.5  45.8
+SNDR dB     18.7  29.0  39.1  49.1  59.2  67.1  70.1  73.0  75.5  72.8  45.8
 =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The model's own known answers are in ``tests/test_model.py``. With the ideal set the
@@ -297,6 +301,54 @@ table gives its switching times in both directions, bits below the hold overdriv
 decisions later than T/2 are kept, and dout always equals the DAC state. An even transition
 charge of 2 % moves the DC mean by 0.02 times the transition density, and an odd one leaves
 it.
+
+Transistor-level spectrum
+-------------------------
+
+``make tone`` checks the model against the whole modulator at transistor level on a
+spectrum. The ``tone`` bench of ``benches/tone.toml`` (``tools/tone.py run``) runs
+``benches/tone.sp``, the whole modulator with integrator1 extracted and the project's
+transient options, with a 125 mV peak tone at 1250 Hz, bin 5 of a 4,096-clock record, from
+en at 1 µs to 64 settling clocks and 4,096 clocks after valid. Beside it the block decks give
+the model's parameters at the same corner, and the model runs the same input with every
+noise density at zero, once at the transistor run's own tone phase and at seven more phases
+45 degrees apart. ngspice's transient is noise-free, so the model's noise must be off to
+compare. Both records get a Hann window, which keeps an exact-bin tone in three bins, so a
+tone this close to DC leaves 12 in-band bins for the noise. The tool prints the in-band
+SNDR and the noise from 4 to 64 kHz of both, and the model's figures are taken as the mean
+over the eight phases with a tolerance of twice their standard deviation. It also reads the
+DAC's switching time after each comparator edge and v2 at each edge from the transistor
+run's probe.
+
+The 4,096-clock records have not run yet. On the machine of this release the whole
+modulator takes 7 to 9 s of CPU per simulated microsecond after valid, so one corner needs 8
+to 10 hours. A shorter diagnostic record (``TONE_CLOCKS=1024``) gives the noise from 4 to
+64 kHz but no in-band SNDR, because the tone is not on a bin of 1,024 clocks.
+
+The diagnostic record at ss_cold on the quantizer whose SR latch drives the DAC ran with
+``signoff sim`` on the ``tone`` deck with its stop time set for 1,024 clocks, at commit
+0885f94 (2 h 45 min on one core of a loaded machine). It was compared with
+``TONE_CLOCKS=1024 python3 tools/tone.py compare`` against the parameters of the ``sndr``
+run of commit 5dc0f5d at ss_cold (above):
+
+============================================== ============
+figure                                         ss_cold
+============================================== ============
+noise 4 to 64 kHz, transistors                 -34.98 dBFS
+noise 4 to 64 kHz, model at the same phase     -35.39 dBFS
+noise 4 to 64 kHz, model over eight phases     -34.93 ± 1.04 dB
+DAC switching after cmp_clk, transistors       5.34 to 19.38 ns (σ 1.79 ns)
+edges with abs(v2) under 1 mV                  5.4 %
+v2 at the edges                                -33.1 to +27.9 mV
+============================================== ============
+
+The noise above the band agrees within 0.06 dB, inside the tolerance, so the loop's noise
+transfer in the transistors is the model's at ss_cold. The DAC switches over a 14 ns spread
+of instants, as the ``quantizer`` bench's table of that cell predicts (5.7 to 17.8 ns), and
+that spread is what costs the model 9.7 dB in band at ss_cold. Runs of the same record on the
+retimed quantizer at tt, ss_cold and ff_hot were started and stopped unfinished after about
+1 h 45 min, to give the sign-off run its cores, so the transistors' own in-band figure and
+the spectrum after the fix are still open (``tone_spectrum`` on the open list).
 
 What the model leaves out
 -------------------------
