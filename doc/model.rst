@@ -327,7 +327,7 @@ to 10 hours. A shorter diagnostic record (``TONE_CLOCKS=1024``) gives the noise 
 
 The diagnostic record at ss_cold on the quantizer whose SR latch drives the DAC ran with
 ``signoff sim`` on the circuits of commit 0885f94 and the ``tone`` deck of commit ec4f54d with
-its stop time set for 1,024 clocks (2 h 40 min on one core of a loaded machine). It was compared with
+its stop time set for 1,024 clocks (2 h 46 min on one core of a loaded machine). It was compared with
 ``TONE_CLOCKS=1024 python3 tools/tone.py compare`` against the parameters of the ``sndr``
 run of commit 5dc0f5d at ss_cold (above):
 
