@@ -221,6 +221,32 @@ row's ±0.01. The ``dc`` deck took 1174 s on a loaded machine. The ``gm1`` deck 
 the ``quantizer`` deck (47 to 78 s), the ``dac_pulse`` deck (61 to 69 s) and the other three
 beside it, and the two model runs took 4 to 6 s.
 
+Retimed quantizer
+~~~~~~~~~~~~~~~~~
+
+With the retiming register the DAC switches a fixed time after cmp_clk whatever the
+overdrive. The ``sndr`` bench of the clean-clone run of ``.ci/run`` at commit 3a6f3b1 gave:
+
+========================== ======== ======== ========
+figure                     tt       ss_cold  ff_hot
+========================== ======== ======== ========
+sndr_db                    72.96    72.98    72.53
+sndr_db_high               74.06    74.38    73.30
+switching time (ns)        17.47    26.69    12.72
+spread of the table (ns)   0.006    0.013    0.004
+hold overdrive (µV)        0.0      9.2      0.0
+hysteresis (mV)            0.102    -0.009   0.953
+q_odd_ppm                  -1047    -1367    -1821
+========================== ======== ======== ========
+
+The lower rows are from the extraction's ``quantizer`` and ``dac_pulse`` decks. Against the
+quantizer whose SR latch drives the DAC (below) the retimed one gains 9.7 dB at ss_cold and
+1.1 dB at tt, and meets the specification's 66 dB and the 72 dB stretch row at every corner.
+The longer fixed delay (up to 26.7 ns, 2.7 % of T) costs nothing that the model can show
+against the former fixed 11.4 ns (73.05 dB at ss_cold in the CI run of eb1792c). At tt and
+ff_hot the hold overdrive is below 1e-12 µV, which only says that the comparator resolves
+far ahead of the retiming edge there.
+
 Loss of today's quantizer
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
