@@ -196,7 +196,7 @@ Rows of the specification
    * - ``active_current``
      - supply current while converting: analog supply, logic supply and reference input together (transistors)
      - ≤ 20
-     - 14.38
+     - 14.59
      -
      -
      - uA
@@ -205,9 +205,9 @@ Rows of the specification
    * - ``powerdown_current``
      - power-down current of the analog blocks: analog supply and reference input, from a transient (transistors)
      - ≤ 200
-     - 0.8011
-     - 0.6465
-     - 1.62
+     - 0.8319
+     - 0.6726
+     - 1.815
      - nA
      - integrator1 extracted
      - met on the schematic
@@ -224,24 +224,24 @@ Rows of the specification
      - zero-input sinc2 mean of the 127 clocks that start at data-valid (transistors)
      - ≥ -0.01, ≤ 0.01
      - 0
-     - 0.000977
      - 0
+     - -0.000488
      -
      - integrator1 extracted
      - met on the schematic
    * - ``startup``
      - supply ramp or enable to bias currents and both common-mode loops settled (transistors)
      - ≤ 10
-     - 6.523
-     - 9.263
-     - 7.818
+     - 6.225
+     - 8.176
+     - 6.076
      - us
      - integrator1 extracted
      - met on the schematic
    * - ``main_typical``
      - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
      - ≥ 0.48, ≤ 0.52
-     - 0.4961
+     - 0.4976
      -
      -
      -
@@ -250,8 +250,8 @@ Rows of the specification
    * - ``main_corners``
      - sinc2 stream mean at +50% DC input after 30 settling clocks, whole modulator (transistors)
      - ≥ 0.4, ≤ 0.6
-     - 0.4961
-     - 0.4639
+     - 0.4976
+     - 0.4653
      - 0.5317
      -
      - integrator1 extracted
@@ -268,7 +268,7 @@ Rows of the specification
    * - ``offset_sigma``
      - input-referred offset of the first integrator with its DAC, untrimmed, DC mismatch bench (extracted)
      - ≤ 3
-     - 2.136 (σ of 30)
+     - 1.671 (σ of 30)
      -
      -
      - mV
@@ -313,25 +313,25 @@ Rows of the specification
    * - ``sndr``
      - SNDR in 4 kHz for a -6 dBFS 1 kHz tone (model with parameters from this corner's block benches)
      - ≥ 66
-     - 72.86
-     - 73.05
-     - 72.61
+     - 72.96
+     - 72.98
+     - 72.53
      - dB
      - model, integrator1 extracted
      - met on the schematic
    * - ``sndr_stretch``
      - SNDR in 4 kHz, stretch (model)
      - ≥ 72
-     - 72.86
-     - 73.05
-     - 72.61
+     - 72.96
+     - 72.98
+     - 72.53
      - dB
      - model, integrator1 extracted
      - met on the schematic (stretch)
    * - ``model_agreement``
      - model mean minus transistor mean at +50% DC input
      - ≥ -0.01, ≤ 0.01
-     - -0.000977
+     - -0.002442
      -
      -
      -
@@ -410,17 +410,17 @@ Rows added by the project
    * - ``sndr_high``
      - in-band SNDR over 4 kHz of a -6 dBFS tone at 1015.6 Hz with range high, 65,536 clocks, Blackman-Harris window (model, parameters from the block decks at the same corner)
      - ≥ 66
-     - 74.49
-     - 74.95
-     - 73.61
+     - 74.06
+     - 74.38
+     - 73.3
      - dB
      - model, integrator1 extracted
      - met on the schematic
    * - ``full_scale``
      - sinc2 stream mean at +250 mV DC with range high, after 30 settling clocks, whole modulator (transistors)
      - ≥ 0.55, ≤ 0.97
-     - 0.7925
-     - 0.7427
+     - 0.7935
+     - 0.7437
      - 0.8506
      -
      - integrator1 extracted
@@ -429,8 +429,8 @@ Rows added by the project
      - zero-input sinc2 mean of the 127 clocks that start 64 clocks after +400 mV is released, 32 clocks after valid, range high, whole modulator (transistors)
      - ≥ -0.01, ≤ 0.01
      - 0
-     - 0
-     - -0.000977
+     - 0.000488
+     - 0.000488
      -
      - integrator1 extracted
      - met on the schematic
@@ -457,7 +457,7 @@ Rows added by the project
      - ≤ 1.5
      - 0.0587
      - 0.1827
-     - 0.2132
+     - 0.2134
      - %
      - integrator1 extracted
      - met on the schematic
@@ -482,9 +482,9 @@ Rows added by the project
    * - ``startup_high``
      - bias and both common-mode loops settled after bias_en with range high
      - ≤ 10
-     - 7.933
-     - 9.983
-     - 8.138
+     - 6.773
+     - 8.174
+     - 6.019
      - us
      - integrator1 extracted
      - met on the schematic
@@ -505,6 +505,24 @@ Rows added by the project
      - 83.94
      - ppm
      - schematics
+     - met on the schematic
+   * - ``dac_pulse``
+     - mean of the extra charges after a 0-to-1 and a 1-to-0 DAC transition, towards a 1, against a held period and a step at the later switch gate crossing, in ppm of I_dac*T, range low
+     - ≥ -150, ≤ 150
+     - 0.01003
+     - -0.08057
+     - 0.1252
+     - ppm
+     - integrator1 extracted
+     - met on the schematic
+   * - ``dac_pulse_high``
+     - mean of the extra charges after the two DAC transitions with range high, bounded where the model with range high loses 0.1 dB
+     - ≥ -130, ≤ 130
+     - 0.08111
+     - -0.1042
+     - 0.05982
+     - ppm
+     - integrator1 extracted
      - met on the schematic
    * - ``window_tail``
      - least TCC tail source-drain voltage over v_id of -250, 0 and +250 mV with v1 +-65 mV per side about its common mode, range low
@@ -624,18 +642,45 @@ Rows added by the project
      - integrator1 extracted
      - met on the schematic
    * - ``quantizer_delay``
-     - cmp_clk rising to the later DAC switch gate crossing mid-supply, 1 mV beyond the trip point after a full-scale decision of the other sign (transistors)
+     - cmp_clk rising to the later DAC switch gate crossing mid-supply, the worst of up and down decisions at 100, 10, 1 and 0.1 mV beyond the trip point measured after each sign (transistors)
      - ≤ 30
-     - 5.017
-     - 11.42
-     - 3.132
+     - 17.47
+     - 26.69
+     - 12.72
+     - ns
+     - schematics
+     - met on the schematic
+   * - ``dout_dac``
+     - sampling edges from valid on at which dout differs from the DAC state (dp high and dn low for 1, the reverse for 0), in the wake-up run (transistors)
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     -
+     - integrator1 extracted
+     - met on the schematic
+   * - ``q_spread_ns``
+     - largest minus smallest of the eight quantizer switching times, up and down at 100, 10, 1 and 0.1 mV beyond the trip point (transistors)
+     - ≤ 0.2
+     - 0.006
+     - 0.013
+     - 0.004
+     - ns
+     - schematics
+     - met on the schematic
+   * - ``retime_margin``
+     - retiming register clock crossing mid-supply minus the SR latch resolving 0.1 mV beyond the trip point, the smaller of the two signs (transistors)
+     - ≥ 3
+     - 10.16
+     - 6.485
+     - 8.158
      - ns
      - schematics
      - met on the schematic
    * - ``gm_flatness_mismatch``
      - largest gm deviation over +-250 mV of each of 30 mismatch samples of the first transconductor
      - ≤ 1.5
-     - 0.0678 to 0.4284 (30 samples)
+     - 0.0615 to 0.2978 (30 samples)
      -
      -
      - %
@@ -653,6 +698,7 @@ Rows that this run does not meet, with the reasons that the project's open list 
 
 Open items of the project that are not rows of the table:
 
+- ``tone_spectrum``: make tone has not run its 4,096-clock records: on this machine the whole modulator takes 7 to 9 s of CPU per simulated microsecond after valid with the project's transient options, so one corner needs 8 to 10 hours, longer than a working session; a 1,024-clock diagnostic record ran at ss_cold before the retiming register (noise from 4 to 64 kHz within 0.06 dB of the model's), and the same record on the retimed quantizer was started at tt, ss_cold and ff_hot and stopped unfinished to give the sign-off run its cores (model note).
 - ``stretch_noise``: the stretch row noise_stretch (at most 15 uV) is missed: noise1 gives 18.9, 20.0 and 18.0 uV at tt, ss_cold and ff_hot with integrator1 extracted; the binding noise row (25 uV) is met.
 - ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
 - ``crossing_window_cascode``: at ff devices, 1.62 V, 100 C with typical passives the v1 common mode is 0.432 V and the TCC cascodes keep 0.104 V (0.090 V with range high) against their 0.13 V window (make crossings).
@@ -668,22 +714,22 @@ Plots
 .. figure:: gm1_corners.png
    :width: 90%
 
-   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit eb1792c. gm is twice the slope of the short current over a 20 mV window.
+   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1. gm is twice the slope of the short current over a 20 mV window.
 
 .. figure:: model_spectrum.png
    :width: 90%
 
-   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, range low, from the ``sndr`` bench of ``.ci/run (make check) on a clean clone`` at commit eb1792c. The shaded band is the 4 kHz signal band. The run gives an SNDR of 72.86 dB in 4 kHz.
+   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, range low, from the ``sndr`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1. The shaded band is the 4 kHz signal band. The run gives an SNDR of 72.96 dB in 4 kHz.
 
 .. figure:: sndr_level.png
    :width: 90%
 
-   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit eb1792c (11 levels from -60 to 0 dBFS).
+   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit 3d072c0 (11 levels from -60 to 0 dBFS).
 
 .. figure:: wakeup.png
    :width: 90%
 
-   Wake-up at tt with zero input, from the ``wakeup`` bench of ``.ci/run (make check) on a clean clone`` at commit eb1792c: valid rises 17.46 µs after en. The lower plot is the differential voltage of each integrator. The dotted line marks valid.
+   Wake-up at tt with zero input, from the ``wakeup`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1: valid rises 17.46 µs after en. The lower plot is the differential voltage of each integrator. The dotted line marks valid.
 
 .. figure:: integrator1_layout.png
    :width: 60%
@@ -697,7 +743,7 @@ Source of the figures
 
 .. run: generated by tools/datasheet.py; do not edit by hand
 
-Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit eb1792c, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
+Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
 
 .. end of run
 
