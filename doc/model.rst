@@ -388,3 +388,8 @@ What the model leaves out
 - The latch's own state after a decision that a retimed DAC did not take: the trip point
   follows the bit that the DAC holds.
 - Mismatch. The tables come from nominal devices.
+- The retiming register's own drivers in ``dac_pulse``: the bench drives the DAC switches
+  with the overlap of the quantizer whose SR latch drove them (0.64 ns at tt), which was not
+  measured again against the register's drivers.
+- A whole-circuit check at a tighter step limit with the retiming register. ``dout_dac`` and
+  the whole-circuit rows ran at the project's options only.
