@@ -14,7 +14,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone tone-sweep \
+	tone-equivalence tone-runs clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -90,17 +91,35 @@ sndr-sweep: all
 	signoff sim signoff/decant.toml sndr --corner tt --out build/sndr_sweep/signoff
 	$(PYTHON) tools/sndr.py sweep --params build/sndr_sweep/signoff/spec/sndr/tt/params.txt --out build/sndr_sweep
 
-# whole-modulator tone at transistor level beside the model, one core a corner (outside CI, hours)
+# whole-modulator tone at transistor level beside the model, one core a run (outside CI, hours)
 TONE_CORNERS ?= tt ss_cold ff_hot
+SWEEP_CORNERS ?= ss_cold ff_hot
+SWEEP_STEPS ?= sweep_1e3 sweep_1e4 sweep_1e5
 tone: all
+	@$(MAKE) --no-print-directory tone-runs TONE_RUNS="$(foreach corner,$(TONE_CORNERS),tone:$(corner))"
+
+# tolerance sweep of the record, each step ten times tighter than the one before
+tone-sweep: all
+	@$(MAKE) --no-print-directory tone-runs \
+	  TONE_RUNS="$(foreach step,$(SWEEP_STEPS),$(foreach corner,$(SWEEP_CORNERS),$(step):$(corner)))"
+
+# kit-cell and source-driven sequencer on the first clocks after valid
+tone-equivalence: all
+	@$(MAKE) --no-print-directory tone-runs TONE_RUNS="equivalence:tt"
+
+tone-runs:
 	@mkdir -p build/tone
-	@pids=""; for corner in $(TONE_CORNERS); do \
-	  echo "tone at $$corner: build/tone/$$corner.log"; \
-	  signoff sim benches/tone.toml tone --corner $$corner --out build/tone/$$corner \
-	    > build/tone/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	@pids=""; for run in $(TONE_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "$$bench at $$corner: build/tone/$${bench}_$$corner.log"; \
+	  signoff sim benches/tone.toml $$bench --corner $$corner --out build/tone/$${bench}_$$corner \
+	    > build/tone/$${bench}_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(TONE_CORNERS); do echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/tone/$$corner.log; done; \
+	for run in $(TONE_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  grep -E "^$$bench $$corner:" build/tone/$${bench}_$$corner.log || echo "$$bench $$corner: no figures"; \
+	done; \
 	exit $$status
 
 clean:

@@ -1,5 +1,6 @@
 * DECANT whole-modulator fixture with a stepped DC input
 
+.include build/sequencer/sequencer.spice
 .include benches/modulator_circuit.spice
 
 * input steps from vid to vid_release at trelease

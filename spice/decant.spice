@@ -1,7 +1,8 @@
 * DECANT modulator top level
 
 * leaf cells come from the xschem netlists listed in signoff/decant.toml
-.include build/sequencer/sequencer.spice
+* The bench includes the sequencer: its kit cells (build/sequencer/sequencer.spice), or its
+* outputs as sources for the long tone records (benches/sequencer_sources.spice).
 
 .subckt decant vdda vccd vss inp inn iref clk en range dout valid
 
