@@ -213,6 +213,7 @@ def test_equal_probes_are_equivalent(tmp_path):
     assert figures["bit_mismatches"] == 0
     assert figures["edges_compared"] == 20
     assert figures["switch_within_50ps"] == 1
+    assert figures["first_bit_mismatch"] == -1
 
 
 def test_switching_100_ps_later_is_not_equivalent(tmp_path):

@@ -440,6 +440,12 @@ def equivalence(cells_probe, sources_probe, clocks):
         "switches_compared": float(switch_diff.size),
     }
     figures["switch_within_50ps"] = float(figures["switch_diff_max_ps"] <= 1e12 * SWITCH_MATCH)
+
+    # how long the two decks make the same decisions past the first small one
+    same = cells[3][:count] == sources[3][:count]
+    figures["first_bit_mismatch"] = float(np.argmin(same)) if not same.all() else -1.0
+    figures["bit_mismatches_all"] = float(np.count_nonzero(~same))
+    figures["edges_all"] = float(count)
     return figures
 
 
