@@ -128,6 +128,45 @@ DAC sink, active side       5.3      3.4       26.2
 
 These conductances were taken on the first release's schematic (commit dbdef9a). The degenerated DAC sink of the second release conducts less at the v1 common mode (see the DAC note). The gain misses 50 dB at ff_hot only, and the row is listed open there. There the top devices of the loads and of the sink keep about 0.10 V, which leaves them close to the triode region, and the TCC adds more than at tt. More gain at ff_hot would need less conductance from the TCC cascodes as well, because even ideal loads and an ideal sink would leave only about 48 to 52 dB.
 
+Current over v_id and v1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes this cell's current as a function of v_id alone (the ``gm1`` table) less a linear leak on v1 (see the model note). The ``gm1_v1`` bench checks that split. It is the ``gm1`` circuit with the short's source set to a differential v1 instead of zero, so CMFB1 still sets the common mode, and it sweeps v_id over +-260 mV at every v1 from -200 to +200 mV in 20 mV steps, with range low and then high. Its grid holds 21 times the points of ``gm1``, so the bench is kept in ``benches/gm1_v1.toml``, outside CI. To run it at one corner:
+
+::
+
+    signoff sim benches/gm1_v1.toml gm1_v1 --corner ff_hot --out build/runs/gm1_v1_ff_hot
+
+``tools/gm_cross.py`` prints the figures below from each sweep, within +-100 mV of v1 with range low and +-125 mV with range high. On a -6 dBFS tone at 1 kHz the model without noise swings v1 by up to 99 mV either way at ff_hot (121 mV with range high), 65 mV at tt and 54 mV at ss_cold. The cross term is what is left of i_od once a part in v_id alone and a part in v1 alone are taken out, i(v_id, v1) - i(v_id, 0) - i(0, v1) + i(0, 0), over abs(v_id) <= 250 mV. The bow is the part in v1 alone beyond the small-signal conductance at zero input. The DAC sinks from v1p throughout, so the bow holds the sink's own curve as well, which the cross term does not.
+
+==================================  =======  ========  ========
+figure, range low                   tt       ss_cold   ff_hot
+==================================  =======  ========  ========
+conductance at v_id = 0 (nS)        13.29    10.50     39.09
+conductance at v_id = +-250 mV      14.67    12.05     40.76
+gm change over the v1 swing (%)     0.0004   0.0004    0.0004
+bow (nA)                            0.26     0.04      2.81
+cross term, largest (nA)            0.145    0.160     0.179
+cross term, rms (nA)                0.037    0.040     0.046
+==================================  =======  ========  ========
+
+==================================  =======  ========  ========
+figure, range high                  tt       ss_cold   ff_hot
+==================================  =======  ========  ========
+conductance at v_id = 0 (nS)        13.70    10.75     36.62
+conductance at v_id = +-250 mV      15.09    12.29     38.30
+gm change over the v1 swing (%)     0.0006   0.0006    0.0005
+bow (nA)                            0.55     0.10      4.91
+cross term, largest (nA)            0.176    0.194     0.222
+cross term, rms (nA)                0.043    0.048     0.055
+==================================  =======  ========  ========
+
+The sweeps are from ``signoff sim`` on the deck of commit c7c7eda, and the figures from its ``tools/gm_cross.py``. A copy of the deck with ``.options reltol=1e-4``, ten times tighter, was run at ff_hot with range low over v1 within +-100 mV. No figure moved by more than 0.0001, and no current by more than 4.2 pA.
+
+gm does not follow v1. The cross term is the output conductance growing by 1.4 to 1.7 nS from v_id = 0 to +-250 mV, and at every corner it stays below 0.23 nA, at most about 120 ppm of the DAC current. The conductance at +-250 mV agrees within 3 % with the leak that the model takes from ``loop_ac``, whose servo holds the TCC there: 2·C1·a1 is 14.67, 12.40 and 39.88 nS at tt, ss_cold and ff_hot with range low. The model's v_id table and linear leak therefore miss the cell's current by 0.26, 0.20 and 2.9 nA at most over the swing, almost all of it the bow at ff_hot.
+
+A copy of the model that read the whole sweep as a table of i_od over v_id and v1 was used to weigh the cross term. On the ``sndr`` bench's record (noise on, -6 dBFS at 1015.6 Hz, 65,536 clocks, the model's own seed and seeds 1 to 3), the cross term moved the mean SNDR by -0.08, -0.02 and -0.14 dB at tt, ss_cold and ff_hot with range low and by +0.17, +0.17 and +0.24 dB with range high, within the scatter between seeds. Without noise, on a -6 dBFS tone at 1 kHz over 4,096 clocks and eight phases 45 degrees apart, it moved the SNDR at ff_hot by -0.26 +- 0.19 dB (mean change over the phases and its standard error, from 81.4 dB) and H3 by less than 0.5 dB (-84.2 dBc). With the bow as well, the SNDR at ff_hot moved by -1.9 +- 0.9 dB and H3 by 0.2 dB. The static current of this cell over v_id and v1 gives the model no H3 above -84 dBc at ff_hot, so the model keeps its one-dimensional table.
+
 Noise
 -----
 

@@ -388,6 +388,8 @@ What the model leaves out
   follow v1.
 - The latch's own state after a decision that a retimed DAC did not take: the trip point
   follows the bit that the DAC holds.
+- The first integrator's current over v1 beyond the linear leak: the bow in v1 alone and
+  the cross term with v_id (first integrator note).
 - Mismatch. The tables come from nominal devices.
 - The retiming register's own drivers in ``dac_pulse``: the bench drives the DAC switches
   with the overlap of the quantizer whose SR latch drove them (0.64 ns at tt), which was not
