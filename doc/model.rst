@@ -159,7 +159,8 @@ analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loo
 ``noise1``, ``dac_noise``, ``quantizer`` and ``dac_pulse`` decks into the run folder behind the
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
 and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
-each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
+each. With ``MODEL_PARAMS_JOBS=1`` in the environment the bench builds the model
+first and then runs the decks one at a time, for a machine whose other cores are busy. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
 
 ``sndr`` (``python3 tools/sndr.py sndr``) runs the model for 2,048 settling clocks and then
 65,536 clocks of a tone on bin 65 (1015.625 Hz), once with range low and once with range
@@ -387,6 +388,8 @@ What the model leaves out
   follow v1.
 - The latch's own state after a decision that a retimed DAC did not take: the trip point
   follows the bit that the DAC holds.
+- The first integrator's current over v1 beyond the linear leak: the bow in v1 alone and
+  the cross term with v_id (first integrator note).
 - Mismatch. The tables come from nominal devices.
 - The retiming register's own drivers in ``dac_pulse``: the bench drives the DAC switches
   with the overlap of the quantizer whose SR latch drove them (0.64 ns at tt), which was not
