@@ -159,8 +159,7 @@ analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loo
 ``noise1``, ``dac_noise``, ``quantizer`` and ``dac_pulse`` decks into the run folder behind the
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
 and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
-each. With ``MODEL_PARAMS_JOBS=1`` in the environment the bench builds the model
-first and then runs the decks one at a time, for a machine whose other cores are busy. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
+each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
 
 ``sndr`` (``python3 tools/sndr.py sndr``) runs the model for 2,048 settling clocks and then
 65,536 clocks of a tone on bin 65 (1015.625 Hz), once with range low and once with range

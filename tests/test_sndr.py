@@ -256,20 +256,3 @@ def test_reference_alone_gives_its_mean(tmp_path):
     rows = (tmp_path / "sweep" / "pulse_sweep.csv").read_text().splitlines()[1:]
     mean = np.mean([float(row.split(",")[2]) for row in rows])
     assert result.stdout == f"sndr_db_mean = {mean:.3f}\n"
-
-
-# block decks side by side
-@pytest.mark.parametrize("text, jobs", [(None, 2), ("1", 1), ("2", 2)])
-def test_deck_jobs_follow_the_environment(monkeypatch, text, jobs):
-    if text is None:
-        monkeypatch.delenv("MODEL_PARAMS_JOBS", raising=False)
-    else:
-        monkeypatch.setenv("MODEL_PARAMS_JOBS", text)
-    assert sndr.deck_jobs() == jobs
-
-
-@pytest.mark.parametrize("text", ["0", "3", "one", ""])
-def test_other_deck_jobs_fail(monkeypatch, text):
-    monkeypatch.setenv("MODEL_PARAMS_JOBS", text)
-    with pytest.raises(sndr.ModelError, match="must be 1 or 2"):
-        sndr.deck_jobs()

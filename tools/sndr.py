@@ -159,14 +159,6 @@ def run_folder(args):
     return folder
 
 
-def deck_jobs():
-    """Block decks run side by side: 2, or 1 when MODEL_PARAMS_JOBS says so."""
-    text = os.environ.get("MODEL_PARAMS_JOBS", "2")
-    if text not in ("1", "2"):
-        raise ModelError(f"MODEL_PARAMS_JOBS = {text} must be 1 or 2")
-    return int(text)
-
-
 def log_times(times, decks_seconds, model_seconds):
     for name, seconds in times.items():
         log(f"time: {name} deck {seconds:.0f} s")
@@ -179,14 +171,11 @@ def command_sndr(args):
     folder = run_folder(args)
     started = time.monotonic()
 
-    # build the model while the block decks run, or ahead of them on one core
-    jobs = deck_jobs()
+    # build the model while the block decks run
     with ThreadPoolExecutor(max_workers=1) as pool:
         build = pool.submit(build_model, folder / "model", args.simulator)
-        if jobs == 1:
-            build.result()
         try:
-            _, times = model_params.extract(folder, jobs=jobs)
+            _, times = model_params.extract(folder, jobs=2)
         except model_params.ParameterError as error:
             raise ModelError(str(error)) from None
         run_command = build.result()
