@@ -285,3 +285,82 @@ def test_dac_pulse_deck_is_extracted_with_the_kit_cells(tmp_path):
     text = deck.read_text().splitlines()
     assert "sky130_fd_sc_hd.spice" in text[3]
     assert any(line.startswith("xchain ") for line in text)
+
+
+# dac_v1 figures
+def v1_figures(line, cube, square, fourth, tail=""):
+    """Figures at 50 and 100 mV of v1 for an even part e1 v + e3 v^3 and an odd part o2 v^2 + o4 v^4."""
+    even = lambda v: line * v + cube * v ** 3
+    odd = lambda v: square * v ** 2 + fourth * v ** 4
+    return {f"q_even_slope_half_ppm{tail}": even(0.05), f"q_even_slope_ppm{tail}": even(0.1),
+            f"q_odd_curve_half_ppm{tail}": odd(0.05), f"q_odd_curve_ppm{tail}": odd(0.1)}
+
+
+def test_dac_v1_figures_give_the_known_polynomials():
+    found = {**v1_figures(3e5, 5e6, -4e4, 1.5e6), **v1_figures(2.5e5, -1e6, 3e4, -2e5, "_high")}
+    assert found["q_even_slope_ppm"] == pytest.approx(35000.0)
+    values = model_params.dac_v1_parameters(found)
+    assert values == {"dac_v1_even_ppm_per_v": pytest.approx(3e5, rel=1e-9),
+                      "dac_v1_even_ppm_per_v3": pytest.approx(5e6, rel=1e-9),
+                      "dac_v1_odd_ppm_per_v2": pytest.approx(-4e4, rel=1e-9),
+                      "dac_v1_odd_ppm_per_v4": pytest.approx(1.5e6, rel=1e-9),
+                      "dac_v1_even_high_ppm_per_v": pytest.approx(2.5e5, rel=1e-9),
+                      "dac_v1_even_high_ppm_per_v3": pytest.approx(-1e6, rel=1e-9),
+                      "dac_v1_odd_high_ppm_per_v2": pytest.approx(3e4, rel=1e-9),
+                      "dac_v1_odd_high_ppm_per_v4": pytest.approx(-2e5, rel=1e-9)}
+
+
+def test_dac_v1_log_gives_the_bench_figures_back():
+    values = model_params.dac_v1_parameters(figures("dac_v1_ff_hot.log"))
+    for tail in ("", "_high"):
+        even = lambda v: (values[f"dac_v1_even{tail}_ppm_per_v"] * v
+                          + values[f"dac_v1_even{tail}_ppm_per_v3"] * v ** 3)
+        odd = lambda v: (values[f"dac_v1_odd{tail}_ppm_per_v2"] * v ** 2
+                         + values[f"dac_v1_odd{tail}_ppm_per_v4"] * v ** 4)
+        assert even(0.1) == pytest.approx(figures("dac_v1_ff_hot.log")[f"q_even_slope_ppm{tail}"], rel=1e-9)
+        assert odd(0.05) == pytest.approx(figures("dac_v1_ff_hot.log")[f"q_odd_curve_half_ppm{tail}"], rel=1e-9)
+    assert values["dac_v1_even_ppm_per_v"] == pytest.approx(2.899e5, rel=1e-3)
+    assert values["dac_v1_even_high_ppm_per_v"] == pytest.approx(2.665e5, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["q_even_slope_ppm", "q_even_slope_half_ppm", "q_odd_curve_ppm_high",
+                                  "q_odd_curve_half_ppm_high"])
+def test_missing_dac_v1_figure_fails(name):
+    found = figures("dac_v1_ff_hot.log")
+    del found[name]
+    with pytest.raises(model_params.ParameterError, match=f"dac_v1: figure {name} is missing"):
+        model_params.dac_v1_parameters(found)
+
+
+@pytest.mark.parametrize("value, words", [("abc", "is missing"), ("nan", "is nan"), ("inf", "is inf")])
+def test_garbled_dac_v1_figure_stops_the_extraction(tmp_path, value, words):
+    # the log goes through ngspice and the extraction's own reader, as in a run
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = (CASES / "dac_v1_ff_hot.log").read_text().splitlines()
+    lines = [f"q_even_slope_half_ppm = {value}" if line.startswith("q_even_slope_half_ppm =") else line
+             for line in lines]
+    folder = tmp_path / "dac_v1"
+    folder.mkdir()
+    deck = folder / "run.sp"
+    deck.write_text("garbled dac_v1 log\nr1 a 0 1k\n.control\nop\n"
+                    + "".join(f'echo "{line}"\n' for line in lines) + ".endc\n.end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    found, _ = model_params.run_deck("dac_v1", deck)
+    assert "q_even_slope_ppm" in found
+    with pytest.raises(model_params.ParameterError, match=f"q_even_slope_half_ppm {words}"):
+        model_params.dac_v1_parameters(found)
+
+
+def test_dac_v1_deck_is_extracted_with_the_kit_cells(tmp_path):
+    assert "dac_v1" in model_params.BENCHES
+    deck = model_params.write_deck("benches/dac_v1.sp", tmp_path / "dac_v1", "/h/h.spice", "/h/c.spice")
+    text = deck.read_text().splitlines()
+    assert "sky130_fd_sc_hd.spice" in text[3]
+    assert any(line.startswith("xchain ") for line in text)
+
+
+def test_ideal_set_has_no_dac_v1_terms():
+    values, _ = model_params.ideal_parameters()
+    terms = {name: value for name, value in values.items() if name.startswith("dac_v1_")}
+    assert len(terms) == 8 and set(terms.values()) == {0.0}

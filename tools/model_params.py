@@ -17,11 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 1 / 1.024e6
 BAND = (100.0, 4000.0)
 DAC_NOISE_BAND = 4000.0
-BENCHES = ["gm1", "loop_ac", "noise1", "dac_noise", "quantizer", "dac_pulse"]
+BENCHES = ["gm1", "loop_ac", "noise1", "dac_noise", "quantizer", "dac_pulse", "dac_v1"]
 TABLE_STEP = 0.002
 TABLE_HALF_SPAN = 0.26
 TIMING_OVERDRIVES = [0.1, 0.01, 0.001, 0.0001]
 TIMING_LABELS = ["100mv", "10mv", "1mv", "0p1mv"]
+DAC_V1_HALF = 0.05
+DAC_V1_FULL = 0.1
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 
@@ -47,6 +49,9 @@ PARAMETER_NAMES = [
     "dac_noise_white_per_hz", "dac_noise_flicker", "dac_noise_white_high_per_hz",
     "dac_noise_flicker_high", "dac_noise_band_hz",
     "dac_pulse_even_ppm", "dac_pulse_odd_ppm", "dac_pulse_even_high_ppm", "dac_pulse_odd_high_ppm",
+    "dac_v1_even_ppm_per_v", "dac_v1_even_ppm_per_v3", "dac_v1_odd_ppm_per_v2", "dac_v1_odd_ppm_per_v4",
+    "dac_v1_even_high_ppm_per_v", "dac_v1_even_high_ppm_per_v3", "dac_v1_odd_high_ppm_per_v2",
+    "dac_v1_odd_high_ppm_per_v4",
 ]
 TABLE_NAMES = ["gm_table", "gm_table_high", "quantizer_table"]
 
@@ -222,6 +227,7 @@ def ideal_parameters():
         "dac_pulse_odd_ppm": 0.0,
         "dac_pulse_even_high_ppm": 0.0,
         "dac_pulse_odd_high_ppm": 0.0,
+        **{name: 0.0 for name in PARAMETER_NAMES if name.startswith("dac_v1_")},
     }
     zero = np.zeros(len(TIMING_OVERDRIVES))
     timing = (np.array(TIMING_OVERDRIVES), zero, zero)
@@ -457,6 +463,37 @@ def dac_pulse_parameters(figures):
     return values
 
 
+def dac_v1_parameters(figures):
+    """Transition charge against v1, in ppm of I_dac·T, both ranges.
+
+    The even part is put exactly through its figures at 50 and 100 mV of v1 as
+    e1 v1 + e3 v1^3, and the odd part's change as o2 v1^2 + o4 v1^4.
+    """
+    values = {}
+    for tail in ("", "_high"):
+        even_half = figure(figures, "dac_v1", f"q_even_slope_half_ppm{tail}")
+        even_full = figure(figures, "dac_v1", f"q_even_slope_ppm{tail}")
+        odd_half = figure(figures, "dac_v1", f"q_odd_curve_half_ppm{tail}")
+        odd_full = figure(figures, "dac_v1", f"q_odd_curve_ppm{tail}")
+        spread = DAC_V1_FULL ** 2 - DAC_V1_HALF ** 2
+
+        # even part: odd in v1
+        even_cube = (even_full / DAC_V1_FULL - even_half / DAC_V1_HALF) / spread
+        even_line = even_half / DAC_V1_HALF - even_cube * DAC_V1_HALF ** 2
+
+        # odd part: even in v1
+        odd_fourth = (odd_full / DAC_V1_FULL ** 2 - odd_half / DAC_V1_HALF ** 2) / spread
+        odd_square = odd_half / DAC_V1_HALF ** 2 - odd_fourth * DAC_V1_HALF ** 2
+
+        values[f"dac_v1_even{tail}_ppm_per_v"] = even_line
+        values[f"dac_v1_even{tail}_ppm_per_v3"] = even_cube
+        values[f"dac_v1_odd{tail}_ppm_per_v2"] = odd_square
+        values[f"dac_v1_odd{tail}_ppm_per_v4"] = odd_fourth
+        log(f"dac_v1{tail or '_low'}: even {even_half:.1f} and {even_full:.1f} ppm, odd {odd_half:.1f} and "
+            f"{odd_full:.1f} ppm at 50 and 100 mV of v1")
+    return values
+
+
 def extract(out_dir, jobs=2):
     out_dir = Path(out_dir).resolve()
     header = os.environ.get("SIGNOFF_HEADER")
@@ -538,6 +575,7 @@ def parameters_from(out_dir, results, corner):
         "dac_noise_flicker_high": dac_flicker_high,
         "dac_noise_band_hz": DAC_NOISE_BAND,
         **dac_pulse_parameters(results["dac_pulse"]),
+        **dac_v1_parameters(results["dac_v1"]),
     }
     for name, value in values.items():
         log(f"{name} = {value:.6g}")

@@ -39,6 +39,7 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 | `quantizer_today.log` | Figure lines in the layout of the `quantizer` bench's log for a quantizer whose SR latch drives the DAC: switching times near the tt sweep of that cell and `hold_uv = 0` | written by hand |
 | `quantizer_retimed.log` | The same for a quantizer retimed a fixed delay after cmp_clk, with equal switching times and a hold overdrive | written by hand |
 | `dac_pulse_tt.log` | Message and figure lines of a `dac_pulse` log at tt | cut from a `signoff sim` run of `benches/dac_pulse.sp` at tt |
+| `dac_v1_ff_hot.log` | Figure lines of a `dac_v1` log at ff_hot, range low then range high | cut from a `signoff sim` run of `benches/dac_v1.sp` at commit 5389fc2 with `grep -E "^(q_\|dac_)\w+ = "` |
 | `model_timing_tb.sv` | A testbench that drives the model's quantizer clock by clock and prints each decision and switching instant, for `tests/test_model.py` | written by hand |
 | `stream_dac_short.sp` | ngspice deck of a short ideal record of `clk`, `dout`, `valid`, `dp` and `dn`, which `tests/test_stream.py` runs at test time | written by hand |
 
