@@ -37,6 +37,10 @@ module decant_model (
     real quantizer_hold;
     real dac_pulse_even [0:1];
     real dac_pulse_odd [0:1];
+    real dac_v1_even [0:1];
+    real dac_v1_even_cube [0:1];
+    real dac_v1_odd_square [0:1];
+    real dac_v1_odd_fourth [0:1];
     real noise_white;
     real noise_flicker;
     real dac_white [0:1];
@@ -413,12 +417,22 @@ module decant_model (
     endtask
 
     // charge of a DAC transition beyond a step at the switching instant
-    // The bench gives it in ppm of I_dac·T towards a 1, which lowers v1.
+    // The benches give it in ppm of I_dac·T towards a 1, which lowers v1. Both parts follow
+    // v1 at the switching instant, because the DAC's tail node jumps by v1 as the current
+    // moves to the other side.
     task dac_pulse(input logic rising);
-        real ppm;
-        ppm = dac_pulse_even[range_index] + (rising ? 1.0 : -1.0) * dac_pulse_odd[range_index];
-        v1 = v1 - 1e-6 * ppm * i_dac_level[range_index] * clock_period / (2.0 * c1);
-        v2 = int2_rate[range_index] * int2_zero[range_index] * v1 + x2;
+        real even, odd, ppm;
+        integer r;
+        r = range_index;
+
+        // even and odd parts against v1
+        even = dac_pulse_even[r] + dac_v1_even[r] * v1 + dac_v1_even_cube[r] * v1 ** 3;
+        odd = dac_pulse_odd[r] + dac_v1_odd_square[r] * v1 ** 2 + dac_v1_odd_fourth[r] * v1 ** 4;
+        ppm = even + (rising ? 1.0 : -1.0) * odd;
+
+        // charge onto C1
+        v1 = v1 - 1e-6 * ppm * i_dac_level[r] * clock_period / (2.0 * c1);
+        v2 = int2_rate[r] * int2_zero[r] * v1 + x2;
     endtask
 
     // start-up
@@ -449,6 +463,14 @@ module decant_model (
         dac_pulse_odd[0] = number_of("dac_pulse_odd_ppm");
         dac_pulse_even[1] = number_of("dac_pulse_even_high_ppm");
         dac_pulse_odd[1] = number_of("dac_pulse_odd_high_ppm");
+        dac_v1_even[0] = number_of("dac_v1_even_ppm_per_v");
+        dac_v1_even_cube[0] = number_of("dac_v1_even_ppm_per_v3");
+        dac_v1_odd_square[0] = number_of("dac_v1_odd_ppm_per_v2");
+        dac_v1_odd_fourth[0] = number_of("dac_v1_odd_ppm_per_v4");
+        dac_v1_even[1] = number_of("dac_v1_even_high_ppm_per_v");
+        dac_v1_even_cube[1] = number_of("dac_v1_even_high_ppm_per_v3");
+        dac_v1_odd_square[1] = number_of("dac_v1_odd_high_ppm_per_v2");
+        dac_v1_odd_fourth[1] = number_of("dac_v1_odd_high_ppm_per_v4");
         noise_white = not_negative("noise_white_v2_per_hz");
         noise_flicker = not_negative("noise_flicker_v2");
         dac_white[0] = not_negative("dac_noise_white_per_hz");

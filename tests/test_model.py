@@ -177,6 +177,13 @@ def test_missing_name_stops_the_model(icarus, tmp_path):
     expect_stop(icarus, params, tmp_path, "parameter int2_zero_s is missing")
 
 
+def test_missing_dac_v1_term_stops_the_model(icarus, tmp_path):
+    params = broken_set(tmp_path, lambda path: path.write_text(
+        "\n".join(line for line in path.read_text().splitlines()
+                  if not line.startswith("dac_v1_odd_high_ppm_per_v4"))))
+    expect_stop(icarus, params, tmp_path, "parameter dac_v1_odd_high_ppm_per_v4 is missing")
+
+
 def test_missing_table_stops_the_model(icarus, tmp_path):
     params = broken_set(tmp_path, lambda path: (path.parent / "gm_table_high.txt").unlink())
     expect_stop(icarus, params, tmp_path, "cannot open table")
@@ -375,3 +382,72 @@ def test_odd_pulse_charge_leaves_the_mean(verilator, tmp_path):
     pulsed, density = pulse_run(verilator, tmp_path / "pulsed", dac_pulse_odd_ppm=20000.0)
     print(f"mean {clean:.5f} without, {pulsed:.5f} with 2 % odd at density {density:.3f}")
     assert pulsed == pytest.approx(clean, abs=3e-4)
+
+
+# DAC transition charge against v1
+V1_TERMS = {"dac_pulse_even_ppm": 150.0, "dac_pulse_odd_ppm": -1800.0, "dac_v1_even_ppm_per_v": 3e5,
+            "dac_v1_even_ppm_per_v3": 5e6, "dac_v1_odd_ppm_per_v2": -4e4, "dac_v1_odd_ppm_per_v4": 1.5e6}
+SWITCH = 5e-9
+
+
+def in_range(name, range_high):
+    return name.replace("_ppm", "_high_ppm", 1) if range_high else name
+
+
+@pytest.fixture(scope="module")
+def dac_v1_harness(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    image = tmp_path_factory.mktemp("dac_v1") / "dac_v1.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_dac_v1_tb", "-o", str(image),
+                             str(ROOT / "model" / "decant_model.sv"), str(CASES / "model_dac_v1_tb.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ["vvp", "-n", str(image)]
+
+
+def run_transitions(command, params, path, range_high, count=400, offset=0.05):
+    result = subprocess.run(command + [f"+params={params}", f"+log={path}", f"+transitions={count}",
+                                       f"+switch_ns={SWITCH * 1e9}", f"+offset_v={offset}",
+                                       f"+range_high={1 if range_high else 0}"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0 and "fatal" not in result.stdout.lower(), result.stdout[-2000:]
+    rows = np.array([[float(word) for word in line.split()[1:]] for line in path.read_text().splitlines()])
+    assert rows.shape == (count, 3)
+    return rows
+
+
+def expected_jump(values, v1, rising, range_high):
+    """Step of v1 at a transition, from the charge in ppm of I_dac·T towards a 1."""
+    term = lambda name: values[in_range(name, range_high)]
+    even = term("dac_pulse_even_ppm") + term("dac_v1_even_ppm_per_v") * v1 + term("dac_v1_even_ppm_per_v3") * v1 ** 3
+    odd = (term("dac_pulse_odd_ppm") + term("dac_v1_odd_ppm_per_v2") * v1 ** 2
+           + term("dac_v1_odd_ppm_per_v4") * v1 ** 4)
+    sign = np.where(rising, 1.0, -1.0)
+    level = values["i_dac_high_a"] if range_high else values["i_dac_a"]
+    return -1e-6 * (even + sign * odd) * level * values["clock_period_s"] / (2 * values["c1_f"])
+
+
+@pytest.mark.parametrize("range_high", [False, True])
+def test_transition_charge_follows_v1_at_the_switching_instant(dac_v1_harness, tmp_path, range_high):
+    # the other range gets other terms, so that a swapped range shows
+    terms = {in_range(name, range_high): value for name, value in V1_TERMS.items()}
+    terms.update({in_range(name, not range_high): -2 * value for name, value in V1_TERMS.items()})
+    params = timed_set(tmp_path / "terms", [SWITCH] * 4, [SWITCH] * 4, **terms)
+    values, _ = model_params.read_parameters(params)
+    rows = run_transitions(dac_v1_harness, params, tmp_path / "transitions.txt", range_high)
+    rising, before, after = rows[:, 0] == 1, rows[:, 1], rows[:, 2]
+    print(f"{rising.sum()} rising and {(~rising).sum()} falling transitions, v1 from "
+          f"{1e3 * before.min():.1f} to {1e3 * before.max():.1f} mV")
+    assert rising.sum() > 100 and (~rising).sum() > 100
+    assert before.min() < -0.02 and before.max() > 0.02
+
+    # every step against the equation, to far less than the v1 terms' own part
+    jump = after - before
+    wanted = expected_jump(values, before, rising, range_high)
+    print(f"worst error {np.max(np.abs(jump - wanted)):.3e} V on steps up to {np.max(np.abs(wanted)):.3e} V")
+    assert jump == pytest.approx(wanted, rel=0, abs=1e-9)
+
+    # without the v1 terms the steps would be far off
+    plain = {**values, **{name: 0.0 for name in values if name.startswith("dac_v1_")}}
+    assert np.median(np.abs(jump - expected_jump(plain, before, rising, range_high))) > 1e-5

@@ -41,6 +41,7 @@ The sweeps for `tools/gm_flatness.py` run from −260 to +260 mV of v_id in 1 mV
 | `dac_pulse_tt.log` | Message and figure lines of a `dac_pulse` log at tt | cut from a `signoff sim` run of `benches/dac_pulse.sp` at tt |
 | `dac_v1_ff_hot.log` | Figure lines of a `dac_v1` log at ff_hot, range low then range high | cut from a `signoff sim` run of `benches/dac_v1.sp` at commit 5389fc2 with `grep -E "^(q_\|dac_)\w+ = "` |
 | `model_timing_tb.sv` | A testbench that drives the model's quantizer clock by clock and prints each decision and switching instant, for `tests/test_model.py` | written by hand |
+| `model_dac_v1_tb.sv` | A testbench that prints the model's v1 just before and just after each DAC transition, for `tests/test_model.py` | written by hand |
 | `stream_dac_short.sp` | ngspice deck of a short ideal record of `clk`, `dout`, `valid`, `dp` and `dn`, which `tests/test_stream.py` runs at test time | written by hand |
 
 The files for `tools/seq_flow.py` stand in for the OpenROAD flow's reports of the sequencer. They follow the layout of a run of `flow/seq_flow.sh` (the router's DRC entries come from a run stopped after its first iteration), and `tests/test_seq_flow.py` checks that the generator reproduces each of them exactly.
