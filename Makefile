@@ -94,7 +94,7 @@ sndr-sweep: all
 # whole-modulator tone at transistor level beside the model, one core a run (outside CI, hours)
 TONE_CORNERS ?= tt ss_cold ff_hot
 SWEEP_CORNERS ?= ss_cold ff_hot
-SWEEP_STEPS ?= sweep_1e3 sweep_1e4 sweep_1e5
+SWEEP_STEPS ?= sweep_1e3 sweep_1e4 sweep_1e5 sweep_1e6
 tone: all
 	@$(MAKE) --no-print-directory tone-runs TONE_RUNS="$(foreach corner,$(TONE_CORNERS),tone:$(corner))"
 

@@ -395,3 +395,60 @@ basis.
      - The ``quantizer`` bench raises rst with the register at 1 and cmp_clk low and stops
        unless q, dp and dn reach the preset state; ``wakeup``, ``seq_bench`` and
        ``seq_reset``.
+
+Sixth review: the transistor spectrum
+-------------------------------------
+
+Records of the retimed modulator showed that a transistor spectrum at ngspice's default
+``reltol`` of 1e-3 carries the simulator's own third harmonic (−71.9 dBc at ss_cold, against
+−92.5 dBc at 1e-4). The plan for the converged spectrum was reviewed on the same basis. No
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - X1
+     - A sweep judged against its own tightest run always passes, and at ``reltol`` 1e-6 the
+       product of ``reltol`` and the 0.4 V common mode falls below ``vntol``, so ``reltol``
+       alone no longer tightens the run.
+     - high
+     - A setting stands only where a run ten times tighter in ``reltol``, ``vntol`` and
+       ``abstol`` together gives the same SNDR, H3 and band noises within the model's
+       scatter. Otherwise the spectrum is recorded as unconverged and nothing is assigned to
+       the circuit.
+     - ``make tone-sweep`` (``sweep_1e3``, ``sweep_1e4``, ``sweep_1e5`` at ss_cold and
+       ff_hot), recorded in the model note.
+   * - X2
+     - Records whose harmonics fall out of band cannot see the remaining difference.
+     - high
+     - The sweep runs 2,048 clocks of a 1 kHz tone (bin 2), where H2 and H3 fall in band as
+       in the specification's measurement, and ``make tone`` runs the specification's tone on
+       4,096 clocks (bin 4) and prints H2 to H5 with a flag for each that falls in band.
+     - ``make tone`` and ``make tone-sweep``, model note.
+   * - X3
+     - The static-transfer evidence was taken at the options that cause the error.
+     - high
+     - Every mechanism bench repeats its deciding figure a decade tighter, and nothing
+       measured at ``reltol`` 1e-3 enters the model.
+     - ``dac_v1`` (the DAC's transition charge against v1, repeated at ``reltol`` 1e-6) and
+       the first-stage sweep against v1, model note.
+   * - X4
+     - The DC rows were never shown to stand at a tighter tolerance.
+     - medium
+     - ``dc``, ``wakeup``, ``full_scale``, ``overload`` and ``model_dc`` are rerun at tt at
+       ``reltol`` 1e-4, and a figure that moves by more than a tenth of its limit band moves
+       those decks to the tighter options.
+     - ``make tolerance``, recorded in the simulation notes.
+   * - X5
+     - The records did not fit a working session.
+     - medium
+     - The tone deck drives the analog core with the sequencer's outputs as sources at the
+       kit cells' own edges, and its equivalence with the kit-cell deck is shown on the first
+       200 clocks after valid. At most six long runs share the eight cores.
+     - ``make tone-equivalence``, model note.
