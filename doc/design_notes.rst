@@ -439,3 +439,33 @@ Whole-circuit runs past the sign-off's time-out
    and the first clean-clone run of ``.ci/run`` stopped ``dc`` and ``wakeup`` at every corner
    and ``active`` at tt at that limit. The whole-circuit benches and ``model_dc`` now have
    90 minutes a run.
+
+Spectra at the simulator's default tolerance
+   Every transistor spectrum before the close of the fourth release, the 1,024-clock
+   diagnostic record among them, ran at ngspice's default ``reltol`` of 1e-3. At that
+   tolerance the Newton error on the integrating nodes is a relative error of the same order
+   as the distortion being measured, so the records carried a third harmonic of the
+   simulator's own (−71.9 dBc at ss_cold, −92.5 dBc on the same record at 1e-4). The tone
+   records now run at a tolerance that a run a decade tighter in ``reltol``, ``vntol`` and
+   ``abstol`` checks (``make tone-sweep``, model note), and no figure taken at 1e-3 enters
+   the model.
+
+Tone records longer than a session
+   With the sequencer's kit cells a 4,096-clock record took hours a corner, more than half
+   of it in cells that only clock cmp_clk once valid is up. The tone deck now drives the
+   analog core with the sequencer's outputs as sources whose edges repeat those of a short
+   kit-cell run at the same corner and options (``benches/sequencer_sources.spice``), and
+   ``make tone-equivalence`` shows that both decks make the same decisions.
+
+Transition charge measured at v1 = 0 only
+   The ``dac_pulse`` bench holds v1p and v1n together, so the model took the DAC's transition
+   charge as a constant. In the loop the tail node of the DAC switches jumps by v1 at every
+   transition, and the charge it moves grows with v1 by 33,900 ppm of I_dac·T per 100 mV at
+   ff_hot (16,100 at tt, 7,500 at ss_cold), because the LVT cascode below the switches
+   sits at its knee at the ff_hot common mode. The product of that charge with the transition
+   density puts H2 and H3 of the tone into the band, and the transistor records at ff_hot
+   lay 6 dB under the model without it. The ``dac_v1`` bench measures the charge at ±50 and
+   ±100 mV of v1 in both ranges, and the model takes it at each transition (model note). A
+   DAC with more headroom under its switches would shrink the term at its source. That is a
+   circuit change for the release that draws the DAC, and it is listed as open.
+

@@ -76,14 +76,21 @@ together, so the stream always shows the bit that the DAC fed back. The bit is k
   latch drives the DAC), or
 - t_s reaches T/2, where cmp_clk falls and resets the StrongARM before it has resolved.
 
-Each DAC transition also moves v1 by the extra charge that the ``dac_pulse`` bench measures,
-in ppm of I_dac·T towards a 1 as the DAC note defines it:
+Each DAC transition also moves v1 by an extra charge, in ppm of I_dac·T towards a 1 as the
+DAC note defines it. Its even and odd parts follow v1 at the switching instant, because the
+DAC's tail node jumps by v1 as the current moves to the other side:
 
-    Δv1 = -(q_even + s·q_odd)·10^-6·I_dac·T / (2·C1),    s = +1 for 0 to 1, -1 for 1 to 0
+    q_even(v1) = q_even + e1·v1 + e3·v1³,    q_odd(v1) = q_odd + o2·v1² + o4·v1⁴
+    Δv1 = -(q_even(v1) + s·q_odd(v1))·10^-6·I_dac·T / (2·C1),    s = +1 for 0 to 1, -1 for 1 to 0
 
 v2 follows at once through its direct part. q_odd, of the data's sign, works as a shift of
 the switching instant, and q_even, the same at every transition, as an offset and distortion
-that the transition density scales.
+that the transition density scales. The v1 terms make the transition charge a product of
+the transition density and v1, which carries the signal, so they add even and odd
+harmonics. The ``dac_pulse`` bench gives q_even and q_odd at v1 = 0, and the ``dac_v1`` bench
+(``benches/dac_v1.sp``) the charge at ±50 and ±100 mV of v1 around the loop's own common
+mode, to which the two polynomials are fitted exactly. Past ±100 mV the cubic overstates
+the measured even charge by about 5 % at 200 mV (ff_hot).
 
 Noise
 -----
@@ -130,6 +137,8 @@ quantizer_hysteresis_v (h) half their distance                              ``qu
 quantizer_hold_v (v_hold)  overdrive below which the bit is kept            ``quantizer`` (hold_uv)
 dac_pulse_even_ppm         even transition charge, ppm of I_dac·T           ``dac_pulse`` (q_even_ppm)
 dac_pulse_odd_ppm          odd transition charge, ppm of I_dac·T            ``dac_pulse`` (q_odd_ppm)
+dac_v1_even_ppm_per_v (e1) even charge against v1, and its cube term (e3)  ``dac_v1``
+dac_v1_odd_ppm_per_v2 (o2) odd charge against v1², and its v1⁴ term (o4)    ``dac_v1``
 noise_white_v2_per_hz      white part of the input density                  ``noise1``
 noise_flicker_v2           1/f part (density = value / f)                   ``noise1``
 dac_noise_*                the same two parts of the relative DAC density   ``dac_noise``
@@ -137,7 +146,7 @@ dac_noise_band_hz          low-pass corner of the DAC level noise           4 kH
 ========================== ================================================ ================
 
 Every integrator parameter except c1_f has a ``_high`` twin from the range-high figures, and
-so have both transition charges. The quantizer's parameters hold for both ranges.
+so have both transition charges and their v1 terms. The quantizer's parameters hold for both ranges.
 The gm table is i_od = 2·i_short + I_dac, because the short of the ``gm1`` circuit carries
 (i_od - I_dac)/2 with the DAC on v1p. The leak comes from the DC gain, and the extraction
 logs the leak from the pole beside it (375 and 371 /s at tt). The noise densities are the
@@ -156,7 +165,7 @@ Benches
 
 ``sndr`` and ``model_dc`` are command benches in ``signoff/decant.toml`` that hold every
 analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loop_ac``,
-``noise1``, ``dac_noise``, ``quantizer`` and ``dac_pulse`` decks into the run folder behind the
+``noise1``, ``dac_noise``, ``quantizer``, ``dac_pulse`` and ``dac_v1`` decks into the run folder behind the
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
 and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
 each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
@@ -382,9 +391,12 @@ What the model leaves out
 - Kickback on v2 and the v2 common-mode dips at the clock edges.
 - The pole that the v2 node capacitance adds above the loop zero, about 5 to 6 MHz.
 - The overload clamp across v2, so the model is not valid beyond full scale.
-- Charge injection of the reset switches. The DAC's transition charge is taken with v1p
-  equal to v1n, so its change over the v1 swing is left out, and the DAC current does not
-  follow v1.
+- Charge injection of the reset switches. The DAC current does not follow v1, and the part
+  of the transition charge that arrives a clock or more after its edge (about 16 % at
+  ff_hot) is put at the edge.
+- The DAC level's dependence on the v1 common mode. At ff_hot the common mode (0.371 V)
+  sits at the knee of the DAC cascode, where the level moves by 2,300 ppm over ±50 mV and
+  the even charge against v1 more than doubles 50 mV lower.
 - The latch's own state after a decision that a retimed DAC did not take: the trip point
   follows the bit that the DAC holds.
 - The first integrator's current over v1 beyond the linear leak: the bow in v1 alone and

@@ -164,14 +164,19 @@ datasheet's tables and plots from the run folders under `DIR` (a finished `signo
 process and passive ranges, `dc` at +250 mV at the two resistor crossings and the mismatch
 records, and writes the crossings table under `doc/` (about 12 minutes on five cores).
 
-`make tone` runs the whole modulator at transistor level with a −6 dBFS tone (125 mV peak at
-1250 Hz, bin 5 of a 4,096-clock record) at tt, ss_cold and ff_hot, one core a corner, and the
-model at the same input with its noise off over eight tone phases. It prints the in-band SNDR
-and the noise from 4 to 64 kHz of both, with a tolerance of twice the model's standard
-deviation over the phases (`benches/tone.toml`, `tools/tone.py`). Each corner takes 8 to 10
-hours on the machine of the last release, so it stays outside CI. `TONE_CLOCKS=1024 make tone`
-runs a shorter diagnostic record, which gives the noise from 4 to 64 kHz but no in-band SNDR.
-The records and their figures are in the model note.
+`make tone` runs the whole modulator at transistor level with the specification's tone
+(−6 dBFS, 125 mV peak at 1 kHz, bin 4 of a 4,096-clock record after 64 settling clocks) at
+tt, ss_cold and ff_hot, one core a corner, beside the model at the same input with its noise
+off over eight tone phases. It prints the in-band SNDR, H2 to H5 (each with a flag that says
+whether it falls in band) and the noise from 4 to 16 and from 16 to 64 kHz of both, with a
+tolerance of twice the model's standard deviation over the phases (`benches/tone.toml`,
+`tools/tone.py`). The tone deck drives the analog core with the sequencer's outputs as
+sources whose edges repeat those of a short run of the kit-cell sequencer at the same corner
+and options. `make tone-equivalence` runs both decks over the first 200 clocks after valid
+and compares their decisions and DAC switching instants, and `make tone-sweep` runs a
+2,048-clock record at ss_cold and ff_hot at `reltol` from 1e-3 to 1e-6, each step ten times
+tighter than the one before. A record takes 10 minutes to 2 hours of one core, so all of
+them stay outside CI. The records and their figures are in the model note.
 
 The five cells that are not drawn yet each have a configuration of kind analog
 (`signoff/bias.toml`, `dac.toml`, `integrator1_cap.toml`, `integrator2.toml`,
