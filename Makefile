@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone clean
+.PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone tolerance clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -101,6 +101,19 @@ tone: all
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(TONE_CORNERS); do echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/tone/$$corner.log; done; \
+	exit $$status
+
+# whole-modulator rows at tt with reltol=1e-4, one bench after another (outside CI, hours)
+TOLERANCE_BENCHES ?= dc wakeup full_scale overload model_dc
+tolerance: all
+	@mkdir -p build/tolerance
+	@status=0; for bench in $(TOLERANCE_BENCHES); do \
+	  echo "tolerance $$bench at tt: build/tolerance/$$bench.log"; \
+	  /usr/bin/time -f "$$bench: %e s wall, %U s user, %S s system" -o build/tolerance/$$bench.time \
+	    signoff sim benches/tolerance.toml $$bench --corner tt --out build/tolerance/$$bench \
+	    > build/tolerance/$$bench.log 2>&1 || status=1; \
+	  cat build/tolerance/$$bench.time; grep -E "^$$bench tt:|^row " build/tolerance/$$bench.log; \
+	done; \
 	exit $$status
 
 clean:
