@@ -103,7 +103,7 @@ tone: all
 	for corner in $(TONE_CORNERS); do echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/tone/$$corner.log; done; \
 	exit $$status
 
-# whole-modulator rows at tt with reltol=1e-4, one bench after another (outside CI, hours)
+# whole-modulator rows at tt with reltol=1e-4, one bench after another (outside CI, about 20 minutes)
 TOLERANCE_BENCHES ?= dc wakeup full_scale overload model_dc
 tolerance: all
 	@mkdir -p build/tolerance
