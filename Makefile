@@ -15,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist sequencer layout test check demo tcc-fit crossings datasheet sndr-sweep tone tone-sweep \
-	tone-equivalence tone-runs clean
+	tone-equivalence tone-runs tolerance clean
 all: venv netlist sequencer layout
 
 # python environment
@@ -119,6 +119,19 @@ tone-runs:
 	for run in $(TONE_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  grep -E "^$$bench $$corner:" build/tone/$${bench}_$$corner.log || echo "$$bench $$corner: no figures"; \
+	done; \
+	exit $$status
+
+# whole-modulator rows at tt with reltol=1e-4, one bench after another (outside CI, about 20 minutes)
+TOLERANCE_BENCHES ?= dc wakeup full_scale overload model_dc
+tolerance: all
+	@mkdir -p build/tolerance
+	@status=0; for bench in $(TOLERANCE_BENCHES); do \
+	  echo "tolerance $$bench at tt: build/tolerance/$$bench.log"; \
+	  /usr/bin/time -f "$$bench: %e s wall, %U s user, %S s system" -o build/tolerance/$$bench.time \
+	    signoff sim benches/tolerance.toml $$bench --corner tt --out build/tolerance/$$bench \
+	    > build/tolerance/$$bench.log 2>&1 || status=1; \
+	  cat build/tolerance/$$bench.time; grep -E "^$$bench tt:|^row " build/tolerance/$$bench.log; \
 	done; \
 	exit $$status
 
