@@ -24,7 +24,8 @@ vsensep v1p dacp 0
 vsensen v1n dacn 0
 
 * hold v1p and v1n together, so CMFB1 holds both at the common mode
-* The loop keeps v1 within tens of millivolts of it; a free C1 would ramp by 36 mV a period.
+* A free C1 would ramp by 36 mV a period. The charge's change with v1, which swings up to
+* about 100 mV at ff_hot, is the dac_v1 bench's.
 rshort v1p v1n 1m
 
 * data and its complement with edges on whole clocks

@@ -132,7 +132,8 @@ empty, and the sink's tail node moves, so the charge of the period after a trans
 from that of a held period. The ``dac_pulse`` bench (``benches/dac_pulse.sp``) measures it.
 It holds ``bias``, the DAC, integrator1 with CMFB1 closed and integrator1_cap, with the input
 at zero through the 10 kΩ source resistors. A 1 mΩ resistor holds v1p and v1n together, so
-CMFB1 keeps both at the v1 common mode, as the loop keeps v1 within tens of millivolts of it.
+CMFB1 keeps both at the v1 common mode. The loop swings v1 by up to about 100 mV at ff_hot,
+and the ``dac_v1`` bench measures how the charge follows it (below).
 Zero-volt sources between v1p, v1n and the DAC's own ports carry the DAC's terminal currents,
 gate coupling included.
 
@@ -203,6 +204,40 @@ The figures do not move with the solver. At tt with range low, ``reltol=1e-6`` i
 1e-5 moved q_odd_ppm by 3.2 ppm and q_even_ppm by 0.07 ppm, and a 1 ns step limit instead of
 5 ns moved them by 0.04 and 0.47 ppm. The two held periods of each state agree to 0.11 ppm,
 and the bench stops if they differ by more than 2 ppm.
+
+Charge against v1
+~~~~~~~~~~~~~~~~~
+
+In the loop v1p and v1n are apart, and at each transition the sink's tail node moves from
+one to the other, so it jumps by v1. The charge of the tail and the cascode's drain moves
+with it, about 420 fF worth at ff_hot and 210 fF at tt, because at the ff_hot common mode
+(0.371 V) the LVT cascode keeps only about 86 mV and sits at its knee. The even part of the
+transition charge then grows with v1, and the even rows above, which are taken at
+v1 = 0, cannot see it. The ``dac_v1`` bench (``benches/dac_v1.sp``) is the ``dac_pulse``
+circuit with v1p and v1n held apart by ±50 and ±100 mV (and ±200 mV for the record) around
+the common mode that CMFB1 sets, read from the operating point, with every level held for
+twelve clocks because the sink's drain settles with a time constant of about a clock at
+ff_hot. It runs in both ranges, and the model's extraction runs it beside ``dac_pulse``.
+
+======================================================= ========= ======== ========
+Figure, range low, ppm of I_dac·T                       tt        ss_cold  ff_hot
+======================================================= ========= ======== ========
+even charge per +100 mV of v1                           16,094    7,464    33,875
+even charge per +100 mV, common mode 50 mV lower        36,531    15,902   76,497
+odd charge, change at ±100 mV                           −360      +16      −230
+DAC level, change at ±100 mV                            −93       −21      −778
+part that does not follow the bit, at +100 mV           +192      +80      +1,149
+======================================================= ========= ======== ========
+
+The figures come from ``signoff sim benches/dac_v1.toml dac_v1 --corner CORNER`` on the deck
+of commit 7d39a9b. At ff_hot a copy of the deck at ``reltol`` 1e-6 instead of 1e-5 moved
+every figure by less than 3 %, and about 16 % of the even charge arrives a clock or more
+after its edge. The model takes the even charge as a cubic and the odd charge as a quartic in
+v1 fitted through the ±50 and ±100 mV points (model note). The level's change and the part
+that does not follow the bit act as a leak and a small gain change, which the leak that
+``loop_ac`` measures with the DAC on v1p already holds in part, so the model leaves them out.
+Headroom under the switches would shrink the term at its source, and that is open for the
+release that draws the DAC.
 
 Project rows
 ~~~~~~~~~~~~
