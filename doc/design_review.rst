@@ -444,7 +444,7 @@ limit was eased.
      - ``dc``, ``wakeup``, ``full_scale``, ``overload`` and ``model_dc`` are rerun at tt at
        ``reltol`` 1e-4, and a figure that moves by more than a tenth of its limit band moves
        those decks to the tighter options.
-     - ``make tolerance``, recorded in the simulation notes.
+     - ``make tolerance``, recorded in the model note.
    * - X5
      - The records did not fit a working session.
      - medium

@@ -340,50 +340,167 @@ it.
 Transistor-level spectrum
 -------------------------
 
-``make tone`` checks the model against the whole modulator at transistor level on a
-spectrum. The ``tone`` bench of ``benches/tone.toml`` (``tools/tone.py run``) runs
-``benches/tone.sp``, the whole modulator with integrator1 extracted and the project's
-transient options, with a 125 mV peak tone at 1250 Hz, bin 5 of a 4,096-clock record, from
-en at 1 µs to 64 settling clocks and 4,096 clocks after valid. Beside it the block decks give
-the model's parameters at the same corner, and the model runs the same input with every
-noise density at zero, once at the transistor run's own tone phase and at seven more phases
-45 degrees apart. ngspice's transient is noise-free, so the model's noise must be off to
-compare. Both records get a Hann window, which keeps an exact-bin tone in three bins, so a
-tone this close to DC leaves 12 in-band bins for the noise. The tool prints the in-band
-SNDR and the noise from 4 to 64 kHz of both, and the model's figures are taken as the mean
-over the eight phases with a tolerance of twice their standard deviation. It also reads the
-DAC's switching time after each comparator edge and v2 at each edge from the transistor
-run's probe.
+The ``sndr`` row is a model figure, so ``make tone`` checks the model against the whole
+modulator at transistor level on the specification's tone. ``tools/tone.py run`` runs
+``benches/tone.sp`` with integrator1 extracted: en at 1 µs, valid 18 clocks later, 64
+settling clocks and then a record of 4,096 clocks of a −6 dBFS tone (125 mV peak) at 1 kHz,
+bin 4 of the record. Beside it the block decks give the model's parameters at the same
+corner, and the model runs the same input with every noise density at zero, at the
+transistor run's own tone phase and at seven more phases 45 degrees apart. ngspice's
+transient is noise-free, so the model's noise must be off to compare. Both records get a
+Hann window, which keeps an exact-bin tone in three bins. The tool prints the in-band SNDR,
+H2 to H5 (each as its own bin against the tone's, with a flag for whether it falls in band),
+and the noise from 4 to 16 kHz and from 16 to 64 kHz. The model's figures are the mean over
+the eight phases, with a tolerance of twice their standard deviation. At 1 kHz on 4,096
+clocks H2, H3 and H4 fall in band and H5 (5 kHz) does not.
 
-The 4,096-clock records have not run yet. On the machine of this release the whole
-modulator takes 7 to 9 s of CPU per simulated microsecond after valid, so one corner needs 8
-to 10 hours. A shorter diagnostic record (``TONE_CLOCKS=1024``) gives the noise from 4 to
-64 kHz but no in-band SNDR, because the tone is not on a bin of 1,024 clocks.
+The deck drives the analog core with the sequencer's five outputs as sources
+(``benches/sequencer_sources.spice``), because the kit cells took more than half of the run
+time and only clock cmp_clk once valid is up. The sources repeat the kit cells' own edges:
+the tool first runs the same deck with the kit-cell sequencer to 21 clocks after en at the
+same corner and options, reads the 10 % and 90 % crossings of bias_en, rst, boost, valid and
+the first two cmp_clk pulses, and passes straight ramps through them as parameters. It stops
+unless the second cmp_clk pulse lies within 5 ps of a clock period after the first. At tt
+the kit cells give bias_en and boost at clock 2, boost off at clock 4, rst low at clock 10,
+the first cmp_clk at clock 11 and valid at clock 18, the RTL's counts, and cmp_clk rises in
+70 ps and falls in 59 ps (``reltol`` 1e-4).
 
-The diagnostic record at ss_cold on the quantizer whose SR latch drives the DAC ran with
-``signoff sim`` on the circuits of commit 0885f94 and the ``tone`` deck of commit ec4f54d with
-its stop time set for 1,024 clocks (2 h 46 min on one core of a loaded machine). It was compared with
-``TONE_CLOCKS=1024 python3 tools/tone.py compare`` against the parameters of the ``sndr``
-run of commit 5dc0f5d at ss_cold (above):
+Equivalence of the two decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-============================================== ============
-figure                                         ss_cold
-============================================== ============
-noise 4 to 64 kHz, transistors                 -34.98 dBFS
-noise 4 to 64 kHz, model at the same phase     -35.39 dBFS
-noise 4 to 64 kHz, model over eight phases     -34.93 ± 1.04 dB
-DAC switching after cmp_clk, transistors       5.34 to 19.38 ns (σ 1.79 ns)
-edges with abs(v2) under 1 mV                  5.4 %
-v2 at the edges                                -33.1 to +27.9 mV
-============================================== ============
+``make tone-equivalence`` (``tools/tone.py equivalence``) runs the kit-cell deck and the
+source-driven deck side by side to 200 clocks after valid and compares them edge by edge
+from the first cmp_clk. At tt with ``reltol`` 1e-4 (``signoff sim benches/tone.toml
+equivalence`` with the deck and tool of commit 9289237, 360 s and 178 s):
 
-The noise above the band agrees within 0.06 dB, inside the tolerance, so the loop's noise
-transfer in the transistors is the model's at ss_cold. The DAC switches over a 14 ns spread
-of instants, as the ``quantizer`` bench's table of that cell predicts (5.7 to 17.8 ns), and
-that spread is what costs the model 9.7 dB in band at ss_cold. Runs of the same record on the
-retimed quantizer at tt, ss_cold and ff_hot were started and stopped unfinished after about
-1 h 45 min, to give the sign-off run its cores, so the transistors' own in-band figure and
-the spectrum after the fix are still open (``tone_spectrum`` on the open list).
+============================================== ==========
+figure                                         tt, 1e-4
+============================================== ==========
+decisions before the first one under 1 mV       18 (v2 = 466 µV at the 19th)
+different decisions before it                   0
+cmp_clk edges, largest shift                    1.3 ps
+DAC switching instants, largest difference      20.5 ps (14 transitions)
+first different decision                        the 110th of 210
+different decisions in 210                      4
+============================================== ==========
+
+The two decks make the same decisions up to the first one under 1 mV and on for 91
+decisions more, and switch the DAC within 23 ps of each other wherever their decisions
+agree. They part after that as two runs of a chaotic loop must, one at a time. The same
+comparison at ``reltol`` 1e-5 is below.
+
+Tolerance sweep
+~~~~~~~~~~~~~~~
+
+``make tone-sweep`` runs 2,048 clocks of the same 1 kHz tone (bin 2, where H2 and H3 fall in
+band as at the specification's tone) at ss_cold and ff_hot, at ``reltol`` 1e-3 and 1e-4 with
+ngspice's default ``vntol`` (1 µV) and ``abstol`` (1 pA), and at 1e-5 and 1e-6 with each of
+the three a decade tighter than the step before. Every step keeps the project's ``trtol=1``.
+A setting stands only where the step a decade tighter gives the same SNDR, H3, H5 and noise
+in both bands within the model's tolerance. The model column is the model with the DAC's
+charge against v1 (below), with the parameters of the ``sndr`` runs at commit 88d81cf.
+
+=================== ========= ========= ========= ========= ===================
+ss_cold             1e-3      1e-4      1e-5      1e-6      model, ±2σ
+=================== ========= ========= ========= ========= ===================
+SNDR (dB)           74.49     87.48     79.86     SS_SNDR   83.31 ± 5.31
+H2 (dBc)            −81.2     −118.1    −90.4     SS_H2     −97.2 ± 8.4
+H3 (dBc)            −75.8     −89.6     −90.7     SS_H3     −91.0 ± 16.1
+H5 (dBc)            −75.0     −79.4     −90.2     SS_H5     −81.4 ± 13.5
+noise 4–16 kHz      −67.62    −67.02    −65.83    SS_N1     −63.58 ± 3.94
+noise 16–64 kHz     −33.54    −33.00    −33.52    SS_N2     −33.96 ± 1.75
+CPU (s)             864       2,314     4,481     SS_CPU
+=================== ========= ========= ========= ========= ===================
+
+=================== ========= ========= ========= ========= ===================
+ff_hot              1e-3      1e-4      1e-5      1e-6      model, ±2σ
+=================== ========= ========= ========= ========= ===================
+SNDR (dB)           70.42     73.74     70.20     FF_SNDR   73.34 ± 3.46
+H2 (dBc)            −72.4     −85.1     −78.2     FF_H2     −84.4 ± 14.1
+H3 (dBc)            −80.5     −77.3     −72.1     FF_H3     −78.3 ± 6.1
+H5 (dBc)            −68.9     −89.3     −78.5     FF_H5     −79.3 ± 8.6
+noise 4–16 kHz      −56.94    −56.52    −57.55    FF_N1     −60.66 ± 2.58
+noise 16–64 kHz     −29.62    −28.87    −30.15    FF_N2     −29.90 ± 2.23
+CPU (s)             637       2,195     2,745     FF_CPU
+=================== ========= ========= ========= ========= ===================
+
+The noise is in dBFS. CPU is the run folder's wall time for the transient beside the block
+decks, on a machine that ran eight or nine such jobs on its eight cores. The runs are
+``signoff sim benches/tone.toml sweep_1eN --corner CORNER`` with the deck and tool of
+commit 9289237 (1e-3 to 1e-5) and 2d71af8 or b00cba9 (1e-6), compared afterwards with
+``python3 tools/tone.py compare``.
+
+From 1e-3 to 1e-4 the SNDR at ss_cold rises by 13 dB and H3 falls by 14 dB, the simulator's
+error that the design notes describe. From 1e-4 to 1e-5 the noise in both bands and H3
+stay within the model's tolerance at both corners, but the SNDR moves by 7.6 dB at ss_cold
+and 3.5 dB at ff_hot, against tolerances of 5.3 and 3.5 dB, and H5 by 10.9 dB at ff_hot
+against 8.6 dB. By the rule above 1e-4 is therefore not confirmed. Each figure of a 2,048-clock
+record rests on five in-band noise bins, and two runs at different tolerances are two draws of
+the same chaotic loop, so their difference scatters by √2 times one draw's, and the moves are
+of the size of that scatter. VERDICT_1E5
+
+Records at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+CORNERS_TEXT
+
+Mechanisms
+~~~~~~~~~~
+
+Before this comparison the records at ff_hot lay about 6 dB under the model (2,048 clocks at
+``reltol`` 1e-4: 73.7 dB against 79.8 ± 2.3 dB) with H2 to H4 above the model's. Three
+candidates were measured with short benches, each deciding figure repeated a decade
+tighter:
+
+=========================================== =============================== ==========================
+candidate                                   size at ff_hot                  in the model
+=========================================== =============================== ==========================
+the DAC's transition charge against v1      33,875 ppm of I_dac·T per       kept: 80.5 → 73.6 dB and
+(``dac_v1``)                                100 mV of v1 (33,976 at 1e-6)   H3 −86.0 → −79.4 dBc
+first-stage current against v_id and v1     cross term below 0.23 nA        not kept: −0.26 ± 0.19 dB
+(``gm1_v1``, first integrator note)         (4.2 pA at 1e-4)
+second stage over v1 and v2 (a DC sweep     0.57 % from a line over         not kept: −0.1 dB
+of integrator2)                             ±100 mV of v1 (same at 1e-4)
+=========================================== =============================== ==========================
+
+The SNDR and H3 columns are the model with noise off on 4,096 clocks of the 1 kHz tone over
+eight phases, without and with the term, in a copy of the model that took each term as a
+polynomial over ±100 mV of v1 (the model swings v1 by up to 99 mV at ff_hot). The DAC's
+charge against v1 is now in the model (Quantizer above, DAC note). The v1 common mode's hold
+on the DAC level and the late part of the transition charge are not.
+
+DC rows at a tighter tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-circuit DC rows run at ngspice's default ``reltol``. ``make tolerance`` reruns
+``dc``, ``wakeup``, ``full_scale``, ``overload`` and ``model_dc`` at tt with ``reltol`` 1e-4
+through ``benches/tolerance.toml``, which includes the sign-off configuration and sets the
+option in signoff's own header, so every deck starts with ``.option seed=1 reltol=1e-4``. A
+figure that moves by more than a tenth of its limit band would move those decks to the
+tighter options.
+
+============================= =========== =========== ========= ===============
+figure                        1e-3        1e-4        move      tenth of band
+============================= =========== =========== ========= ===============
+main_typical                  0.497559    0.495605    −0.001953 0.004
+wakeup_time (µs)              17.4615     17.4615     0         2
+wakeup_mean                   0           0           0         0.002
+wakeup_clocks                 18          18          0         exact
+dout_dac                      0           0           0         exact
+full_scale                    0.793457    0.791992    −0.001465 0.042
+overload                      0           0.000977    +0.000977 0.002
+model_agreement               −0.002442   −0.000488   +0.001953 0.002
+============================= =========== =========== ========= ===============
+
+The 1e-3 column is the clean-clone CI run of commit 3a6f3b1, which a rerun of the same
+benches gave exactly. The 1e-4 runs are ``make tolerance`` with the configuration of commit
+99c350b, and two of them gave the same figures. Every row still passes and no figure moves
+by more than a tenth of its band, so the DC decks keep the project's options and
+``sequencer_count`` was not rerun. ``model_agreement`` moved by four steps of the window's
+1/2,048 against a tenth of 0.002, all of it in the transistor mean, because the bits moved
+within the window while its count of ones stayed the same (95 of 127 for ``dc``). At 1e-4
+each deck took 1.4 to 2 times its CPU time at 1e-3 (``dc`` 212 s against 111 s on one
+pinned core). These decks were not run at 1e-5.
 
 What the model leaves out
 -------------------------
