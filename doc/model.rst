@@ -256,6 +256,28 @@ against the former fixed 11.4 ns (73.05 dB at ss_cold in the CI run of eb1792c).
 ff_hot the hold overdrive is below 1e-12 µV, which only says that the comparator resolves
 far ahead of the retiming edge there.
 
+DAC charge against v1
+~~~~~~~~~~~~~~~~~~~~~
+
+With the DAC's transition charge against v1 in the model (Quantizer above), the ``sndr``
+bench gives:
+
+========================== ======== ======== ========
+figure                     tt       ss_cold  ff_hot
+========================== ======== ======== ========
+sndr_db                    72.00    73.19    69.54
+sndr_db_high               73.54    74.10    69.32
+e1, range low (ppm/V)      143,740  67,230   289,897
+e1, range high (ppm/V)     131,703  65,345   266,499
+========================== ======== ======== ========
+
+The figures are from ``signoff sim signoff/decant.toml sndr --corner CORNER`` at commit
+88d81cf, one corner at a time. Against the retimed quantizer's figures above the term costs
+3.0 dB at ff_hot and 1.0 dB at tt, and the ss_cold figure moves within the scatter between
+runs. The specification's 66 dB is met at every corner in both ranges, and the 72 dB stretch
+row is missed at ff_hot. ``model_agreement`` stays at −0.002442, because a DC input at +50 %
+leaves v1 small.
+
 Loss of today's quantizer
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
