@@ -278,6 +278,12 @@ runs. The specification's 66 dB is met at every corner in both ranges, and the 7
 row is missed at ff_hot. ``model_agreement`` stays at −0.002442, because a DC input at +50 %
 leaves v1 small.
 
+``make sndr-sweep`` at commit 3629c84 gives 72.8 dB at −6 dBFS and 75.1 dB at −3 dBFS at
+tt, as before the term, but 21.6 dB at −50 dBFS and 37.1 dB at −40 dBFS against 29.0 and
+39.1 dB before it. At −50 dBFS the spectrum holds H3 at −77.7 dBFS, 25 dB under the tone,
+so at small inputs the term acts on the stream's transition pattern rather than as a
+smooth curve. No transistor record at a small input has checked this.
+
 Loss of today's quantizer
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -395,21 +401,21 @@ source-driven deck side by side to 200 clocks after valid and compares them edge
 from the first cmp_clk. At tt with ``reltol`` 1e-4 (``signoff sim benches/tone.toml
 equivalence`` with the deck and tool of commit 9289237, 360 s and 178 s):
 
-============================================== ==========
-figure                                         tt, 1e-4
-============================================== ==========
-decisions before the first one under 1 mV       18 (v2 = 466 µV at the 19th)
-different decisions before it                   0
-cmp_clk edges, largest shift                    1.3 ps
-DAC switching instants, largest difference      20.5 ps (14 transitions)
-first different decision                        the 110th of 210
-different decisions in 210                      4
-============================================== ==========
+============================================== ================ ================
+figure                                         tt, 1e-4         tt, 1e-5
+============================================== ================ ================
+decisions before the first one under 1 mV       18 (466 µV)      18 (584 µV)
+different decisions before it                   0                0
+cmp_clk edges, largest shift                    1.3 ps           1.1 ps
+DAC switching instants, largest difference      20.5 ps          20.5 ps
+first different decision                        the 110th        the 147th
+different decisions in 210                      4                10
+============================================== ================ ================
 
-The two decks make the same decisions up to the first one under 1 mV and on for 91
-decisions more, and switch the DAC within 23 ps of each other wherever their decisions
-agree. They part after that as two runs of a chaotic loop must, one at a time. The same
-comparison at ``reltol`` 1e-5 is below.
+The 1e-5 run is the ``equivalence`` bench of commit b00cba9 (``vntol`` 1e-7, ``abstol``
+1e-13). Both decks make the same decisions up to the first one under 1 mV and on for 91 and
+128 decisions more, and switch the DAC within 21 ps of each other up to it, against the
+50 ps that the comparison allows. They part after that as two runs of a chaotic loop must.
 
 Tolerance sweep
 ~~~~~~~~~~~~~~~
