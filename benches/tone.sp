@@ -6,9 +6,10 @@ DECANT tone: whole-modulator spectrum of a -6 dBFS tone after valid
 * simulator tolerances of the record, set by tools/tone.py
 .options reltol=1e-3 vntol=1e-6 abstol=1e-12
 
-* tone at 0.6 V common mode, 1 kHz
-vinp inp_src 0 sin(0.6 {vtone/2} {ftone})
-vinn inn_src 0 sin(0.6 {-vtone/2} {ftone})
+* tone at 0.6 V common mode, 1 kHz, its phase at t = 0 in degrees set by tools/tone.py
+.param tphase=0
+vinp inp_src 0 sin(0.6 {vtone/2} {ftone} 0 0 {tphase})
+vinn inn_src 0 sin(0.6 {-vtone/2} {ftone} 0 0 {tphase})
 
 .csparam stop_time = {tstop}
 

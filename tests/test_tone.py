@@ -250,14 +250,16 @@ def test_missing_stream_fails(tmp_path):
 
 
 # model alignment: a record written from the model itself compares with no difference
-def test_model_at_the_same_phase_matches_its_own_record(tmp_path, capsys):
+@pytest.mark.parametrize("phase_deg", [0.0, 60.0])
+def test_model_at_the_same_phase_matches_its_own_record(tmp_path, capsys, phase_deg):
     values, tables = tone.model_params.ideal_parameters()
     tone.model_params.write_parameters(tmp_path, values, tables, "test")
     params = tmp_path / "params.txt"
     run_command = tone.sndr.build_model(tmp_path / "model", "verilator")
     clocks = 2048
     bits = tone.sndr.run_model(run_command, params, tmp_path / "bits.txt", tone.SETTLE + clocks + 4,
-                               amplitude=tone.AMPLITUDE, frequency=tone.TONE_FREQUENCY)
+                               amplitude=tone.AMPLITUDE, frequency=tone.TONE_FREQUENCY,
+                               phase=math.radians(phase_deg))
 
     # write it as a simulator record: the model samples on falling edges from 16 T on
     period = 1 / RATE
@@ -272,7 +274,7 @@ def test_model_at_the_same_phase_matches_its_own_record(tmp_path, capsys):
     record = tmp_path / "stream.txt"
     record.write_text("\n".join(lines) + "\n")
 
-    tone.compare(record, params, tmp_path / "compare", run_command, clocks)
+    tone.compare(record, params, tmp_path / "compare", run_command, clocks, phase_deg=phase_deg)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("sndr", "h3", "noise_4_16", "noise_16_64"):
         assert float(printed[f"{name}_model_same_phase"]) == pytest.approx(float(printed[f"{name}_transistor"]),

@@ -265,10 +265,10 @@ def quiet_parameters(params):
     return quiet
 
 
-def model_records(run_command, params, folder, record_start, clocks):
+def model_records(run_command, params, folder, record_start, clocks, phase_deg=0.0):
     """Model records at the transistor run's tone phase and seven more, 45 degrees apart."""
     model_start = (MODEL_FIRST_SAMPLE + SETTLE) / RATE
-    aligned = 2 * math.pi * TONE_FREQUENCY * (record_start - model_start)
+    aligned = 2 * math.pi * TONE_FREQUENCY * (record_start - model_start) + math.radians(phase_deg)
     records = []
     for step in range(PHASES):
         phase = math.remainder(aligned + 2 * math.pi * step / PHASES, 2 * math.pi)
@@ -289,7 +289,7 @@ def describe(figures):
             f"from 4 to 16 kHz and {figures['noise_16_64']:.2f} dBFS from 16 to 64 kHz")
 
 
-def compare(transistor_stream, params, folder, run_command, clocks, probe=None):
+def compare(transistor_stream, params, folder, run_command, clocks, probe=None, phase_deg=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     bits, record_start = transistor_record(transistor_stream, clocks)
     transistor, spectrum = figures_of(bits)
@@ -298,7 +298,7 @@ def compare(transistor_stream, params, folder, run_command, clocks, probe=None):
 
     quiet = quiet_parameters(params)
     results = {name: [] for name in transistor}
-    for step, record in enumerate(model_records(run_command, quiet, folder, record_start, clocks)):
+    for step, record in enumerate(model_records(run_command, quiet, folder, record_start, clocks, phase_deg)):
         model, spectrum = figures_of(record)
         if step == 0:
             write_spectrum(folder / "spectrum_model.txt", spectrum)
@@ -346,6 +346,7 @@ def write_tone_deck(folder, header, netlist, options, stop, sources=None):
 
     lines = deck.read_text().splitlines()
     replace_line(lines, ".param tstop=", lambda words: [words[0], f"tstop={stop:.9e}"] + words[2:])
+    replace_line(lines, ".param tphase=", lambda words: [words[0], f"tphase={options.phase:g}"])
     replace_line(lines, ".options reltol=", lambda words: [
         ".options", f"reltol={options.reltol:g}", f"vntol={options.vntol:g}", f"abstol={options.abstol:g}"])
     if sources is not None:
@@ -413,7 +414,7 @@ def command_run(args):
         raise ToneError(str(error)) from None
     log(f"time: transistors and block decks {time.monotonic() - started:.0f} s")
     compare(folder / "transistors" / "stream.txt", folder / "params.txt", folder, run_command, args.clocks,
-            probe=folder / "transistors" / "probe.txt")
+            probe=folder / "transistors" / "probe.txt", phase_deg=args.phase)
 
 
 def equivalence(cells_probe, sources_probe, clocks):
@@ -470,7 +471,7 @@ def command_compare(args):
     except sndr.ModelError as error:
         raise ToneError(str(error)) from None
     compare(Path(args.stream), Path(args.params), folder, run_command, args.clocks,
-            probe=Path(args.probe) if args.probe else None)
+            probe=Path(args.probe) if args.probe else None, phase_deg=args.phase)
 
 
 def add_options(parser, clocks):
@@ -478,6 +479,7 @@ def add_options(parser, clocks):
     parser.add_argument("--reltol", type=float, default=1e-3)
     parser.add_argument("--vntol", type=float, default=1e-6)
     parser.add_argument("--abstol", type=float, default=1e-12)
+    parser.add_argument("--phase", type=float, default=0.0, help="the tone's phase at t = 0 in degrees")
 
 
 def main(argv=None):
@@ -493,6 +495,7 @@ def main(argv=None):
     again.add_argument("--probe", help="the tone deck's probe.txt")
     again.add_argument("--out", required=True)
     again.add_argument("--clocks", type=int, default=RECORD)
+    again.add_argument("--phase", type=float, default=0.0, help="the transistor tone's phase at t = 0 in degrees")
     args = parser.parse_args(argv)
     try:
         {"run": command_run, "equivalence": command_equivalence, "compare": command_compare}[args.command](args)
