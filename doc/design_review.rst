@@ -450,5 +450,7 @@ limit was eased.
      - medium
      - The tone deck drives the analog core with the sequencer's outputs as sources at the
        kit cells' own edges, and its equivalence with the kit-cell deck is shown on the first
-       200 clocks after valid. At most six long runs share the eight cores.
+       200 clocks after valid. Each long run takes one core. The plan's limit of six at once was
+       not kept: up to nine ran on the eight cores, with the helpers' short benches beside
+       them, which lengthened every run's wall time.
      - ``make tone-equivalence``, model note.

@@ -443,13 +443,13 @@ CPU (s)             864       2,314     4,481     SS_CPU
 =================== ========= ========= ========= ========= ===================
 ff_hot              1e-3      1e-4      1e-5      1e-6      model, ±2σ
 =================== ========= ========= ========= ========= ===================
-SNDR (dB)           70.42     73.74     70.20     FF_SNDR   73.34 ± 3.46
-H2 (dBc)            −72.4     −85.1     −78.2     FF_H2     −84.4 ± 14.1
-H3 (dBc)            −80.5     −77.3     −72.1     FF_H3     −78.3 ± 6.1
-H5 (dBc)            −68.9     −89.3     −78.5     FF_H5     −79.3 ± 8.6
-noise 4–16 kHz      −56.94    −56.52    −57.55    FF_N1     −60.66 ± 2.58
-noise 16–64 kHz     −29.62    −28.87    −30.15    FF_N2     −29.90 ± 2.23
-CPU (s)             637       2,195     2,745     FF_CPU
+SNDR (dB)           70.42     73.74     70.20     74.18     73.34 ± 3.46
+H2 (dBc)            −72.4     −85.1     −78.2     −87.7     −84.4 ± 14.1
+H3 (dBc)            −80.5     −77.3     −72.1     −75.8     −78.3 ± 6.1
+H5 (dBc)            −68.9     −89.3     −78.5     −72.7     −79.3 ± 8.6
+noise 4–16 kHz      −56.94    −56.52    −57.55    −57.11    −60.66 ± 2.58
+noise 16–64 kHz     −29.62    −28.87    −30.15    −27.02    −29.90 ± 2.23
+CPU (s)             637       2,195     2,745     5,193 
 =================== ========= ========= ========= ========= ===================
 
 The noise is in dBFS. CPU is the run folder's wall time for the transient beside the block
@@ -470,7 +470,41 @@ of the size of that scatter. VERDICT_1E5
 Records at three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-CORNERS_TEXT
+``make tone`` ran 4,096 clocks of the specification's tone at tt, ss_cold and ff_hot. The
+first three records ran at ``reltol`` 1e-4 (``signoff sim benches/tone.toml tone`` with the
+deck and tool of commit 9289237, 4,206 to 4,365 s each, six long runs on eight cores), and
+were compared afterwards with ``python3 tools/tone.py compare`` against the model with the
+DAC's charge against v1, with the parameters of the ``sndr`` runs at commit 88d81cf. The
+model column is the mean over eight phases and twice their standard deviation.
+
+=================== ================== ================== ==================
+reltol 1e-4         tt                 ss_cold            ff_hot
+=================== ================== ================== ==================
+SNDR (dB)           81.73              80.54              76.09
+model               79.87 ± 3.28       83.18 ± 4.04       72.62 ± 3.28
+H2 (dBc), in band   −95.9              −92.8              −89.1
+model               −91.6 ± 10.0       −100.2 ± 10.3      −83.1 ± 6.3
+H3 (dBc), in band   −93.3              −90.7              −78.4
+model               −85.0 ± 4.9        −92.9 ± 7.9        −81.9 ± 13.5
+H4 (dBc), in band   −84.6              −92.7              −90.5
+model               −85.2 ± 4.0        −88.1 ± 6.0        −83.8 ± 8.2
+H5 (dBc), out       −85.4              −82.8              −78.9
+model               −82.3 ± 6.2        −83.7 ± 6.8        −80.1 ± 7.2
+noise 4–16 kHz      −61.98             −64.32             −59.01
+model               −62.88 ± 2.02      −63.68 ± 1.94      −60.31 ± 2.02
+noise 16–64 kHz     −32.82             −33.92             −29.33
+model               −33.29 ± 1.21      −34.09 ± 1.43      −30.04 ± 2.16
+DAC after cmp_clk   17.07 to 17.45 ns  26.03 to 26.65 ns  12.44 to 12.71 ns
+=================== ================== ================== ==================
+
+At ss_cold every figure lies within the model's tolerance. At tt the transistors' H3 lies
+8.4 dB under the model's (a tolerance of 4.9 dB), and at ff_hot their SNDR lies 3.5 dB over
+the model's (3.3 dB), so there the model with the DAC's charge against v1 is the more
+pessimistic of the two, and without the term it stood 6 dB over the transistors (above).
+The noise from 4 to 16 and from 16 to 64 kHz agrees at every corner. The DAC switches
+within 0.3 to 0.6 ns at each corner, the difference between its rising and falling
+transitions, which the ``dac_pulse`` bench measures as its odd charge with the drivers of
+the quantizer whose SR latch drove the DAC. RECORDS_1E5
 
 Mechanisms
 ~~~~~~~~~~
