@@ -313,21 +313,21 @@ Rows of the specification
    * - ``sndr``
      - SNDR in 4 kHz for a -6 dBFS 1 kHz tone (model with parameters from this corner's block benches)
      - ≥ 66
-     - 72.96
-     - 72.98
-     - 72.53
+     - 72
+     - 73.19
+     - 69.54
      - dB
      - model, integrator1 extracted
      - met on the schematic
    * - ``sndr_stretch``
      - SNDR in 4 kHz, stretch (model)
      - ≥ 72
-     - 72.96
-     - 72.98
-     - 72.53
+     - 72
+     - 73.19
+     - 69.54
      - dB
      - model, integrator1 extracted
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - ``model_agreement``
      - model mean minus transistor mean at +50% DC input
      - ≥ -0.01, ≤ 0.01
@@ -410,9 +410,9 @@ Rows added by the project
    * - ``sndr_high``
      - in-band SNDR over 4 kHz of a -6 dBFS tone at 1015.6 Hz with range high, 65,536 clocks, Blackman-Harris window (model, parameters from the block decks at the same corner)
      - ≥ 66
-     - 74.06
-     - 74.38
-     - 73.3
+     - 73.54
+     - 74.1
+     - 69.32
      - dB
      - model, integrator1 extracted
      - met on the schematic
@@ -693,12 +693,14 @@ Open rows
 Rows that this run does not meet, with the reasons that the project's open list gives:
 
 - ``noise_stretch`` (unmet at tt, ss_cold and ff_hot): a stretch row, which gates nothing.
-- ``int1_dc_gain`` (unmet at ff_hot): first integrator DC gain meets 50 dB at tt (51.9) and ss_cold (52.7) but gives 43.9 dB at ff_hot with integrator1 extracted (loop_ac) after three recorded attempts (design notes): the TCC near full scale and the LVT cascodes out of saturation at the bottom of the v1 window limit it there; the sndr model takes this leak and still gives 72.6 dB at ff_hot; at the crossings it gives 45.1 dB at ff, 1.62 V, 100 C and 48.0 dB at ss, 1.62 V, 100 C (make crossings).
+- ``sndr_stretch`` (unmet at ff_hot): a stretch row, which gates nothing.
+- ``int1_dc_gain`` (unmet at ff_hot): first integrator DC gain meets 50 dB at tt (51.9) and ss_cold (52.7) but gives 43.9 dB at ff_hot with integrator1 extracted (loop_ac) after three recorded attempts (design notes): the TCC near full scale and the LVT cascodes out of saturation at the bottom of the v1 window limit it there; the sndr model takes this leak and gives 69.5 dB at ff_hot; at the crossings it gives 45.1 dB at ff, 1.62 V, 100 C and 48.0 dB at ss, 1.62 V, 100 C (make crossings).
 - ``int1_dc_gain_high`` (unmet at ff_hot): first integrator DC gain with range high meets 50 dB at tt (51.1) and ss_cold (51.5) but gives 44.2 dB at ff_hot (loop_ac), for the same reason as int1_dc_gain.
 
 Open items of the project that are not rows of the table:
 
-- ``tone_spectrum``: make tone has not run its 4,096-clock records: on this machine the whole modulator takes 7 to 9 s of CPU per simulated microsecond after valid with the project's transient options, so one corner needs 8 to 10 hours, longer than a working session; a 1,024-clock diagnostic record ran at ss_cold before the retiming register (noise from 4 to 64 kHz within 0.06 dB of the model's), and the same record on the retimed quantizer was started at tt, ss_cold and ff_hot and stopped unfinished to give the sign-off run its cores (model note).
+- ``tone_spectrum``: the transistor spectrum is not yet confirmed by a run a decade tighter: on 2,048 clocks of the 1 kHz tone, reltol 1e-5 moved the SNDR from 1e-4 by 7.6 dB at ss_cold and 3.5 dB at ff_hot against the model's tolerances of 5.3 and 3.5 dB (model note, make tone-sweep); the 1e-6 step and the 4,096-clock records at 1e-5 were running when this was written.
+- ``stretch_sndr``: the stretch row sndr_stretch (at least 72 dB) is missed at ff_hot: with the DAC's transition charge against v1 in the model, sndr gives 69.54 dB there (72.00 at tt, 73.19 at ss_cold; sndr runs at commit 88d81cf); the binding sndr row (66 dB) is met, and more headroom under the DAC switches would shrink the term (DAC note).
 - ``stretch_noise``: the stretch row noise_stretch (at most 15 uV) is missed: noise1 gives 18.9, 20.0 and 18.0 uV at tt, ss_cold and ff_hot with integrator1 extracted; the binding noise row (25 uV) is met.
 - ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
 - ``crossing_window_cascode``: at ff devices, 1.62 V, 100 C with typical passives the v1 common mode is 0.432 V and the TCC cascodes keep 0.104 V (0.090 V with range high) against their 0.13 V window (make crossings).
@@ -714,22 +716,22 @@ Plots
 .. figure:: gm1_corners.png
    :width: 90%
 
-   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1. gm is twice the slope of the short current over a 20 mV window.
+   gm of the first transconductor against v_id at tt, ss_cold and ff_hot, integrator1 extracted, from the ``gm1`` bench of ``.ci/run (make check) on a clean clone`` at commit 448881b. gm is twice the slope of the short current over a 20 mV window.
 
 .. figure:: model_spectrum.png
    :width: 90%
 
-   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, range low, from the ``sndr`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1. The shaded band is the 4 kHz signal band. The run gives an SNDR of 72.96 dB in 4 kHz.
+   The real-number model's output spectrum for a −6 dBFS tone near 1 kHz at tt, range low, from the ``sndr`` bench of ``.ci/run (make check) on a clean clone`` at commit 448881b. The shaded band is the 4 kHz signal band. The run gives an SNDR of 72 dB in 4 kHz.
 
 .. figure:: sndr_level.png
    :width: 90%
 
-   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit 3d072c0 (11 levels from -60 to 0 dBFS).
+   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit 448881b with uncommitted changes (11 levels from -60 to 0 dBFS).
 
 .. figure:: wakeup.png
    :width: 90%
 
-   Wake-up at tt with zero input, from the ``wakeup`` bench of ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1: valid rises 17.46 µs after en. The lower plot is the differential voltage of each integrator. The dotted line marks valid.
+   Wake-up at tt with zero input, from the ``wakeup`` bench of ``.ci/run (make check) on a clean clone`` at commit 448881b: valid rises 17.46 µs after en. The lower plot is the differential voltage of each integrator. The dotted line marks valid.
 
 .. figure:: integrator1_layout.png
    :width: 60%
@@ -743,7 +745,7 @@ Source of the figures
 
 .. run: generated by tools/datasheet.py; do not edit by hand
 
-Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit 3a6f3b1, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-21, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
+Every figure in the tables and plots of this datasheet comes from ``.ci/run (make check) on a clean clone`` at commit 448881b, which wrote ``build/signoff/decant`` and ``build/signoff/integrator1`` on 2026-12-22, unless its caption names another run. ``tools/datasheet.py`` (``make datasheet``) wrote the tables and plots from those folders.
 
 .. end of run
 

@@ -431,13 +431,13 @@ charge against v1 (below), with the parameters of the ``sndr`` runs at commit 88
 =================== ========= ========= ========= ========= ===================
 ss_cold             1e-3      1e-4      1e-5      1e-6      model, ±2σ
 =================== ========= ========= ========= ========= ===================
-SNDR (dB)           74.49     87.48     79.86     SS_SNDR   83.31 ± 5.31
-H2 (dBc)            −81.2     −118.1    −90.4     SS_H2     −97.2 ± 8.4
-H3 (dBc)            −75.8     −89.6     −90.7     SS_H3     −91.0 ± 16.1
-H5 (dBc)            −75.0     −79.4     −90.2     SS_H5     −81.4 ± 13.5
-noise 4–16 kHz      −67.62    −67.02    −65.83    SS_N1     −63.58 ± 3.94
-noise 16–64 kHz     −33.54    −33.00    −33.52    SS_N2     −33.96 ± 1.75
-CPU (s)             864       2,314     4,481     SS_CPU
+SNDR (dB)           74.49     87.48     79.86     81.18     83.31 ± 5.31
+H2 (dBc)            −81.2     −118.1    −90.4     −94.0     −97.2 ± 8.4
+H3 (dBc)            −75.8     −89.6     −90.7     −83.0     −91.0 ± 16.1
+H5 (dBc)            −75.0     −79.4     −90.2     −82.1     −81.4 ± 13.5
+noise 4–16 kHz      −67.62    −67.02    −65.83    −61.82    −63.58 ± 3.94
+noise 16–64 kHz     −33.54    −33.00    −33.52    −32.87    −33.96 ± 1.75
+CPU (s)             864       2,314     4,481     5,257 
 =================== ========= ========= ========= ========= ===================
 
 =================== ========= ========= ========= ========= ===================
@@ -459,13 +459,22 @@ commit 9289237 (1e-3 to 1e-5) and 2d71af8 or b00cba9 (1e-6), compared afterwards
 ``python3 tools/tone.py compare``.
 
 From 1e-3 to 1e-4 the SNDR at ss_cold rises by 13 dB and H3 falls by 14 dB, the simulator's
-error that the design notes describe. From 1e-4 to 1e-5 the noise in both bands and H3
-stay within the model's tolerance at both corners, but the SNDR moves by 7.6 dB at ss_cold
-and 3.5 dB at ff_hot, against tolerances of 5.3 and 3.5 dB, and H5 by 10.9 dB at ff_hot
-against 8.6 dB. By the rule above 1e-4 is therefore not confirmed. Each figure of a 2,048-clock
-record rests on five in-band noise bins, and two runs at different tolerances are two draws of
-the same chaotic loop, so their difference scatters by √2 times one draw's, and the moves are
-of the size of that scatter. VERDICT_1E5
+error that the design notes describe, and no figure at 1e-3 is used. From 1e-4 to 1e-5 the
+noise in both bands and H3 stay within the model's tolerance at both corners, but the SNDR
+moves by 7.6 dB at ss_cold and 3.5 dB at ff_hot, against tolerances of 5.3 and 3.5 dB, and
+H5 by 10.9 dB at ff_hot against 8.6 dB. From 1e-5 to 1e-6 the SNDR moves by 4.0 dB at ff_hot
+(3.5 dB allowed) and the noise from 16 to 64 kHz by 3.1 dB (2.2 dB), and at ss_cold the noise
+from 4 to 16 kHz by 4.0 dB against 3.9 dB. By the rule above neither 1e-4 nor 1e-5 is
+confirmed, so the spectrum is recorded as unconverged at the tightest affordable setting,
+and no difference between a record and the model is assigned to the circuit.
+
+The moves do not shrink from one decade to the next. The SNDR at ff_hot goes 70.4, 73.7,
+70.2 and 74.2 dB, and each figure of a 2,048-clock record rests on five in-band noise bins.
+Two runs at different tolerances are two draws of the same chaotic loop, which part after
+about a hundred decisions (equivalence above), so their difference scatters by √2 times one
+draw's. Of the moves past 1e-4, all but one lie within √2 times the model's tolerance, and
+that one (the SNDR at ss_cold from 1e-4 to 1e-5, 7.6 dB) lies 0.1 dB beyond it. DRAW_TEXT
+
 
 Records at three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
