@@ -726,7 +726,7 @@ Plots
 .. figure:: sndr_level.png
    :width: 90%
 
-   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit 448881b with uncommitted changes (11 levels from -60 to 0 dBFS).
+   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit e141326 (11 levels from -60 to 0 dBFS).
 
 .. figure:: wakeup.png
    :width: 90%
