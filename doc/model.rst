@@ -278,7 +278,7 @@ runs. The specification's 66 dB is met at every corner in both ranges, and the 7
 row is missed at ff_hot. ``model_agreement`` stays at −0.002442, because a DC input at +50 %
 leaves v1 small.
 
-``make sndr-sweep`` at commit 3629c84 gives 72.8 dB at −6 dBFS and 75.1 dB at −3 dBFS at
+``make sndr-sweep`` at commit e141326 gives 72.8 dB at −6 dBFS and 75.1 dB at −3 dBFS at
 tt, as before the term, but 21.6 dB at −50 dBFS and 37.1 dB at −40 dBFS against 29.0 and
 39.1 dB before it. At −50 dBFS the spectrum holds H3 at −77.7 dBFS, 25 dB under the tone,
 so at small inputs the term acts on the stream's transition pattern rather than as a
@@ -473,7 +473,11 @@ The moves do not shrink from one decade to the next. The SNDR at ff_hot goes 70.
 Two runs at different tolerances are two draws of the same chaotic loop, which part after
 about a hundred decisions (equivalence above), so their difference scatters by √2 times one
 draw's. Of the moves past 1e-4, all but one lie within √2 times the model's tolerance, and
-that one (the SNDR at ss_cold from 1e-4 to 1e-5, 7.6 dB) lies 0.1 dB beyond it. DRAW_TEXT
+that one (the SNDR at ss_cold from 1e-4 to 1e-5, 7.6 dB) lies 0.1 dB beyond it. A second draw tests that reading. The ``sweep_1e5_phase`` bench repeats the 1e-5 step with
+the tone's phase moved by 45 degrees, which gives another record of the same loop at the
+same options. At ss_cold the two draws differ by 3.2 dB in SNDR (79.86 and 83.10 dB), 19.0
+dB in H5, 2.9 dB in the noise from 4 to 16 kHz and 0.6 dB from 16 to 64 kHz (the bench of
+commit 361a5c5, 3,245 s). DRAW_FF
 
 
 Records at three corners
@@ -513,7 +517,43 @@ pessimistic of the two, and without the term it stood 6 dB over the transistors 
 The noise from 4 to 16 and from 16 to 64 kHz agrees at every corner. The DAC switches
 within 0.3 to 0.6 ns at each corner, the difference between its rising and falling
 transitions, which the ``dac_pulse`` bench measures as its odd charge with the drivers of
-the quantizer whose SR latch drove the DAC. RECORDS_1E5
+the quantizer whose SR latch drove the DAC.
+
+The same three records at ``reltol`` 1e-5 with ``vntol`` and ``abstol`` a decade tighter
+(the ``tone`` bench of commit 2d71af8, 8,727 to 8,887 s each, with the model of the same
+run, the DAC's charge against v1 in it):
+
+=================== ================== ================== ==================
+reltol 1e-5         tt                 ss_cold            ff_hot
+=================== ================== ================== ==================
+SNDR (dB)           80.04              83.85              71.47
+model               79.87 ± 3.28       83.18 ± 4.04       72.62 ± 3.28
+H2 (dBc), in band   −89.1              −101.8             −84.4
+model               −91.6 ± 10.0       −100.2 ± 10.3      −83.1 ± 6.3
+H3 (dBc), in band   −85.2              −104.4             −73.9
+model               −85.0 ± 4.9        −92.9 ± 7.9        −81.9 ± 13.5
+H4 (dBc), in band   −89.4              −83.2              −78.9
+model               −85.2 ± 4.0        −88.1 ± 6.0        −83.8 ± 8.2
+H5 (dBc), out       −86.5              −91.5              −80.7
+model               −82.3 ± 6.2        −83.7 ± 6.8        −80.1 ± 7.2
+noise 4–16 kHz      −64.38             −65.13             −59.21
+model               −62.88 ± 2.02      −63.68 ± 1.94      −60.31 ± 2.02
+noise 16–64 kHz     −31.77             −32.82             −28.61
+model               −33.29 ± 1.21      −34.09 ± 1.43      −30.04 ± 2.16
+DAC after cmp_clk   17.09 to 17.46 ns  26.08 to 28.14 ns  12.45 to 12.71 ns
+=================== ================== ================== ==================
+
+At 1e-5 the SNDR lies within the model's tolerance at every corner, and so does every
+figure at ff_hot. Outside it are, at tt, H4 (4.2 dB under the model's, 4.0 dB allowed) and
+the noise from 16 to 64 kHz (1.5 dB over, 1.2 dB allowed), and at ss_cold H3 and H5, which
+lie 11.5 and 7.8 dB under the model's. Between the 1e-4 and 1e-5 records the SNDR moved by
+1.7, 3.3 and 4.6 dB at tt, ss_cold and ff_hot, of the size of the scatter between draws
+(below), so neither set of records is a converged spectrum, and the differences are listed
+as such rather than assigned to the circuit. One transition at ss_cold switched 2.0 ns
+later than the others: v2 was 27 µV at its edge, so the SR latch resolved close to the
+retiming edge and the register's own latch took longer, once in 2,531 transitions. The
+model holds the bit below 9.2 µV at ss_cold and times every larger overdrive from the
+``quantizer`` table, so it has no such event.
 
 Mechanisms
 ~~~~~~~~~~
