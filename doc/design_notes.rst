@@ -469,3 +469,12 @@ Transition charge measured at v1 = 0 only
    DAC with more headroom under its switches would shrink the term at its source. That is a
    circuit change for the release that draws the DAC, and it is listed as open.
 
+Tolerance sweep on single records
+   The sweep judged each ``reltol`` step by one record against one record a decade tighter.
+   The loop is chaotic, so two runs at different tolerances part after about a hundred
+   decisions and are two draws of the same spectrum, and the figures of a 2,048-clock record
+   scatter by as much between draws as between steps (3.2 dB of SNDR between two draws at
+   1e-5 at ss_cold). No step from 1e-4 to 1e-6 passed the pairwise check at both corners, so
+   the spectrum stays unconverged on the open list. A check that can separate the two needs
+   several draws at each step, compared as means, which did not fit this release's runs.
+

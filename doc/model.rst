@@ -622,6 +622,9 @@ What the model leaves out
 - Charge injection of the reset switches. The DAC current does not follow v1, and the part
   of the transition charge that arrives a clock or more after its edge (about 16 % at
   ff_hot) is put at the edge.
+- The retiming register's own slow decisions. When the SR latch resolves close to the
+  retiming edge (27 µV at the comparator at ss_cold), the register switches the DAC about
+  2 ns late, once in 2,531 transitions in the 1e-5 record.
 - The DAC level's dependence on the v1 common mode. At ff_hot the common mode (0.371 V)
   sits at the knee of the DAC cascode, where the level moves by 2,300 ppm over ±50 mV and
   the even charge against v1 more than doubles 50 mV lower.
