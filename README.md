@@ -175,8 +175,15 @@ sources whose edges repeat those of a short run of the kit-cell sequencer at the
 and options. `make tone-equivalence` runs both decks over the first 200 clocks after valid
 and compares their decisions and DAC switching instants, and `make tone-sweep` runs a
 2,048-clock record at ss_cold and ff_hot at `reltol` from 1e-3 to 1e-6, each step ten times
-tighter than the one before. A record takes 10 minutes to 2 hours of one core, so all of
-them stay outside CI. The records and their figures are in the model note.
+tighter than the one before. A record takes 10 minutes to 2.5 hours of one core, so all
+of them stay outside CI. The records and their figures are in the model note.
+
+`make tolerance` reruns the whole-circuit DC rows (`dc`, `wakeup`, `full_scale`,
+`overload`, `model_dc`) at tt with `reltol` 1e-4 through `benches/tolerance.toml`, about 20
+minutes on one core. `signoff sim benches/dac_v1.toml dac_v1 --corner CORNER` and
+`signoff sim benches/gm1_v1.toml gm1_v1 --corner CORNER` run the DAC's transition charge
+against v1 and the first stage's current over v_id and v1 outside CI (DAC and first
+integrator notes).
 
 The five cells that are not drawn yet each have a configuration of kind analog
 (`signoff/bias.toml`, `dac.toml`, `integrator1_cap.toml`, `integrator2.toml`,
