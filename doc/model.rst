@@ -477,7 +477,11 @@ that one (the SNDR at ss_cold from 1e-4 to 1e-5, 7.6 dB) lies 0.1 dB beyond it. 
 the tone's phase moved by 45 degrees, which gives another record of the same loop at the
 same options. At ss_cold the two draws differ by 3.2 dB in SNDR (79.86 and 83.10 dB), 19.0
 dB in H5, 2.9 dB in the noise from 4 to 16 kHz and 0.6 dB from 16 to 64 kHz (the bench of
-commit 361a5c5, 3,245 s). DRAW_FF
+commit 361a5c5, 3,245 s). At ff_hot
+they differ by 2.5 dB in SNDR (70.20 and 72.66 dB), 1.8 dB in H3, 0.8 and 1.4 dB in the two
+noise bands (4,673 s). The moves between draws at one setting are of the size of the moves
+between settings, so a check on single records cannot tell the tolerance's error from the
+records' own scatter.
 
 
 Records at three corners
