@@ -55,7 +55,7 @@ At a rising cmp_clk the model integrates up to the edge and compares v2 with a t
 that follows the bit b that dout and the DAC hold:
 
     v_trip = V_os - h after a 1,    v_trip = V_os + h after a 0
-    d = 1 if v2 > v_trip, else 0,    v_od = |v2 - v_trip|
+    d = 1 if v2 > v_trip, else 0,    v_od = abs(v2 - v_trip)
 
 V_os is the centre of the quantizer's two trip points and h half their distance, positive
 when the latch favours the bit it holds. When d differs from b, the switching time t_s comes
@@ -137,7 +137,7 @@ quantizer_hysteresis_v (h) half their distance                              ``qu
 quantizer_hold_v (v_hold)  overdrive below which the bit is kept            ``quantizer`` (hold_uv)
 dac_pulse_even_ppm         even transition charge, ppm of I_dac·T           ``dac_pulse`` (q_even_ppm)
 dac_pulse_odd_ppm          odd transition charge, ppm of I_dac·T            ``dac_pulse`` (q_odd_ppm)
-dac_v1_even_ppm_per_v (e1) even charge against v1, and its cube term (e3)  ``dac_v1``
+dac_v1_even_ppm_per_v (e1) even charge against v1, and its cube term (e3)   ``dac_v1``
 dac_v1_odd_ppm_per_v2 (o2) odd charge against v1², and its v1⁴ term (o4)    ``dac_v1``
 noise_white_v2_per_hz      white part of the input density                  ``noise1``
 noise_flicker_v2           1/f part (density = value / f)                   ``noise1``
