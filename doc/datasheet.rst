@@ -699,7 +699,7 @@ Rows that this run does not meet, with the reasons that the project's open list 
 
 Open items of the project that are not rows of the table:
 
-- ``tone_spectrum``: the transistor spectrum is not yet confirmed by a run a decade tighter: on 2,048 clocks of the 1 kHz tone, reltol 1e-5 moved the SNDR from 1e-4 by 7.6 dB at ss_cold and 3.5 dB at ff_hot against the model's tolerances of 5.3 and 3.5 dB (model note, make tone-sweep); the 1e-6 step and the 4,096-clock records at 1e-5 were running when this was written.
+- ``tone_spectrum``: the transistor spectrum stays unconverged after three recorded attempts (model note, make tone-sweep): on 2,048 clocks of the 1 kHz tone a decade tighter moved the SNDR from reltol 1e-4 to 1e-5 by 7.6 dB at ss_cold and 3.5 dB at ff_hot (the model's tolerances 5.3 and 3.5 dB), and from 1e-5 to 1e-6 the SNDR by 4.0 dB and the 16 to 64 kHz noise by 3.1 dB (2.2) at ff_hot and the 4 to 16 kHz noise by 4.0 dB (3.9) at ss_cold; a second draw at 1e-5 with the tone 45 degrees later moved as far (3.2 dB SNDR at ss_cold), so single records cannot tell the tolerance from their own scatter; best figures, make tone at 1e-5 on 4,096 clocks: SNDR 80.0, 83.9 and 71.5 dB against the model's 79.9 +- 3.3, 83.2 +- 4.0 and 72.6 +- 3.3 dB at tt, ss_cold and ff_hot, with H4 and the 16 to 64 kHz noise at tt and H3 and H5 at ss_cold outside the model's tolerance.
 - ``stretch_sndr``: the stretch row sndr_stretch (at least 72 dB) is missed at ff_hot: with the DAC's transition charge against v1 in the model, sndr gives 69.54 dB there (72.00 at tt, 73.19 at ss_cold; sndr runs at commit 88d81cf); the binding sndr row (66 dB) is met, and more headroom under the DAC switches would shrink the term (DAC note).
 - ``stretch_noise``: the stretch row noise_stretch (at most 15 uV) is missed: noise1 gives 18.9, 20.0 and 18.0 uV at tt, ss_cold and ff_hot with integrator1 extracted; the binding noise row (25 uV) is met.
 - ``crossing_window_pair``: at tt devices with res and cap high at 100 C the v1 common mode is 0.476 V, because vcm1 follows the high_po string, and the TCC pair keeps 0.108 V against its 0.13 V window (range low and high); gm flatness there is still 1.0 % (make crossings).
@@ -726,7 +726,7 @@ Plots
 .. figure:: sndr_level.png
    :width: 90%
 
-   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit e141326 (11 levels from -60 to 0 dBFS).
+   The model's SNDR in 4 kHz against input level at tt, from ``make sndr-sweep`` at commit c450af9 (11 levels from -60 to 0 dBFS).
 
 .. figure:: wakeup.png
    :width: 90%
