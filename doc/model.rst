@@ -567,22 +567,30 @@ Before this comparison the records at ff_hot lay about 6 dB under the model (2,0
 candidates were measured with short benches, each deciding figure repeated a decade
 tighter:
 
-=========================================== =============================== ==========================
-candidate                                   size at ff_hot                  in the model
-=========================================== =============================== ==========================
-the DAC's transition charge against v1      33,875 ppm of I_dac·T per       kept: 80.5 → 73.6 dB and
-(``dac_v1``)                                100 mV of v1 (33,976 at 1e-6)   H3 −86.0 → −79.4 dBc
-first-stage current against v_id and v1     cross term below 0.23 nA        not kept: −0.26 ± 0.19 dB
-(``gm1_v1``, first integrator note)         (4.2 pA at 1e-4)
-second stage over v1 and v2 (a DC sweep     0.57 % from a line over         not kept: −0.1 dB
-of integrator2)                             ±100 mV of v1 (same at 1e-4)
-=========================================== =============================== ==========================
+.. list-table::
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Candidate
+     - Size at ff_hot
+     - In the model
+   * - The DAC's transition charge against v1 (``dac_v1``, DAC note)
+     - 33,875 ppm of I_dac·T per 100 mV of v1 (33,976 at ``reltol`` 1e-6)
+     - kept: 80.5 → 73.6 dB and H3 −86.0 → −79.4 dBc
+   * - First-stage current against v_id and v1 (``gm1_v1``, first integrator note)
+     - cross term below 0.23 nA (within 4.2 pA at ``reltol`` 1e-4)
+     - not kept: −0.26 ± 0.19 dB
+   * - Second stage over v1 and v2 (a DC sweep of integrator2 in a scratch deck, not kept)
+     - 0.57 % from a line over ±100 mV of v1 (the same at ``reltol`` 1e-4)
+     - not kept: −0.1 dB
 
 The SNDR and H3 columns are the model with noise off on 4,096 clocks of the 1 kHz tone over
 eight phases, without and with the term, in a copy of the model that took each term as a
 polynomial over ±100 mV of v1 (the model swings v1 by up to 99 mV at ff_hot). The DAC's
-charge against v1 is now in the model (Quantizer above, DAC note). The v1 common mode's hold
-on the DAC level and the late part of the transition charge are not.
+charge against v1 is now in the model (Quantizer above, DAC note). It enters on the strength
+of its own bench, whose figures held at a tighter tolerance, and not on the spectra, which
+stay unconverged. The v1 common mode's hold on the DAC level and the late part of the
+transition charge are not in the model.
 
 DC rows at a tighter tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
