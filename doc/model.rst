@@ -167,8 +167,8 @@ Benches
 analog cell. ``tools/model_params.py extract`` copies each of the ``gm1``, ``loop_ac``,
 ``noise1``, ``dac_noise``, ``quantizer``, ``dac_pulse`` and ``dac_v1`` decks into the run folder behind the
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with its relative includes inlined
-and its own cell netlists dropped, and runs them two at a time in ngspice on one thread
-each. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
+and its own cell netlists dropped, and runs them in ngspice on one thread each, two at a
+time in ``sndr`` and one at a time beside the ``dc`` deck in ``model_dc``. An ngspice error, a non-zero exit or a missing figure or file stops the bench.
 
 ``sndr`` (``python3 tools/sndr.py sndr``) runs the model for 2,048 settling clocks and then
 65,536 clocks of a tone on bin 65 (1015.625 Hz), once with range low and once with range
