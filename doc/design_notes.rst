@@ -430,8 +430,10 @@ Whole-circuit decks slower on this machine
    machine of this release the ``dc`` deck cut to 80 µs took 565 s of CPU at tt (the CI run of
    eb1792c took 459 s for the whole 175 µs deck), and the time per simulated microsecond grew
    from about 5 s in the first 40 µs to about 9 s after valid, so a 4,096-clock record needs
-   about 8 to 10 hours a corner. The tone tool takes a shorter diagnostic record through
-   ``TONE_CLOCKS``. The 4,096-clock records stay open.
+   about 8 to 10 hours a corner. The tone deck now drives the analog core with the
+   sequencer's outputs as sources (below), and on this release's machine a 4,096-clock
+   record took 1.2 h at ``reltol`` 1e-4 and 2.4 h at 1e-5 with up to nine runs on eight
+   cores.
 
 Whole-circuit runs past the sign-off's time-out
    On the machine of this release every whole-circuit deck took longer than signoff's
@@ -467,7 +469,8 @@ Transition charge measured at v1 = 0 only
    lay 6 dB under the model without it. The ``dac_v1`` bench measures the charge at ±50 and
    ±100 mV of v1 in both ranges, and the model takes it at each transition (model note). A
    DAC with more headroom under its switches would shrink the term at its source. That is a
-   circuit change for the release that draws the DAC, and it is listed as open.
+   circuit change for the release that draws the DAC. Until then the term costs the stretch
+   row ``sndr_stretch`` at ff_hot, which the open list holds as ``stretch_sndr``.
 
 Tolerance sweep on single records
    The sweep judged each ``reltol`` step by one record against one record a decade tighter.
