@@ -115,10 +115,12 @@ Reference current
 ~~~~~~~~~~~~~~~~~
 
 Drive 1.0 µA into ``iref``, which the IP sinks. The pin sits at 0.78 to 0.95 V over the
-corners, so your source must keep its current down to that voltage. The benches feed it
-from a PMOS mirror on a supply equal to ``vdda``. Every bias current, and so the DAC
-level, follows this current, while the first transconductor follows the on-chip poly
-resistors.
+corners, so your source must keep its current down to that voltage. The whole-circuit
+benches feed it from a PMOS mirror on a supply equal to ``vdda``. Every bias current, and
+so the DAC level, follows this current, while the first transconductor follows the on-chip
+poly resistors. The noise figures (``noise``, ``dac_noise``, ``dac_noise_high``) and the
+noise that the model takes are taken with a noiseless 1 µA source: the in-band noise of
+your reference adds to the DAC level noise.
 
 Input network
 ~~~~~~~~~~~~~
@@ -159,7 +161,8 @@ its limit and its figure at each sign-off corner. The corners are tt (typical de
 1.8 V, 27 °C), ss_cold (slow devices, 1.62 V, −20 °C, resistors and capacitors high) and
 ff_hot (fast devices, 1.98 V, 100 °C, resistors and capacitors low). A blank corner means
 that the row is taken at fewer corners or was not measured. Rows of 30 samples draw device
-mismatch with fixed seeds at tt.
+mismatch with fixed seeds at tt. ``offset_sigma`` is the sigma of those 30 samples, which
+fixes a sigma only to about 13 %.
 
 The source column says what was simulated. It is read from the sign-off configuration and
 from the netlists of the run, not written per row.
@@ -489,7 +492,7 @@ Rows added by the project
      - integrator1 extracted
      - met on the schematic
    * - ``dac_noise``
-     - in-band rms noise of the DAC current, 100 Hz to 4 kHz, over the DAC current, range low
+     - in-band rms noise of the DAC current, 100 Hz to 4 kHz, over the DAC current, range low, noiseless reference
      - ≤ 100
      - 81
      - 76.23
@@ -498,7 +501,7 @@ Rows added by the project
      - schematics
      - met on the schematic
    * - ``dac_noise_high``
-     - in-band rms noise of the DAC current over the DAC current, range high
+     - in-band rms noise of the DAC current over the DAC current, range high, noiseless reference
      - ≤ 100
      - 80.3
      - 75.59
