@@ -203,11 +203,12 @@ The whole of `.ci/run` on a clean clone of commit 7fa4e07, set-up included, took
 26 s on 8 cores with nothing else running, past the 30-minute aim; the table below is from
 that run. The spec group of the modulator's configuration sets the time (1,773 s): the
 whole-circuit decks (`overload` at tt, 761 s, `model_dc`, 734 s, `dc`, `wakeup`,
-`full_scale` and `sndr` at every corner) start first and end it, and the planted faults run
-after it (870 s, most of it the `sndr` reruns of the C2 short). The same benches on a clean
-clone of bacc6c6 took 12 min 20 s, within the aim (spec group 502 s, `dc` at tt 276 s):
-every whole-circuit deck of the 7fa4e07 run took 2.4 to 4.6 times as long with the same
-decks and options, so the host was slower; the cause was not found.
+`full_scale` and `sndr` at every corner) hold the eight threads from the start, `overload`
+at ss_cold and ff_hot starts only when the `sndr` runs free two threads and ends the group,
+and the planted faults run after it (870 s, most of it the `sndr` reruns of the C2 short).
+The same benches on a clean clone of bacc6c6 took 12 min 20 s, within the aim (spec group
+502 s, `dc` at tt 276 s): every whole-circuit deck of the 7fa4e07 run took 2.2 to 4.6 times
+as long with the same decks and options, so the host was slower; the cause was not found.
 Two earlier clean-clone runs, each with five one-core tone records on the machine, took
 16 min 8 s (df96554) and 22 min 30 s (448881b), and the previous release's took 101 min
 48 s.
